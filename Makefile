@@ -1,0 +1,42 @@
+# vibtrim
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCH ?= function
+CORNER ?= tt
+
+.PHONY: check build test signoff pending centre sim lock
+
+# Build, test and sign off: the command that CI runs
+check: build test signoff pending
+
+# Compile the Python and write the centre study's report
+build:
+	$(PYTHON) -m compileall -q vibtrim tests
+	mkdir -p build
+	$(PYTHON) -m vibtrim.centre | tee build/centre.txt
+
+test:
+	$(PYTHON) -m pytest -rA tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# Design aids
+centre:
+	$(PYTHON) -m vibtrim.centre
+
+sim:
+	$(SIGNOFF) sim signoff/vibtrim.toml $(BENCH) --corner $(CORNER)
+
+# Copy the locked limits; never run by CI
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .

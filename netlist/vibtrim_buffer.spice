@@ -1,0 +1,36 @@
+* vibtrim_buffer: source-follower buffer
+.subckt vibtrim_buffer DRN OUT VBN VDD VSS
+
+* Junction geometry of every MOSFET: ad = as = 0.29 um x finger width x (nf/2 + 1),
+* pd = ps = 2 x (finger width + 0.29 um) x (nf/2 + 1), with nf/2 rounded down.
+
+* Stop the follower's negative input conductance. Loaded by capacitance, it reaches -1.9 mS
+* at DRN between 3 and 20 GHz. With 250 ohm in the gate it is positive above 1.5 GHz and
+* never below -5 uS under that.
+XR1 DRN gate VSS sky130_fd_pr__res_high_po w=1.41 l=1 $ half of the 250 ohm stopper, wide and short
+XR2 DRN gate VSS sky130_fd_pr__res_high_po w=1.41 l=1 $ other half, parallel because one 0.5 um resistor is already 390 ohm
+
+* follower
+XM1 VDD gate source VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=30 ad=18.56 as=18.56 pd=137.3 ps=137.3 $ gain flattens above 120 um, wider only loads DRN
+
+* current sink
+XM2 source bias VSS VSS sky130_fd_pr__nfet_01v8 w=19.2 l=0.15 nf=8 ad=3.48 as=3.48 pd=26.9 ps=26.9 $ eight copies of the 2.4 um VBN reference finger; its higher Vds brings 0.8 mA up to 1.0 mA
+
+* Filter VBN at the sink gate. Without it the sink's gate-drain capacitance feeds the
+* follower output back into VBN, which costs gain and puts RF on the core's bias line.
+XR3 VBN bias VSS sky130_fd_pr__res_high_po w=0.35 l=10 $ 11 kohm, the gate draws no current
+XC1 bias VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, 80 ohm at 2.44 GHz
+
+* output coupling, bottom plates on the follower side
+XC2 OUT source sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ half of 3 pF, under the 30 um side limit
+XC3 OUT source sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ other half of 3 pF
+
+* estimated parasitics
+Cbottom source VSS 30f $ estimate, bottom plates of XC2 and XC3 from metal3 area and fringe capacitance
+Cdrn DRN VSS 5f $ estimate, wire
+Cgate gate VSS 2f $ estimate, wire
+Csource source VSS 10f $ estimate, wide wire to the coupling capacitors
+Cout OUT VSS 10f $ estimate, wire to the mixer input
+Cbias bias VSS 2f $ estimate, wire
+Cvbn VBN VSS 2f $ estimate, wire from the core
+.ends vibtrim_buffer

@@ -1,0 +1,82 @@
+* vibtrim_core: cascode LNA core with trim bank and bias
+* Junction geometry of every MOSFET: ad = as = 0.29 um x finger width x (nf/2 + 1),
+* pd = ps = 2 x (finger width + 0.29 um) x (nf/2 + 1), with nf/2 rounded down.
+* Capacitors named CW* are estimated wire loads or MIM bottom plates; they leave once the core is drawn.
+
+.subckt vibtrim_core RFIN SRC DRN B3 B2 B1 B0 IREF VBN VDD VSS
+
+* input device and cascode
+* 25 fingers of 2.4 um keep Cgs + 2 Cgd near 120 fF, so the bank tunes a 21 nH loop near midscale
+XM1 D1 GATE SRC VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=25 ad=9.05 as=9.05 pd=69.94 ps=69.94
+* same size as M1, so the replica stack copies M1's Vds
+XM2 DRN IREF D1 VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=25 ad=9.05 as=9.05 pd=69.94 ps=69.94
+CWD1 D1 VSS 4f
+
+* DC block
+* 2.5 pF is about 20 times Ctot
+XCB1 GATE RFIN sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB2 GATE RFIN sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* bottom plates on RFIN, about 1% of the plate value
+CWRFIN RFIN VSS 25f
+CWGATE GATE VSS 8f
+
+* gate feed
+* 26.8 kohm keeps its NF cost near 0.2 dB
+XRB VBN GATE VSS sky130_fd_pr__res_high_po w=0.35 l=26
+
+* bias mirror
+* 1:25 replica of M1 and M2; IREF x 5.9 kohm puts M1's Vds about 0.45 V above Vdsat
+XRT IREF VBN VSS sky130_fd_pr__res_high_po w=0.35 l=5
+XM2R VBN IREF REPD VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=1 ad=0.7 as=0.7 pd=5.38 ps=5.38
+XM1R REPD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=1 ad=0.7 as=0.7 pd=5.38 ps=5.38
+* M2's gate is the IREF node, held at AC ground
+XCC IREF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* filters mirror noise ahead of R_B
+XCG VBN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+CWIREF IREF VSS 4f
+CWVBN VBN VSS 4f
+CWREPD REPD VSS 1f
+
+* drain tank capacitor and de-Q
+* 1.2 pF with device caps resonates 3 nH at 2.44 GHz
+XCD DRN VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+* two 371 ohm arms in parallel hold the tank Q near 2, so a 5% MIM shift costs under 0.5 dB
+XRQ1 DRN VDD VSS sky130_fd_pr__res_high_po w=2.85 l=2
+XRQ2 DRN VDD VSS sky130_fd_pr__res_high_po w=2.85 l=2
+CWDRN DRN VSS 10f
+
+* trim bank, binary weighted
+XU0 GATE SRC B0 VSS vibtrim_bank_half
+XU1 GATE SRC B1 VSS vibtrim_bank_unit
+XU2a GATE SRC B2 VSS vibtrim_bank_unit
+XU2b GATE SRC B2 VSS vibtrim_bank_unit
+XU3a GATE SRC B3 VSS vibtrim_bank_unit
+XU3b GATE SRC B3 VSS vibtrim_bank_unit
+XU3c GATE SRC B3 VSS vibtrim_bank_unit
+XU3d GATE SRC B3 VSS vibtrim_bank_unit
+CWSRC SRC VSS 8f
+.ends vibtrim_core
+
+* bank unit
+* One minimum MIM plate switched to SRC gives a 5.2 fF step, two LSBs.
+.subckt vibtrim_bank_unit GATE SRC BIT VSS
+XCT GATE SW sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* 3 um holds Ron near 4% of the plate's reactance while its junction stays under 2 fF
+XSW SW BIT SRC VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* DC return; 200 kohm keeps the off-state loss low and drains the node in about 1 ns
+XRS SW SRC VSS sky130_fd_pr__res_high_po w=0.35 l=215
+CWSW SW VSS 0.5f
+.ends vibtrim_bank_unit
+
+* bank half unit
+* A fixed plate across the switch halves the step, because the kit draws no plate small enough for one LSB.
+.subckt vibtrim_bank_half GATE SRC BIT VSS
+XCT GATE SW sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* 2.37 um sets the capacitance step to half a full unit's
+XCP SW SRC sky130_fd_pr__cap_mim_m3_1 w=2.37 l=2.37
+* 7 um sets the loss step to half a full unit's; the gain curve is flat enough at its peak
+* that an unweighted loss step shows as a false maximum at every odd code
+XSW SW BIT SRC VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XRS SW SRC VSS sky130_fd_pr__res_high_po w=0.35 l=215
+CWSW SW VSS 0.5f
+.ends vibtrim_bank_half

@@ -1,0 +1,73 @@
+# Trim search tests
+
+import math
+from pathlib import Path
+
+import pytest
+
+from vibtrim.search import SPAN_FLOOR, SweepError, pick_code
+
+CASES = Path(__file__).parent / "cases"
+
+REQUIRED = {
+    "tie_7_8", "higher_7", "higher_8", "all_equal", "all_zero", "peak_0", "peak_15",
+    "spike_flat", "two_maxima", "nan", "count_15", "count_17",
+}
+
+
+def load_case(path):
+    expect = None
+    readings = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        text = line.strip()
+        if text.startswith("# expect:"):
+            expect = text.split(":", 1)[1].strip()
+        elif text.startswith("#") or not text:
+            continue
+        else:
+            try:
+                readings.append(float(text))
+            except ValueError:
+                pytest.fail(f"{path.name} line {number} is not a reading: {line!r}")
+    if expect is None:
+        pytest.fail(f"{path.name} has no '# expect:' line")
+    return expect, readings
+
+
+CASE_FILES = sorted(CASES.glob("search_*.txt"))
+
+
+def test_every_case_is_present():
+    names = {path.stem.removeprefix("search_") for path in CASE_FILES}
+    missing = REQUIRED - names
+    print(f"search cases: {len(names)} files, missing {sorted(missing) or 'none'}")
+    assert not missing
+
+
+@pytest.mark.parametrize("path", CASE_FILES, ids=lambda path: path.stem)
+def test_case(path):
+    expect, readings = load_case(path)
+    if expect == "refused":
+        with pytest.raises(SweepError) as refusal:
+            pick_code(readings)
+        print(f"{path.stem}: refused ({refusal.value})")
+    else:
+        code = pick_code(readings)
+        print(f"{path.stem}: code {code}, expected {expect}")
+        assert code == int(expect)
+
+
+def test_floor_argument():
+    readings = [0.5 + 0.0005 * math.exp(-((code - 7) / 3) ** 2) for code in range(16)]
+    with pytest.raises(SweepError):
+        pick_code(readings)
+    code = pick_code(readings, floor=SPAN_FLOOR / 10)
+    print(f"floor argument: code {code} with a tenth of the default floor")
+    assert code == 7
+
+
+def test_refusal_is_a_value_error():
+    print("SweepError is a ValueError")
+    assert issubclass(SweepError, ValueError)
+    with pytest.raises(ValueError):
+        pick_code(["high"] * 16)

@@ -1,0 +1,1 @@
+# vibtrim measurement code

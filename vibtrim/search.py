@@ -1,0 +1,76 @@
+# Production trim search
+
+import math
+
+CODES = 16
+
+# Least detector span (V) across the 16 codes that is taken as a real sweep.
+# The trim bench sets it from the detector's response to the test tone.
+SPAN_FLOOR = 1e-3
+
+# Readings closer than this (V) count as equal when the curve's shape is
+# judged. The trim bench sets it from the detector's noise.
+TIE = 1e-4
+
+
+class SweepError(ValueError):
+    """The trim sweep cannot be trusted to give a code."""
+
+
+def pick_code(readings, floor=SPAN_FLOOR, tie=TIE):
+    """Trim code as the tester picks it: step from 15 down to 0 and keep the first maximum.
+
+    A sweep is refused unless it rises to one maximum and falls after it, each step
+    within `tie`, with no end code within `tie` of the maximum and no lone spike at it.
+    """
+    if not (math.isfinite(floor) and floor > 0 and math.isfinite(tie) and tie >= 0):
+        raise ValueError(f"floor must be positive and tie non-negative, got {floor}, {tie}")
+
+    # Check the count and values
+    try:
+        values = [float(reading) for reading in readings]
+    except (TypeError, ValueError) as error:
+        raise SweepError(f"readings are not numbers: {error}") from error
+    if len(values) != CODES:
+        raise SweepError(f"expected {CODES} readings, got {len(values)}")
+    bad = [code for code, value in enumerate(values) if not math.isfinite(value)]
+    if bad:
+        raise SweepError(f"non-finite readings at codes {bad}")
+
+    # Check the detector moved
+    top, bottom = max(values), min(values)
+    span = top - bottom
+    if span < floor:
+        raise SweepError(f"span {span:.3e} V is below the floor {floor:.3e} V")
+
+    # Step down from code 15, so a tie goes to the higher code
+    best = CODES - 1
+    for code in range(CODES - 2, -1, -1):
+        if values[code] > values[best]:
+            best = code
+
+    # Refuse a maximum at either end of the bank
+    for end in (0, CODES - 1):
+        if values[end] >= top - tie:
+            raise SweepError(f"maximum reaches end code {end}")
+
+    # Refuse a second maximum apart from the first
+    near_top = [code for code, value in enumerate(values) if value >= top - tie]
+    if near_top[-1] - near_top[0] + 1 != len(near_top):
+        raise SweepError(f"separate maxima at codes {near_top}")
+
+    # Refuse a curve that is not single-peaked
+    for code in range(best):
+        if values[code + 1] < values[code] - tie:
+            raise SweepError(f"reading falls from code {code} to {code + 1} before the peak at {best}")
+    for code in range(best, CODES - 1):
+        if values[code + 1] > values[code] + tie:
+            raise SweepError(f"reading rises from code {code} to {code + 1} after the peak at {best}")
+
+    # Refuse a lone spike standing above both neighbours
+    rise = values[best] - values[best - 1]
+    fall = values[best] - values[best + 1]
+    if min(rise, fall) > span / 2:
+        raise SweepError(f"code {best} is a spike above both neighbours")
+
+    return best

@@ -1,0 +1,257 @@
+# Trimmed bench
+"""Production trim, then AC gain, noise figure, S11 and mu at the emitted code.
+
+Run by signoff as a command bench. The search runs at the production test's
+temperature and supply on this corner's process, and the trimmed part is then
+measured at the corner's own temperature and supply.
+"""
+
+import math
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from vibtrim import ngspice, rf, search
+
+ROOT = Path(__file__).resolve().parent.parent
+FREQ = 2.44e9
+TONE_DBM = -30.0
+SOURCE_OHMS = 50.0
+PRODUCTION_TEMP = 27.0
+PRODUCTION_VDD = 1.8
+CODES = range(16)
+
+# Tester timing, in seconds from the tone's start
+TONE_START = 1e-9
+READ_DELAY = 30e-9
+READ_PERIODS = 8
+
+# Least span of a real sweep; the detector moves by about 40 mV at -30 dBm,
+# and the gain curve over the bank spans well over 1 dB.
+SPAN_FLOOR = 2e-3
+# Readings within this step are taken as equal when the curve's shape is judged
+SHAPE_TIE = 20e-6
+
+COIL_GATE = 22.95e-9
+COIL_SOURCE = 0.05e-9
+COIL_DRAIN = 3e-9
+
+
+def emf_amplitude(dbm, ohms=SOURCE_OHMS):
+    """Peak EMF of a source that delivers `dbm` into a matched load."""
+    watts = 1e-3 * 10 ** (dbm / 10)
+    return 2 * math.sqrt(2 * ohms * watts)
+
+
+def header(path, temp=None, vdd=None):
+    """The corner's header, optionally at another temperature and supply."""
+    text = Path(path).read_text()
+    if temp is not None:
+        text, count = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp}", text)
+        if count != 1:
+            raise ValueError(f"header {path} has {count} .temp lines, expected 1")
+    if vdd is not None:
+        text, count = re.subn(r"(?m)^\.param vdd=\S+", f".param vdd={vdd}", text)
+        if count != 1:
+            raise ValueError(f"header {path} has {count} vdd parameters, expected 1")
+    return text
+
+
+def circuit(header_text, netlist, code, tmax_factor=1.0):
+    """Deck body shared by every analysis: same devices in the same order, so a mismatch draw repeats."""
+    emf = emf_amplitude(TONE_DBM)
+    return f"""vibtrim trimmed bench
+{header_text}
+.include {netlist}
+.include {ROOT}/netlist/vibtrim.spice
+.include {ROOT}/netlist/coil.spice
+.include {ROOT}/netlist/mixer_load.spice
+.options reltol=1e-5 abstol=1e-13 vntol=1e-8 chgtol=1e-18 method=gear
+.param code={code}
+.param tone_emf={emf}
+.param port2_ohms=1e12
+
+vdd vdd 0 {{vdd}}
+iref vdd iref 100u
+vb3 b3 0 {{vdd*floor(code/8)}}
+vb2 b2 0 {{vdd*(floor(code/4)-2*floor(code/8))}}
+vb1 b1 0 {{vdd*(floor(code/2)-2*floor(code/4))}}
+vb0 b0 0 {{vdd*(code-2*floor(code/2))}}
+
+vs emf 0 dc 0 ac 2 sin(0 {{tone_emf}} {FREQ} {TONE_START})
+rs emf p1 {SOURCE_OHMS}
+xlg p1 rfin coil l={COIL_GATE}
+xls src 0 coil l={COIL_SOURCE}
+xld vdd drn coil l={COIL_DRAIN}
+
+xdut rfin src drn out detp detn b3 b2 b1 b0 iref vdd 0 vibtrim
+xload out 0 mixer_load
+vp2 emf2 0 dc 0 ac 0
+rp2 emf2 out {{port2_ohms}}
+"""
+
+
+def search_deck(header_text, netlist, codes=tuple(reversed(CODES)), tmax_factor=1.0):
+    period = 1 / FREQ
+    start = TONE_START + READ_DELAY
+    stop = start + READ_PERIODS * period
+    tmax = period / 64 * tmax_factor
+    lines = [circuit(header_text, netlist, codes[0]), ".control", "save detp detn"]
+    for code in codes:
+        lines += [
+            f"alterparam code={code}",
+            "reset",
+            f"tran {tmax:.6e} {stop:.6e} 0 {tmax:.6e}",
+            "let det = v(detp) - v(detn)",
+            f"meas tran reading avg det from={start:.6e} to={stop:.6e}",
+            f'echo "reading {code} $&reading"',
+            "destroy all",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def ac_deck(header_text, netlist, trim_code):
+    lines = [circuit(header_text, netlist, trim_code), ".control", "save p1 out"]
+
+    # gain of every code
+    for code in CODES:
+        lines += [
+            f"alterparam code={code}",
+            "reset",
+            f"ac lin 1 {FREQ} {FREQ}",
+            "let gain = db(v(out))",
+            f'echo "gain {code} $&gain"',
+            "destroy all",
+        ]
+
+    # trimmed part: gain, noise and the S11 band
+    lines += [
+        f"alterparam code={trim_code}",
+        "reset",
+        f"ac lin 1 {FREQ} {FREQ}",
+        "let gain = db(v(out))",
+        'echo "trimmed_gain $&gain"',
+        f"noise v(out) vs lin 1 {FREQ} {FREQ}",
+        "setplot noise1",
+        "let density = inoise_spectrum",
+        'echo "input_noise $&density"',
+        "ac lin 81 2.40e9 2.48e9",
+        "let s11 = v(p1) - 1",
+        "wrdata s11_band.txt s11",
+        "destroy all",
+    ]
+
+    # two-port runs for mu, port 2 at OUT with the mixer load kept
+    lines += [
+        "alterparam port2_ohms=50",
+        "reset",
+        "ac dec 100 10e6 20e9",
+        "wrdata port1_driven.txt v(p1) v(out)",
+        "alter vs acmag=0",
+        "alter vp2 acmag=2",
+        "ac dec 100 10e6 20e9",
+        "wrdata port2_driven.txt v(p1) v(out)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def reading_budget(readings, code):
+    """One third of the reading step between the first and second codes beside the peak, on the flatter side."""
+    steps = [readings[code + 1] - readings[code + 2] if code + 2 < len(readings) else math.inf,
+             readings[code - 1] - readings[code - 2] if code >= 2 else math.inf]
+    return min(steps) / 3
+
+
+def check_repeat(header_text, netlist, folder, readings, code):
+    """Read the peak and its neighbours again with a 10% longer maximum step; they must agree within the budget."""
+    codes = [code + 1, code, code - 1]
+    log = ngspice.run(search_deck(header_text, netlist, codes, tmax_factor=1.1), folder, "repeat", timeout=600)
+    again = tagged(log, "reading")
+    error = max(abs(again[one] - readings[one]) for one in codes)
+    budget = reading_budget(readings, code)
+    print(f"repeat_error_uv = {error * 1e6:.2f}")
+    print(f"repeat_budget_uv = {budget * 1e6:.2f}")
+    if not error < budget:
+        raise RuntimeError(f"readings moved {error * 1e6:.1f} uV with a 10% longer step, over the {budget * 1e6:.1f} uV budget")
+
+
+def tagged(log, tag):
+    """Values echoed as 'tag key value' or 'tag value'."""
+    found = {}
+    for match in re.finditer(rf"(?m)^{tag}(?: (\d+))? (\S+)\s*$", log):
+        key = int(match.group(1)) if match.group(1) else None
+        found[key] = float(match.group(2))
+    if not found:
+        raise ValueError(f"the simulation printed no '{tag}' lines")
+    return found
+
+
+def readings_by_code(log, tag):
+    found = tagged(log, tag)
+    missing = [code for code in CODES if code not in found]
+    if missing:
+        raise ValueError(f"no {tag} for codes {missing}")
+    return [found[code] for code in CODES]
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    header_path = os.environ["SIGNOFF_HEADER"]
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    started = time.process_time()
+
+    # search at the production test's temperature and supply
+    print(f"trim search at {PRODUCTION_TEMP} C and {PRODUCTION_VDD} V", flush=True)
+    production = header(header_path, PRODUCTION_TEMP, PRODUCTION_VDD)
+    deck = search_deck(production, netlist)
+    log = ngspice.run(deck, folder, "search", timeout=1800)
+    readings = readings_by_code(log, "reading")
+    for code, value in enumerate(readings):
+        print(f"code {code:2d}: {value * 1e3:.4f} mV")
+    code = search.pick_code(readings, floor=SPAN_FLOOR, tie=SHAPE_TIE)
+    print(f"code = {code}")
+    check_repeat(production, netlist, folder, readings, code)
+
+    # measure the trimmed part at the corner's own temperature and supply
+    print("AC, noise and two-port runs at the corner", flush=True)
+    log = ngspice.run(ac_deck(header(header_path), netlist, code), folder, "measure", timeout=1800)
+    gains = readings_by_code(log, "gain")
+    best = int(np.argmax(gains))
+    print("gain by code: " + " ".join(f"{value:.3f}" for value in gains))
+    print(f"code_max_gain = {best}")
+    print(f"code_error_lsb = {abs(code - best)}")
+    print(f"spare_codes = {min(code, 15 - code)}")
+    print(f"gain_db = {tagged(log, 'trimmed_gain')[None]:.4f}")
+    density = tagged(log, "input_noise")[None]
+    print(f"nf_db = {rf.noise_figure_db(density, rs=SOURCE_OHMS, temp_c=temp):.4f}")
+    freq, vectors = ngspice.read_wrdata(folder / "s11_band.txt", ["s11"])
+    worst, at = rf.worst_s11_db(freq, vectors["s11"])
+    print(f"s11_db = {worst:.4f}")
+    print(f"s11_worst_ghz = {at / 1e9:.4f}")
+    runs = []
+    for name in ("port1_driven.txt", "port2_driven.txt"):
+        freq, vectors = ngspice.read_wrdata(folder / name, ["v(p1)", "v(out)"])
+        runs.append((vectors["v(p1)"], vectors["v(out)"]))
+    mu = rf.mu_factor(rf.two_port(freq, runs, z0=SOURCE_OHMS))
+    least = int(np.argmin(mu))
+    print(f"mu_min = {mu[least]:.4f}")
+    print(f"mu_min_ghz = {freq[least] / 1e9:.4f}")
+    print(f"cpu_s = {time.process_time() - started + children_cpu():.1f}")
+
+
+def children_cpu():
+    times = os.times()
+    return times.children_user + times.children_system
+
+
+if __name__ == "__main__":
+    sys.exit(main())
