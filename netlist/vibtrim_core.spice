@@ -58,13 +58,15 @@ CWSRC SRC VSS 8f
 .ends vibtrim_core
 
 * bank unit
-* One minimum MIM plate switched to SRC gives a 5.2 fF step, two LSBs.
+* One minimum MIM plate switched to SRC gives a 5.4 fF step, two LSBs.
 .subckt vibtrim_bank_unit GATE SRC BIT VSS
 XCT GATE SW sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-* 3 um holds Ron near 4% of the plate's reactance while its junction stays under 2 fF
-XSW SW BIT SRC VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* DC return; 200 kohm keeps the off-state loss low and drains the node in about 1 ns
-XRS SW SRC VSS sky130_fd_pr__res_high_po w=0.35 l=215
+* 5 um keeps Ron under 3% of the plate's reactance
+XSW SW BIT SRC VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* DC return, 75 kohm drains the node in under a nanosecond
+* It also makes an off unit lossier than an on unit. The loss then falls as the code rises,
+* which moves the gain peak about two codes towards resonance, where S11 is better.
+XRS SW SRC VSS sky130_fd_pr__res_high_po w=0.35 l=80
 CWSW SW VSS 0.5f
 .ends vibtrim_bank_unit
 
@@ -72,11 +74,11 @@ CWSW SW VSS 0.5f
 * A fixed plate across the switch halves the step, because the kit draws no plate small enough for one LSB.
 .subckt vibtrim_bank_half GATE SRC BIT VSS
 XCT GATE SW sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-* 2.37 um sets the capacitance step to half a full unit's
-XCP SW SRC sky130_fd_pr__cap_mim_m3_1 w=2.37 l=2.37
-* 7 um sets the loss step to half a full unit's; the gain curve is flat enough at its peak
-* that an unweighted loss step shows as a false maximum at every odd code
-XSW SW BIT SRC VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XRS SW SRC VSS sky130_fd_pr__res_high_po w=0.35 l=215
+* 2.28 um sets the capacitance step to half a full unit's
+XCP SW SRC sky130_fd_pr__cap_mim_m3_1 w=2.28 l=2.28
+* 10 um and 38 kohm set the loss step to half a full unit's; the gain curve is flat enough
+* at its peak that an unweighted loss step shows as a false maximum at every odd code
+XSW SW BIT SRC VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRS SW SRC VSS sky130_fd_pr__res_high_po w=0.35 l=40
 CWSW SW VSS 0.5f
 .ends vibtrim_bank_half

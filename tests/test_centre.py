@@ -16,6 +16,8 @@ def ideal_loop(**changes):
         c_block=1e-6,
         c_block_bottom=0.0,
         bank_fixed=0.0,
+        bank_loss_fixed=0.0,
+        bank_loss_per_lsb=0.0,
         lsb=2e-15,
         cgs=140e-15,
     )
@@ -74,6 +76,15 @@ def test_more_bank_capacitance_lowers_peak_code():
     codes = centre.corner_codes(loop, {"low": {"mim": 0.9}, "typical": {}, "high": {"mim": 1.1}})
     print("peak codes: " + ", ".join(f"{k} {v:.2f}" for k, v in codes.items()))
     assert codes["high"] < codes["typical"] < codes["low"]
+
+
+def test_off_state_loss_moves_peak_towards_resonance():
+    lossless = dataclasses.replace(centre.Loop(), bank_loss_fixed=0.0, bank_loss_per_lsb=0.0)
+    falling = dataclasses.replace(lossless, bank_loss_fixed=30e-6, bank_loss_per_lsb=-1e-6)
+    rising = dataclasses.replace(lossless, bank_loss_fixed=15e-6, bank_loss_per_lsb=1e-6)
+    codes = [centre.peak_code(loop) for loop in (rising, lossless, falling)]
+    print("peak code with loss rising, flat and falling with code: " + ", ".join(f"{code:.2f}" for code in codes))
+    assert codes[0] < codes[1] < codes[2]
 
 
 def test_noise_figure_counts_gate_coil():

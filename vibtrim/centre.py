@@ -17,22 +17,24 @@ BAND = (2.40e9, 2.48e9)
 class Loop:
     """Element values of the input loop; capacitances in F, inductances in H."""
 
-    lg_plus_ls: float = 23e-9
+    lg_plus_ls: float = 23.65e-9
     ls: float = 0.05e-9
     coil_q: float = 8.0
     rs: float = 50.0
     cgs: float = 46e-15
     cgd: float = 29e-15
-    gm: float = 21.5e-3
-    gm_cascode: float = 21.5e-3
+    gm: float = 18.3e-3
+    gm_cascode: float = 16e-3
     c_cascode_node: float = 70e-15
     gamma: float = 1.0
     c_gate_parasitic: float = 8e-15
     r_bias: float = 26.8e3
     c_block: float = 2.53e-12
     c_block_bottom: float = 25e-15
-    bank_fixed: float = 34e-15
-    lsb: float = 2.62e-15
+    bank_fixed: float = 32.8e-15
+    lsb: float = 2.71e-15
+    bank_loss_fixed: float = 33e-6
+    bank_loss_per_lsb: float = -0.65e-6
     temp_c: float = 27.0
 
     @property
@@ -41,6 +43,9 @@ class Loop:
 
     def ctot(self, code):
         return self.cgs + self.bank_fixed + code * self.lsb
+
+    def bank_conductance(self, code):
+        return self.bank_loss_fixed + code * self.bank_loss_per_lsb
 
 
 def _coil(inductance, omega, q):
@@ -55,7 +60,7 @@ def _solve(loop, code, freq, inject):
     y_source = 1 / (loop.rs + _coil(loop.lg, omega, loop.coil_q))
     y_block = s * loop.c_block
     y_ls = 1 / _coil(loop.ls, omega, loop.coil_q)
-    y_ct = s * ctot
+    y_ct = s * ctot + loop.bank_conductance(code)
     y_cgd = s * loop.cgd
     rfin, gate, source, drain = range(4)
     matrix = np.zeros((4, 4), complex)
@@ -153,13 +158,12 @@ def noise_figure_db(loop, code, freq=F0):
         ({("rfin", None): 1 / z_source}, 4 * BOLTZMANN * kelvin * r_gate_coil, "gate coil"),
         ({("source", None): y_ls}, 4 * BOLTZMANN * kelvin * r_source_coil, "source coil"),
         ({("gate", None): 1.0}, 4 * BOLTZMANN * kelvin / loop.r_bias, "bias resistor"),
+        ({("gate", "source"): 1.0}, 4 * BOLTZMANN * kelvin * loop.bank_conductance(code), "bank loss"),
         ({("drain", "source"): 1.0}, 4 * BOLTZMANN * kelvin * loop.gamma * loop.gm, "channel"),
     ]
     powers = {}
     for inject, density, name in cases:
         _, drain_current, cascode = _solve(loop, code, freq, inject)
-        if name == "channel":
-            cascode = cascode
         powers[name] = abs(cascode) ** 2 * density
     return 10 * math.log10(sum(powers.values()) / powers["source"]), powers
 
@@ -176,6 +180,8 @@ def corner_codes(loop, corners):
             gm_cascode=loop.gm_cascode * scale.get("gm", 1),
             bank_fixed=loop.bank_fixed * scale.get("mim", 1),
             lsb=loop.lsb * scale.get("mim", 1),
+            bank_loss_fixed=loop.bank_loss_fixed * scale.get("mim", 1) ** 2,
+            bank_loss_per_lsb=loop.bank_loss_per_lsb * scale.get("mim", 1) ** 2,
         )
         codes[name] = peak_code(moved)
     return codes

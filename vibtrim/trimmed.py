@@ -36,7 +36,7 @@ SPAN_FLOOR = 2e-3
 # Readings within this step are taken as equal when the curve's shape is judged
 SHAPE_TIE = 20e-6
 
-COIL_GATE = 22.95e-9
+COIL_GATE = 23.6e-9
 COIL_SOURCE = 0.05e-9
 COIL_DRAIN = 3e-9
 
