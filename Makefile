@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: check build test signoff pending centre sim lock
+.PHONY: check build test signoff pending centre sim codes lock
 
 # Build, test and sign off: the command that CI runs
 check: build test signoff pending
@@ -36,6 +36,9 @@ centre:
 
 sim:
 	$(SIGNOFF) sim signoff/vibtrim.toml $(BENCH) --corner $(CORNER)
+
+codes:
+	$(SIGNOFF) sim signoff/vibtrim.toml codes --corner $(CORNER)
 
 # Copy the locked limits; never run by CI
 lock:

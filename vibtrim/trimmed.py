@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from vibtrim import ngspice, rf, search
+from vibtrim import ngspice, rf, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 FREQ = 2.44e9
@@ -136,18 +136,31 @@ def ac_deck(header_text, netlist, trim_code):
         f"ac lin 1 {FREQ} {FREQ}",
         "let gain = db(v(out))",
         'echo "trimmed_gain $&gain"',
-        f"noise v(out) vs lin 1 {FREQ} {FREQ}",
+        f"noise v(out) vs lin 1 {FREQ} {FREQ} 1",
         "setplot noise1",
         "let density = inoise_spectrum",
         'echo "input_noise $&density"',
+        "print all > noise_contributions.txt",
         "ac lin 81 2.40e9 2.48e9",
         "let s11 = v(p1) - 1",
         "wrdata s11_band.txt s11",
         "destroy all",
     ]
 
+    # the lower neighbour, half a step further to the capacitive side
+    if trim_code > 0:
+        lines += [
+            f"alterparam code={trim_code - 1}",
+            "reset",
+            "ac lin 81 2.40e9 2.48e9",
+            "let s11 = v(p1) - 1",
+            "wrdata s11_lower.txt s11",
+            "destroy all",
+        ]
+
     # two-port runs for mu, port 2 at OUT with the mixer load kept
     lines += [
+        f"alterparam code={trim_code}",
         "alterparam port2_ohms=50",
         "reset",
         "ac dec 100 10e6 20e9",
@@ -183,6 +196,35 @@ def check_repeat(header_text, netlist, folder, readings, code):
         raise RuntimeError(f"readings moved {error * 1e6:.1f} uV with a 10% longer step, over the {budget * 1e6:.1f} uV budget")
 
 
+def noise_shares(text):
+    """Each device's share of the output noise power, from ngspice's noise summary.
+
+    Every poly resistor must appear with a non-zero share, because a model that
+    drops its noise would flatter the noise figure.
+    """
+    values = {}
+    for name, value in re.findall(r"(?m)^onoise[._](\S+) = (\S+)$", text):
+        values[name] = float(value)
+    total = re.search(r"(?m)^onoise_spectrum = (\S+)$", text)
+    if not total or not values:
+        raise ValueError("the noise summary holds no contributions")
+    total = float(total.group(1)) ** 2
+    shares = {}
+    for name, value in values.items():
+        part = re.sub(r"(_thermal|_1overf)$", "", name)
+        if part != name or name == "spectrum":
+            continue
+        device = re.sub(r"\.(rbody|rhead|msky130_fd_pr__[np]fet_01v8.*)$", "", name)
+        if re.search(r"\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)$", name) and ".msky130" in name:
+            continue
+        shares[device] = shares.get(device, 0.0) + value**2 / total
+    silent = [name for name, value in values.items()
+              if re.search(r"\.r(body|head)$", name) and not value > 0]
+    if silent:
+        raise ValueError(f"poly resistors without noise: {silent[:3]}")
+    return shares
+
+
 def tagged(log, tag):
     """Values echoed as 'tag key value' or 'tag value'."""
     found = {}
@@ -212,12 +254,18 @@ def main():
     # search at the production test's temperature and supply
     print(f"trim search at {PRODUCTION_TEMP} C and {PRODUCTION_VDD} V", flush=True)
     production = header(header_path, PRODUCTION_TEMP, PRODUCTION_VDD)
-    deck = search_deck(production, netlist)
-    log = ngspice.run(deck, folder, "search", timeout=1800)
-    readings = readings_by_code(log, "reading")
-    for code, value in enumerate(readings):
-        print(f"code {code:2d}: {value * 1e3:.4f} mV")
-    code = search.pick_code(readings, floor=SPAN_FLOOR, tie=SHAPE_TIE)
+
+    def sweep(codes):
+        log = ngspice.run(search_deck(production, netlist, codes), folder, "search", timeout=1800)
+        found = tagged(log, "reading")
+        missing = [code for code in codes if code not in found]
+        if missing:
+            raise ValueError(f"no reading for codes {missing}")
+        for code in codes:
+            print(f"code {code:2d}: {found[code] * 1e3:.4f} mV")
+        return [found[code] for code in codes]
+
+    code, readings = trim.trim(sweep, floor=SPAN_FLOOR, tie=SHAPE_TIE)
     print(f"code = {code}")
     check_repeat(production, netlist, folder, readings, code)
 
@@ -233,10 +281,17 @@ def main():
     print(f"gain_db = {tagged(log, 'trimmed_gain')[None]:.4f}")
     density = tagged(log, "input_noise")[None]
     print(f"nf_db = {rf.noise_figure_db(density, rs=SOURCE_OHMS, temp_c=temp):.4f}")
+    shares = noise_shares((folder / "noise_contributions.txt").read_text())
+    print(f"rb_noise_pct = {100 * shares['r.xdut.xcore.xrb']:.2f}")
+    print(f"rb_nf_cost_db = {-10 * math.log10(1 - shares['r.xdut.xcore.xrb']):.3f}")
+    print(f"gate_coil_noise_pct = {100 * shares['r.xlg.r1']:.2f}")
     freq, vectors = ngspice.read_wrdata(folder / "s11_band.txt", ["s11"])
     worst, at = rf.worst_s11_db(freq, vectors["s11"])
     print(f"s11_db = {worst:.4f}")
     print(f"s11_worst_ghz = {at / 1e9:.4f}")
+    if code > 0:
+        freq, vectors = ngspice.read_wrdata(folder / "s11_lower.txt", ["s11"])
+        print(f"s11_lower_db = {rf.worst_s11_db(freq, vectors['s11'])[0]:.4f}")
     runs = []
     for name in ("port1_driven.txt", "port2_driven.txt"):
         freq, vectors = ngspice.read_wrdata(folder / name, ["v(p1)", "v(out)"])

@@ -74,3 +74,19 @@ def pick_code(readings, floor=SPAN_FLOOR, tie=TIE):
         raise SweepError(f"code {best} is a spike above both neighbours")
 
     return best
+
+
+def trim(sweep, floor=SPAN_FLOOR, tie=TIE):
+    """Run the tester's sequence and return the code with the readings by code.
+
+    `sweep` takes the codes in the order the tester steps them (15 down to 0)
+    and returns one reading for each, in that order.
+    """
+    order = list(range(CODES - 1, -1, -1))
+    values = list(sweep(order))
+    if len(values) != CODES:
+        raise SweepError(f"the sweep returned {len(values)} readings for {CODES} codes")
+    readings = [None] * CODES
+    for code, value in zip(order, values):
+        readings[code] = value
+    return pick_code(readings, floor=floor, tie=tie), readings

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from vibtrim.search import SPAN_FLOOR, SweepError, pick_code
+from vibtrim.trim import SPAN_FLOOR, SweepError, pick_code, trim
 
 CASES = Path(__file__).parent / "cases"
 
@@ -71,3 +71,24 @@ def test_refusal_is_a_value_error():
     assert issubclass(SweepError, ValueError)
     with pytest.raises(ValueError):
         pick_code(["high"] * 16)
+
+
+def test_trim_steps_down_and_maps_readings_to_codes():
+    asked = []
+    curve = [10.0 - (code - 6) ** 2 for code in range(16)]
+
+    def sweep(codes):
+        asked.extend(codes)
+        return [curve[code] for code in codes]
+
+    code, readings = trim(sweep)
+    print(f"trim: order {asked[:3]}..., code {code}")
+    assert asked == list(range(15, -1, -1))
+    assert readings == curve
+    assert code == 6
+
+
+def test_trim_refuses_a_short_sweep():
+    with pytest.raises(SweepError):
+        trim(lambda codes: [1.0] * 15)
+    print("trim: 15 readings refused")

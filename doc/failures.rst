@@ -1,0 +1,59 @@
+Design failures
+===============
+
+Each failure below was met while the first cut was designed. The figures come from the schematic at
+typical unless a corner is named.
+
+Bank unit of two plates in series
+---------------------------------
+
+The first bank unit put two minimum MIM plates in series, for a 4.6 fF step, with 21 kohm res_high_po
+DC returns on the middle node and the switch node. A unit measured 5.2 fF on and 3.4 fF off, with a
+Q near 6 when on and near 1.6 when off. A DC return near the node's own reactance (about 7 kohm)
+makes the unit lossy, and each poly resistor brings about 1 fF per 10 kohm of parasitic capacitance,
+which fills in the series node. The fix is one minimum plate per unit, switched to SRC, for two LSBs,
+with a half unit for bit 0 whose fixed plate across the switch halves the step.
+
+False maxima at odd codes
+-------------------------
+
+The first half unit had a 3 um switch, the same as a full unit. Its capacitance step was
+close to half a full unit's, but its loss step was not, so the gain curve zig-zagged by about 0.03 dB
+between odd and even codes. Near the peak the curve moves by only 0.005 dB a code, so the search
+refused the sweep ("reading falls from code 6 to 7 before the peak at 8"). The fix sizes the half
+unit's switch, fixed plate and DC return so that both its capacitance and its loss steps are half a
+full unit's, checked in a one-unit AC run.
+
+S11 missed at the hot corners
+-----------------------------
+
+With 3 um switches and 200 kohm DC returns, a unit was lossier on than off. The loss across the gate
+then rose with the code and tilted the gain curve towards the capacitive side, where S11 is worse.
+The whole circuit ran at -8.11 dB at typical, -7.58 dB at ss_hot and -7.81 dB at ff_hot after trim,
+where switch resistance is higher. The fix uses 5 um switches and 75 kohm DC returns, so an off unit
+is the lossier one (1.3 uS more per full unit). The gain peak moved about two codes towards
+resonance, and Lg was raised from 22.95 to 23.6 nH to bring the peak back to code 8. The s11 row
+then met -8 dB at every corner (worst -8.67 dB at ss_hot), at a cost of about 0.07 dB of NF.
+
+Idle current read too early
+---------------------------
+
+The function bench first read the idle current at 400 and 600 ns, and the two readings differed by
+2%. The gate settles through R_B and the DC block with a time constant near 70 ns, and 5 time
+constants leave a few millivolts on the gate, which is several percent of M1's current. The bench
+now reads at 700 and 900 ns, and the readings agree within 0.08%.
+
+Buffer current three times too high
+-----------------------------------
+
+The buffer's sink was first sized as a copy of a 4 um finger reference, while the core's mirror
+uses 2.4 um fingers, so the sink drew 3.3 mA and the supply power read 12.4 mW. The sink is now
+eight 2.4 um fingers, and its higher drain voltage brings it to 1.0 mA.
+
+A test too loose to fail
+------------------------
+
+The centre study's closed-form test first compared femtofarads with ``pytest.approx`` and its
+default absolute tolerance of 1e-12, so it passed with the search pinned at the edge of its range
+(138 fF against 172.7 fF). The tests now set ``abs=0``, and the search raises when the peak lies at
+its bound.
