@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: check build test signoff pending centre sim codes lock
+.PHONY: check build test signoff pending centre sim codes averaging lock
 
 # Build, test and sign off: the command that CI runs
 check: build test signoff pending
@@ -39,6 +39,9 @@ sim:
 
 codes:
 	$(SIGNOFF) sim signoff/vibtrim.toml codes --corner $(CORNER)
+
+averaging:
+	$(SIGNOFF) sim signoff/vibtrim.toml averaging --corner $(CORNER)
 
 # Copy the locked limits; never run by CI
 lock:

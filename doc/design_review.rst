@@ -132,4 +132,7 @@ Findings
      - serious
      - Derive the minimum averaging time from the detector's noise, with its low-frequency part,
        and state it in the procedure and the datasheet.
-     - Open: listed in ``signoff/pending``.
+     - ``make averaging`` (estimate from .noise, typical): the detector's flicker noise gives a
+       reading error of 429 uV rms with a 10 us average against a 145 uV budget, and longer
+       averages do not reduce it. The case holds and is worse than found. Open, listed in
+       ``signoff/pending``.
