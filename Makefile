@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: check build test signoff pending centre sim codes averaging lock
+.PHONY: check build test signoff pending centre sim codes averaging codestep lock
 
 # Build, test and sign off: the command that CI runs
 check: build test signoff pending
@@ -42,6 +42,9 @@ codes:
 
 averaging:
 	$(SIGNOFF) sim signoff/vibtrim.toml averaging --corner $(CORNER)
+
+codestep:
+	$(SIGNOFF) sim signoff/vibtrim.toml codestep --corner $(CORNER)
 
 # Copy the locked limits; never run by CI
 lock:

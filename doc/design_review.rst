@@ -57,9 +57,10 @@ Findings
        in about 70 ns.
      - serious
      - Every switch node returns to SRC through res_high_po (75 kohm in a full unit, 38 kohm in the
-       half unit). The tester sets the code before it starts the tone.
-     - Open: the code-step run with real edges on the B pins (3 to 4, 7 to 8, 11 to 12 at typical
-       and ss_cold) is not built yet.
+       half unit). After a code change with the tone on, the tester waits 30 ns before it reads.
+     - ``make codestep`` at typical and at ss_cold (schematic): steps 3 to 4, 7 to 8 and 11 to 12
+       with 100 ps edges through 1 kohm on the trim pins read within the reading budget 20 ns
+       after the step (worst 108 uV against 202 uV at ss_cold). Closed on the schematic.
    * - S6
      - The code range has no slack, and extraction moves the peak down by 2 to 4 codes.
      - serious

@@ -1,0 +1,88 @@
+# Code-step bench
+"""Readings after a code change with the tone on, against a fresh start at the same code.
+
+Both runs are read at the same times, so the slow settling of the gate after the tone starts
+is common to them and only the code change shows.
+
+A bit that turns off leaves charge on its bank node, which kicks the gate. The bench steps the
+code with real edges on the trim pins while the tone runs, reads the detector at several waits
+after the step, and prints the shortest wait whose reading matches a fresh start within the
+reading budget of the search.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+from vibtrim import ngspice, trimmed
+
+STEPS = ((3, 4), (7, 8), (11, 12))
+STEP_AT = 40e-9
+EDGE = 100e-12
+PIN_OHMS = 1e3
+WAITS = (10e-9, 20e-9, 30e-9, 50e-9, 80e-9)
+BUDGET_DB = 0.003
+
+
+def bits(code):
+    return [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
+
+
+def step_circuit(header_text, netlist, start, end):
+    """The bench circuit with pin drivers that move the code from `start` to `end` at STEP_AT."""
+    text = trimmed.circuit(header_text, netlist, start)
+    drivers = []
+    for name, before, after in zip(("b3", "b2", "b1", "b0"), bits(start), bits(end)):
+        drivers += [
+            f"v{name} {name}p 0 pwl(0 {{vdd*{before}}} {STEP_AT:.6e} {{vdd*{before}}} "
+            f"{STEP_AT + EDGE:.6e} {{vdd*{after}}})",
+            f"r{name} {name}p {name} {PIN_OHMS}",
+        ]
+    text, count = re.subn(r"(?m)^vb3 .*\n^vb2 .*\n^vb1 .*\n^vb0 .*$", "\n".join(drivers), text)
+    if count != 1:
+        raise ValueError("the bench circuit has no trim pin sources to replace")
+    return text
+
+
+def step_deck(header_text, netlist, start, end):
+    period = 1 / trimmed.FREQ
+    window = trimmed.READ_PERIODS * period
+    stop = STEP_AT + max(WAITS) + window
+    tmax = period / 64
+    lines = [step_circuit(header_text, netlist, start, end), ".control", "save detp detn",
+             f"tran {tmax:.6e} {stop:.6e} 0 {tmax:.6e}", "let det = v(detp) - v(detn)"]
+    for index, wait in enumerate(WAITS):
+        begin = STEP_AT + wait
+        lines += [f"meas tran after{index} avg det from={begin:.6e} to={begin + window:.6e}",
+                  f'echo "after {index} $&after{index}"']
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    header_text = trimmed.header(os.environ["SIGNOFF_HEADER"])
+
+    worst_wait = 0.0
+    for start, end in STEPS:
+        # read a fresh start at the end code and the step at the same times
+        log = ngspice.run(step_deck(header_text, netlist, end, end), folder, f"fresh_{end}", timeout=1800)
+        fresh = trimmed.tagged(log, "after")
+        log = ngspice.run(step_deck(header_text, netlist, start, end), folder, f"step_{start}_{end}", timeout=1800)
+        after = trimmed.tagged(log, "after")
+        budget = fresh[0] * (10 ** (2 * BUDGET_DB / 20) - 1)
+        errors = [abs(after[index] - fresh[index]) for index in range(len(WAITS))]
+        for wait, error in zip(WAITS, errors):
+            print(f"step {start} to {end}, wait {wait * 1e9:.0f} ns: {error * 1e6:.1f} uV (budget {budget * 1e6:.1f} uV)")
+        settled = [wait for index, wait in enumerate(WAITS) if all(error < budget for error in errors[index:])]
+        if not settled:
+            raise RuntimeError(f"step {start} to {end} has not settled {max(WAITS) * 1e9:.0f} ns after the code change")
+        print(f"wait_{start}_{end}_ns = {settled[0] * 1e9:.0f}")
+        worst_wait = max(worst_wait, settled[0])
+    print(f"wait_ns = {worst_wait * 1e9:.0f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

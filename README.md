@@ -70,7 +70,7 @@ The coils that the benches use are Lg = 23.6 nH, Ls = 0.05 nH and Ld = 3 nH, eac
 
 ## Trim procedure
 
-The tester trims each part once, at 27 C and 1.8 V. For each code from 15 down to 0 it sets the code on B3 to B0, then starts a -30 dBm tone at 2.44 GHz and reads DETP - DETN 30 ns after the tone starts, averaged over a whole number of RF periods. Set the code before the tone starts, because a code change with the tone on has not been simulated yet. The procedure keeps the first maximum, so equal readings go to the higher code, which has the better S11. It refuses a sweep that is not 16 finite readings, a sweep whose span is under 2 mV, a maximum at code 0 or 15, and a curve with more than one peak. The code is held on the trim pins by the system.
+The tester trims each part once, at 27 C and 1.8 V. For each code from 15 down to 0 it sets the code on B3 to B0, then starts a -30 dBm tone at 2.44 GHz and reads DETP - DETN 30 ns after the tone starts, averaged over a whole number of RF periods. If the code changes while the tone is on, wait at least 30 ns before the next reading, because a bit that turns off kicks the gate (`make codestep` settles within 20 ns at typical and ss_cold). The procedure keeps the first maximum, so equal readings go to the higher code, which has the better S11. It refuses a sweep that is not 16 finite readings, a sweep whose span is under 2 mV, a maximum at code 0 or 15, and a curve with more than one peak. The code is held on the trim pins by the system.
 
 The procedure is `vibtrim/trim.py`, and `vibtrim/trimmed.py` runs it in simulation. Note that ngspice's devices are silent in a transient, so the simulated readings carry no noise. `make averaging` estimates the reading noise on silicon from .noise (schematic, typical, run outside CI on the tree of this README). The detector's own flicker noise dominates it: the reading's error is 554 uV rms with a 1 us average and 429 uV rms with a 10 us average, against a budget of 145 uV (0.003 dB of gain on a 210 mV reading). A longer average does not help, so no minimum averaging time can be given yet and the search's reading noise is open.
 
