@@ -25,6 +25,16 @@ WAITS = (10e-9, 20e-9, 30e-9, 50e-9, 80e-9)
 BUDGET_DB = 0.003
 
 
+def shortest_wait(waits, errors, budget):
+    """Shortest wait after which every later reading stays within the budget."""
+    if len(waits) != len(errors) or not waits:
+        raise ValueError("one error is needed for each wait")
+    settled = [wait for index, wait in enumerate(waits) if all(error < budget for error in errors[index:])]
+    if not settled:
+        raise RuntimeError(f"not settled {max(waits) * 1e9:.0f} ns after the code change")
+    return settled[0]
+
+
 def bits(code):
     return [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
 
@@ -76,11 +86,9 @@ def main():
         errors = [abs(after[index] - fresh[index]) for index in range(len(WAITS))]
         for wait, error in zip(WAITS, errors):
             print(f"step {start} to {end}, wait {wait * 1e9:.0f} ns: {error * 1e6:.1f} uV (budget {budget * 1e6:.1f} uV)")
-        settled = [wait for index, wait in enumerate(WAITS) if all(error < budget for error in errors[index:])]
-        if not settled:
-            raise RuntimeError(f"step {start} to {end} has not settled {max(WAITS) * 1e9:.0f} ns after the code change")
-        print(f"wait_{start}_{end}_ns = {settled[0] * 1e9:.0f}")
-        worst_wait = max(worst_wait, settled[0])
+        wait = shortest_wait(WAITS, errors, budget)
+        print(f"wait_{start}_{end}_ns = {wait * 1e9:.0f}")
+        worst_wait = max(worst_wait, wait)
     print(f"wait_ns = {worst_wait * 1e9:.0f}")
 
 
