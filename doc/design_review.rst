@@ -27,7 +27,7 @@ Findings
        nfet_01v8 (Cgd about 0.5 fF per um) leaves less of the loop's capacitance to the bank.
        The DC block is 2.53 pF. The search steps from code 15 down. Bank units are lossier when
        off than when on, which moves the gain peak about two codes towards resonance (see
-       ``doc/failures.rst``). The centre study puts the gain peak about 7 codes (18 fF) lower
+       ``doc/failures.rst``). The centre study puts the gain peak about 3.5 codes (9 fF) lower
        than the transistors do, so Lg was set from the transistor AC run of all codes.
      - ``vibtrim/centre.py`` and its tests; ``make codes`` prints S11 at the gain peak and its lower
        neighbour (typical: -9.73 and -8.68 dB, Re(Zin) 58.6 ohm); s11 row at every corner

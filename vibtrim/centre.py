@@ -15,7 +15,11 @@ BAND = (2.40e9, 2.48e9)
 
 @dataclasses.dataclass
 class Loop:
-    """Element values of the input loop; capacitances in F, inductances in H."""
+    """Element values of the input loop; capacitances in F, inductances in H.
+
+    Device values are M1 (W 60 um, L 0.15 um) at 2.48 mA from ngspice at typical: gm from Y21 at
+    2.44 GHz, Cgs and Cgd from Y11 and Y21 with the drain held, and the cascode's gm plus gmbs.
+    """
 
     lg_plus_ls: float = 23.65e-9
     ls: float = 0.05e-9
@@ -24,7 +28,7 @@ class Loop:
     cgs: float = 46e-15
     cgd: float = 29e-15
     gm: float = 18.3e-3
-    gm_cascode: float = 16e-3
+    gm_cascode: float = 22.4e-3
     c_cascode_node: float = 70e-15
     gamma: float = 1.0
     c_gate_parasitic: float = 8e-15
