@@ -30,8 +30,9 @@ TONE_START = 1e-9
 READ_DELAY = 30e-9
 READ_PERIODS = 8
 
-# Least span of a real sweep; the detector moves by about 40 mV at -30 dBm,
-# and the gain curve over the bank spans well over 1 dB.
+# Least span of a real sweep. The detector reads about 210 mV at -30 dBm at
+# typical, and the gain moves by about 0.5 dB over the bank, so a live sweep
+# spans over 20 mV.
 SPAN_FLOOR = 2e-3
 # Readings within this step are taken as equal when the curve's shape is judged
 SHAPE_TIE = 20e-6
@@ -61,7 +62,7 @@ def header(path, temp=None, vdd=None):
     return text
 
 
-def circuit(header_text, netlist, code, tmax_factor=1.0):
+def circuit(header_text, netlist, code):
     """Deck body shared by every analysis: same devices in the same order, so a mismatch draw repeats."""
     emf = emf_amplitude(TONE_DBM)
     return f"""vibtrim trimmed bench
