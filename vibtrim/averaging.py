@@ -1,11 +1,8 @@
 # Tester averaging time
-"""Shortest tester averaging time that keeps the reading noise within the search's budget.
 
-ngspice has no periodic noise analysis, so this is an estimate from .noise. Two parts are added:
-the detector's own noise at DETP - DETN, from a .noise run at the operating point with its
-low-frequency part, and the LNA's noise near the carrier, which the detector turns into reading
-noise through the slope of its reading against the tone's amplitude.
-"""
+# ngspice has no periodic noise analysis, so the reading noise is an estimate from .noise: the
+# detector's own noise at its operating point, plus the noise near the carrier scaled by the
+# slope of the reading against the tone's amplitude.
 
 import math
 import os

@@ -1,5 +1,4 @@
 # Input loop centre study
-"""First-order model of the LNA input loop, used to pick Lg + Ls, Ls, M1 and the bank LSB."""
 
 import argparse
 import dataclasses

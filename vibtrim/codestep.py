@@ -1,14 +1,4 @@
 # Code-step bench
-"""Readings after a code change with the tone on, against a fresh start at the same code.
-
-Both runs are read at the same times, so the slow settling of the gate after the tone starts
-is common to them and only the code change shows.
-
-A bit that turns off leaves charge on its bank node, which kicks the gate. The bench steps the
-code with real edges on the trim pins while the tone runs, reads the detector at several waits
-after the step, and prints the shortest wait whose reading matches a fresh start within the
-reading budget of the search.
-"""
 
 import os
 import re
@@ -77,7 +67,8 @@ def main():
 
     worst_wait = 0.0
     for start, end in STEPS:
-        # read a fresh start at the end code and the step at the same times
+        # read a fresh start and the step at the same times, so the gate's slow settling after
+        # the tone starts is common to both and only the code change shows
         log = ngspice.run(step_deck(header_text, netlist, end, end), folder, f"fresh_{end}", timeout=1800)
         fresh = trimmed.tagged(log, "after")
         log = ngspice.run(step_deck(header_text, netlist, start, end), folder, f"step_{start}_{end}", timeout=1800)

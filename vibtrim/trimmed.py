@@ -1,10 +1,7 @@
 # Trimmed bench
-"""Production trim, then AC gain, noise figure, S11 and mu at the emitted code.
 
-Run by signoff as a command bench. The search runs at the production test's
-temperature and supply on this corner's process, and the trimmed part is then
-measured at the corner's own temperature and supply.
-"""
+# The search runs at the production test's temperature and supply on the corner's
+# process and passives, so drift after trim shows at the corner's own conditions.
 
 import math
 import os
