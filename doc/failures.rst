@@ -57,3 +57,16 @@ The centre study's closed-form test first compared femtofarads with ``pytest.app
 default absolute tolerance of 1e-12, so it passed with the search pinned at the edge of its range
 (138 fF against 172.7 fF). The tests now set ``abs=0``, and the search raises when the peak lies at
 its bound.
+
+Detector flicker noise
+----------------------
+
+The first detector rectified in a 10 um by 0.15 um nfet in weak inversion and mirrored its current
+through pfets into a 50 kohm load. Its output noise at 10 kHz was 2.6 uV/sqrt(Hz), 91% of it the
+input nfets' flicker noise, so a reading averaged for 10 us carried 429 uV rms of noise against a
+budget of 145 uV (0.003 dB of gain on a 210 mV reading), and longer averages did not help. The
+detector now rectifies in 5.5 um by 0.25 um pfets that drive 60 kohm loads directly, couples OUT
+through 185 fF with the bottom plate on the gate, and biases both gates from an 8:1 replica through
+one undecoupled midpoint. The ratio of reading to noise improved 3.1 times and the mismatch offset
+fell from 66 to 23 mV (16 seeds at typical), but the noise is still over its budget, so the tester's
+averaging time stays open.

@@ -5,54 +5,53 @@
 * pd = ps = 2 x (finger width + 0.29 um) x (nf/2 + 1), with nf/2 rounded down.
 
 * bias
-XR1 VDD bias VSS sky130_fd_pr__res_high_po w=0.35 l=139.7 $ 140 kohm sets 8.4 uA at 1.8 V
-XM1 bias bias VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ replica of the input devices, 1:1
-XC1 bias VSS sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF keeps the RF fed back through XR2 off the replica
+* Make the replica eight times the input device. Its noise reaches both gates alike, so it
+* cancels without a tone but scales the reading when the tone is on.
+XR1 bias VSS VSS sky130_fd_pr__res_high_po w=0.35 l=26.25 $ 27 kohm, about 33 uA through XM1
+XM1 bias bias VDD VDD sky130_fd_pr__pfet_01v8 w=44 l=0.25 nf=16 ad=7.178 as=7.178 pd=54.72 ps=54.72 $ eight copies of XM2, about 5 uA in each branch
+XC1 bias VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF holds the bias node at RF
 
-* Feed both gates through equal resistors and give the reference gate a dummy coupling
-* capacitor to VSS, so the two gate nodes match in DC level and in capacitance.
-XR2 bias gate_signal VSS sky130_fd_pr__res_high_po w=0.35 l=19.14 $ 20 kohm, recovers the gate within about 1 ns
-XR3 bias gate_reference VSS sky130_fd_pr__res_high_po w=0.35 l=19.14 $ matches XR2
-XC2 gate_signal OUT sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32 $ 40 fF passes 0.78 of OUT and loads it with about 15 fF
-XC3 gate_reference VSS sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32 $ dummy of XC2
+* gate feed
+* Leave gate_common without a decoupling capacitor. Only XR3 and XR4 then add noise between
+* the two gates, while the RF path from the signal gate still sees about 34 kohm, and less
+* than 1 % of the signal gate's RF reaches the reference gate.
+XR2 bias gate_common VSS sky130_fd_pr__res_high_po w=0.35 l=19.25 $ 20 kohm, its noise is common to both gates
+XR3 gate_common gate_signal VSS sky130_fd_pr__res_high_po w=0.35 l=21.25 $ 22 kohm, sets the resistive load on OUT with XR2 and XR4
+XR4 gate_common gate_reference VSS sky130_fd_pr__res_high_po w=0.35 l=21.25 $ matches XR3
+XC2 OUT gate_signal sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48 $ 185 fF passes 0.94 of OUT and loads it with about 15 fF, bottom plate on the gate
+XC3 VSS gate_reference sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48 $ dummy of XC2, bottom plate on the gate
 
 * signal branch
-XM2 diode_signal gate_signal VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ weak inversion near 10 uA, gm/Id about 20, for the steepest rectifying curve
-XM3 diode_signal diode_signal VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ mirror input, gm near 0.15 mS
-XC4 diode_signal VDD sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72 $ 30 fF first RF pole
-XR4 diode_signal mirror_signal VSS sky130_fd_pr__res_high_po w=0.35 l=19.14 $ 20 kohm with XC5, second RF pole near 1 ns
-XC5 mirror_signal VDD sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF
-XM4 hold_signal mirror_signal VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ 1:1 copy of XM3
-XR5 hold_signal VSS VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 kohm, 0.58 V quiescent for an 80 mV step
-XC6 hold_signal VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 $ 10 fF hold, near the minimum size
-XR6 hold_signal DETP VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 kohm output filter
-XC7 DETP VSS sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59 $ 15 fF, 0.75 ns with XR6
+XM2 drain_signal gate_signal VDD VDD sky130_fd_pr__pfet_01v8 w=5.5 l=0.25 nf=2 ad=1.595 as=1.595 pd=12.16 ps=12.16 $ pfet for a third of the nfet flicker, largest gate the OUT load allows, L 0.25 to match XM1 despite DIBL
+XR5 drain_signal VSS VSS sky130_fd_pr__res_high_po w=0.35 l=59.25 $ 60 kohm, 0.3 V quiescent and a 100 mV step at -30 dBm
+XC4 drain_signal VSS sky130_fd_pr__cap_mim_m3_1 w=3.27 l=3.27 $ 22 fF, first RF pole
+XR6 drain_signal filter_signal VSS sky130_fd_pr__res_high_po w=0.35 l=39.25 $ 40 kohm, second RF pole
+XC5 filter_signal VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 8 fF, minimum size
+XR7 filter_signal DETP VSS sky130_fd_pr__res_high_po w=0.35 l=39.25 $ 40 kohm, third RF pole
+XC6 DETP VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 8 fF, minimum size
 
 * reference branch
-XM5 diode_reference gate_reference VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ matches XM2
-XM6 diode_reference diode_reference VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ matches XM3
-XC8 diode_reference VDD sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72 $ matches XC4
-XR7 diode_reference mirror_reference VSS sky130_fd_pr__res_high_po w=0.35 l=19.14 $ matches XR4
-XC9 mirror_reference VDD sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ matches XC5
-XM7 hold_reference mirror_reference VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ matches XM4
-XR8 hold_reference VSS VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ matches XR5
-XC10 hold_reference VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 $ matches XC6
-XR9 hold_reference DETN VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ matches XR6
-XC11 DETN VSS sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59 $ matches XC7
+XM3 drain_reference gate_reference VDD VDD sky130_fd_pr__pfet_01v8 w=5.5 l=0.25 nf=2 ad=1.595 as=1.595 pd=12.16 ps=12.16 $ matches XM2
+XR8 drain_reference VSS VSS sky130_fd_pr__res_high_po w=0.35 l=59.25 $ matches XR5
+XC7 drain_reference VSS sky130_fd_pr__cap_mim_m3_1 w=3.27 l=3.27 $ matches XC4
+XR9 drain_reference filter_reference VSS sky130_fd_pr__res_high_po w=0.35 l=39.25 $ matches XR6
+XC8 filter_reference VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ matches XC5
+XR10 filter_reference DETN VSS sky130_fd_pr__res_high_po w=0.35 l=39.25 $ matches XR7
+XC9 DETN VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ matches XC6
 
-* Estimated parasitics. Only XC2 has its bottom plate on a signal node (OUT), the other
+* Estimated parasitics. XC2 and XC3 have their bottom plates on the gates, the other
 * capacitors have theirs on VDD or VSS.
-Cbottom OUT VSS 2.2f $ estimate, bottom plate of XC2 at 0.1 fF/um2 plus fringe
+Cbottom_signal gate_signal VSS 2.67f $ estimate, bottom plate of XC2, 90 um2 and 38 um of perimeter
+Cbottom_reference gate_reference VSS 2.67f $ estimate, bottom plate of XC3
 Cout OUT VSS 3f $ estimate, wire
 Cbias bias VSS 3f $ estimate, wire
+Cgate_common gate_common VSS 2f $ estimate, wire
 Cgate_signal gate_signal VSS 2f $ estimate, wire
 Cgate_reference gate_reference VSS 2f $ estimate, wire
-Cdiode_signal diode_signal VSS 3f $ estimate, wire
-Cdiode_reference diode_reference VSS 3f $ estimate, wire
-Cmirror_signal mirror_signal VSS 2f $ estimate, wire
-Cmirror_reference mirror_reference VSS 2f $ estimate, wire
-Chold_signal hold_signal VSS 3f $ estimate, wire
-Chold_reference hold_reference VSS 3f $ estimate, wire
+Cdrain_signal drain_signal VSS 3f $ estimate, wire
+Cdrain_reference drain_reference VSS 3f $ estimate, wire
+Cfilter_signal filter_signal VSS 2f $ estimate, wire
+Cfilter_reference filter_reference VSS 2f $ estimate, wire
 Cdetp DETP VSS 5f $ estimate, wire to the test pad
 Cdetn DETN VSS 5f $ estimate, wire to the test pad
 .ends vibtrim_detector

@@ -27,9 +27,9 @@ TONE_START = 1e-9
 READ_DELAY = 30e-9
 READ_PERIODS = 8
 
-# Least span of a real sweep. The detector reads about 210 mV at -30 dBm at
+# Least span of a real sweep. The detector reads about 105 mV at -30 dBm at
 # typical, and the gain moves by about 0.5 dB over the bank, so a live sweep
-# spans over 20 mV.
+# spans over 10 mV.
 SPAN_FLOOR = 2e-3
 # Readings within this step are taken as equal when the curve's shape is judged
 SHAPE_TIE = 20e-6
