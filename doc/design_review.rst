@@ -5,7 +5,8 @@ The plan was reviewed before any design work by reviewers who had no part in it.
 cases through the plan by hand and with a first-order model of the input loop, and no circuit was
 simulated. A second review of the plan added the cases R1 to R3. The table keeps each finding with the
 test or run that now covers it. Figures named here come from the schematic (SPICE netlists with
-estimated wire loads), from the runs named in the last column.
+estimated wire loads). Row figures come from ``signoff run signoff/vibtrim.toml`` on the circuits
+of commit 0a148ee, and the others from the command named beside them.
 
 Findings
 --------
@@ -51,16 +52,17 @@ Findings
        period, and read over 8 whole periods.
      - The trimmed bench reads the peak and its neighbours again with a 10% longer maximum step
        and fails when they move by more than one third of the reading step beside the peak
-       (typical: 4 uV against 402 uV). Closed on the schematic.
+       (typical: 3 uV against 206 uV). Closed on the schematic.
    * - S5
      - A code change leaves charge on the bank's switch nodes, and the gate recovers through R_B
        in about 70 ns.
      - serious
      - Every switch node returns to SRC through res_high_po (75 kohm in a full unit, 38 kohm in the
        half unit). After a code change with the tone on, the tester waits 30 ns before it reads.
-     - ``make codestep`` at typical and at ss_cold (schematic): steps 3 to 4, 7 to 8 and 11 to 12
-       with 100 ps edges through 1 kohm on the trim pins read within the reading budget 20 ns
-       after the step (worst 108 uV against 202 uV at ss_cold). Closed on the schematic.
+     - ``make codestep`` at typical and at ss_cold (schematic, commit 0a148ee): steps 3 to 4,
+       7 to 8 and 11 to 12 with 100 ps edges through 1 kohm on the trim pins read within the
+       reading budget 20 ns after the step at typical and 30 ns after it at ss_cold, where the
+       error is at most 5 uV against a budget over 90 uV. Closed on the schematic.
    * - S6
      - The code range has no slack, and extraction moves the peak down by 2 to 4 codes.
      - serious
@@ -77,8 +79,9 @@ Findings
      - R_B of 10 kohm costs about 0.2 dB of NF.
      - minor
      - R_B is 26.8 kohm.
-     - Noise contributions of the trimmed bench's circuit at typical (run by hand with ngspice's
-       noise summary): R_B is 3.6% of the output noise, about 0.16 dB. Closed.
+     - The trimmed bench prints R_B's share of the output noise from ngspice's noise summary and
+       refuses a summary in which a poly resistor is silent: 3.7% at typical, about 0.16 dB of NF.
+       Closed.
    * - M2
      - A replica cascode cannot copy M1's Vds while M2's gate sits at VDD.
      - minor
@@ -99,7 +102,7 @@ Findings
      - The untrimmed drain tank detunes by 5.3% over the MIM corners.
      - minor
      - The tank is de-Q'd to a Q near 2 by two 371 ohm res_high_po arms.
-     - gain row at every corner (worst 18.6 dB at ff_hot). Closed on the schematic.
+     - gain row at every corner (worst 18.58 dB at ff_hot). Closed on the schematic.
    * - M6
      - The NF budget left out the tank, the follower and R_B.
      - minor
@@ -134,7 +137,8 @@ Findings
      - serious
      - Derive the minimum averaging time from the detector's noise, with its low-frequency part,
        and state it in the procedure and the datasheet.
-     - ``make averaging`` (estimate from .noise, typical): the detector's flicker noise gives a
-       reading error of 429 uV rms with a 10 us average against a 145 uV budget, and longer
-       averages do not reduce it. The case holds and is worse than found. Open, listed in
+     - ``make averaging`` (estimate from .noise, typical): with the first detector the reading
+       error was 429 uV rms after a 10 us average against a 145 uV budget. The detector was
+       redesigned (see ``doc/failures.rst``), and it is now 69 uV rms after 10 us and 61 uV after
+       1 ms against a 73 uV budget that 3 sigma must fit. The case holds. Open, listed in
        ``signoff/pending``.

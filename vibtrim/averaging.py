@@ -118,7 +118,7 @@ def main():
     budget = levels[0] * (10 ** (2 * BUDGET_DB / 20) - 1)
     print(f"carrier_noise_nv = {carrier * 1e9:.3f}")
     print(f"budget_uv = {budget * 1e6:.2f}")
-    for average in (30e-9, 1e-6, 10e-6):
+    for average in (30e-9, 1e-6, 10e-6, 1e-3):
         print(f"sigma_{round(average * 1e9)}ns_uv = {reading_sigma(freq, density, average) * 1e6:.3f}")
     print(f"min_average_us = {shortest_average(freq, density, budget) * 1e6:.3f}")
 

@@ -13,26 +13,26 @@ vibtrim is a trimmable 2.44 GHz low-noise amplifier hard macro for SKY130. It is
 
 ## Results
 
-All figures below come from the schematic (SPICE netlists with estimated wire loads and MIM bottom plates; no layout has been extracted yet). They were produced by `signoff run signoff/vibtrim.toml` on the tree of commit 33e0d4a, and are copied from that run's `spec/table.md`. Every corner is included, and the mismatch rows use 8 fixed seeds at typical.
+All figures below come from the schematic (SPICE netlists with estimated wire loads and MIM bottom plates; no layout has been extracted yet). They were produced by `signoff run signoff/vibtrim.toml` on the circuits and benches of commit 0a148ee, and are copied from that run's `spec/table.md`. Every corner is included, and the mismatch rows use 8 fixed seeds at typical.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Transient gain, half source EMF to mixer input, code 8, typical | at least 12 | 20.113 | dB | tt | 20.113 | 20.113 | met on the schematic |
-| Transient gain, half source EMF to mixer input, code 8 | at least 12 | 18.579 | dB | ff_hot | 18.579 | 21.067 | met on the schematic |
-| Voltage gain, half source EMF to mixer input, 2.44 GHz, after trim | at least 12 | 18.575 | dB | ff_hot | 18.575 | 21.515 | met on the schematic |
+| Transient gain, half source EMF to mixer input, code 8, typical | at least 12 | 20.116 | dB | tt | 20.116 | 20.116 | met on the schematic |
+| Transient gain, half source EMF to mixer input, code 8 | at least 12 | 18.582 | dB | ff_hot | 18.582 | 21.07 | met on the schematic |
+| Voltage gain, half source EMF to mixer input, 2.44 GHz, after trim | at least 12 | 18.578 | dB | ff_hot | 18.578 | 21.518 | met on the schematic |
 | Noise figure at 2.44 GHz from .noise, 50 ohm source, after trim | at most 5 | 4.7564 | dB | ss_hot | 3.2629 | 4.7564 | met on the schematic |
 | Worst S11 from 2.40 to 2.48 GHz, after trim | at most -8 | -8.6717 | dB | ss_hot | -9.2395 | -8.6717 | met on the schematic |
-| Least mu factor from 10 MHz to 20 GHz, 50 ohm at both ports, after trim (mu > 1; 1.001 is the least printed value above 1) | at least 1.001 | 1.0907 |  | ss_hot | 1.0907 | 1.126 | met on the schematic |
+| Least mu factor from 10 MHz to 20 GHz, 50 ohm at both ports, after trim (mu > 1; 1.001 is the least printed value above 1) | at least 1.001 | 1.0913 |  | ss_hot | 1.0913 | 1.1263 | met on the schematic |
 | Trim code against the code of maximum gain at 2.44 GHz | at most 1 | 1 | LSB | tt | 0 | 1 | met on the schematic |
 | Codes left between the trim code and either end of the bank | at least 2 | 3 | codes | ff_cold | 3 | 7 | met on the schematic |
-| Supply power, idle, from a transient | at most 13 | 6.635 | mW | tt | 6.635 | 6.635 | met on the schematic |
-| Detector output within 1% of its final step after a -30 dBm tone starts | at most 30 | 22.486 | ns | ss_hot | 12.087 | 22.486 | met on the schematic |
+| Supply power, idle, from a transient | at most 13 | 6.6178 | mW | tt | 6.6178 | 6.6178 | met on the schematic |
+| Detector output within 1% of its final step after a -30 dBm tone starts | at most 30 | 24.993 | ns | ss_hot | 17.088 | 24.993 | met on the schematic |
 | Trim code against the code of maximum gain, mismatch samples | at most 1 | 1 | LSB | tt sample 1 | 0 | 1 | met on the schematic |
-| Noise figure after trim, mismatch samples | at most 5 | 4.1747 | dB | tt sample 6 | 4.0275 | 4.1747 | met on the schematic |
+| Noise figure after trim, mismatch samples | at most 5 | 4.1746 | dB | tt sample 6 | 4.0274 | 4.1746 | met on the schematic |
 | Input IP3, two tones at 2.44 GHz, on the model | at least -15 |  | dBm |  |  |  | not measured |
 | Model gain at 2.44 GHz against the transistors, same corner | at most 1 |  | dB |  |  |  | not measured |
 | Worst S11 from 2.40 to 2.48 GHz at code 8, before trim | at most -8 | -6.2295 | dB | ff_hot | -17.304 | -6.2295 | missed on the schematic (stretch) |
-| Voltage gain at 2.44 GHz at code 8, before trim | at least 12 | 18.444 | dB | ff_hot | 18.444 | 21.228 | met on the schematic (stretch) |
+| Voltage gain at 2.44 GHz at code 8, before trim | at least 12 | 18.447 | dB | ff_hot | 18.447 | 21.231 | met on the schematic (stretch) |
 | Noise figure after trim, typical | at most 3.5 | 4.0712 | dB | tt | 4.0712 | 4.0712 | missed on the schematic (stretch) |
 | Worst S11 from 2.40 to 2.48 GHz, after trim | at most -12 | -8.6717 | dB | ss_hot | -9.2395 | -8.6717 | missed on the schematic (stretch) |
 
@@ -70,9 +70,9 @@ The coils that the benches use are Lg = 23.6 nH, Ls = 0.05 nH and Ld = 3 nH, eac
 
 ## Trim procedure
 
-The tester trims each part once, at 27 C and 1.8 V. For each code from 15 down to 0 it sets the code on B3 to B0, then starts a -30 dBm tone at 2.44 GHz and reads DETP - DETN 30 ns after the tone starts, averaged over a whole number of RF periods. If the code changes while the tone is on, wait at least 30 ns before the next reading, because a bit that turns off kicks the gate (`make codestep` settles within 20 ns at typical and ss_cold). The procedure keeps the first maximum, so equal readings go to the higher code, which has the better S11. It refuses a sweep that is not 16 finite readings, a sweep whose span is under 2 mV, a maximum at code 0 or 15, and a curve with more than one peak. The code is held on the trim pins by the system.
+The tester trims each part once, at 27 C and 1.8 V. For each code from 15 down to 0 it sets the code on B3 to B0, then starts a -30 dBm tone at 2.44 GHz and reads DETP - DETN 30 ns after the tone starts, averaged over a whole number of RF periods. If the code changes while the tone is on, wait at least 30 ns before the next reading, because a bit that turns off kicks the gate (`make codestep` settles within 20 ns at typical and 30 ns at ss_cold). The procedure keeps the first maximum, so equal readings go to the higher code, which has the better S11. It refuses a sweep that is not 16 finite readings, a sweep whose span is under 2 mV, a maximum at code 0 or 15, and a curve with more than one peak. The code is held on the trim pins by the system.
 
-The procedure is `vibtrim/trim.py`, and `vibtrim/trimmed.py` runs it in simulation. Note that ngspice's devices are silent in a transient, so the simulated readings carry no noise. `make averaging` estimates the reading noise on silicon from .noise (schematic, typical, run outside CI on the tree of this README). The detector's own flicker noise dominates it: the reading's error is 554 uV rms with a 1 us average and 429 uV rms with a 10 us average, against a budget of 145 uV (0.003 dB of gain on a 210 mV reading). A longer average does not help, so no minimum averaging time can be given yet and the search's reading noise is open.
+The procedure is `vibtrim/trim.py`, and `vibtrim/trimmed.py` runs it in simulation. Note that ngspice's devices are silent in a transient, so the simulated readings carry no noise. `make averaging` estimates the reading noise on silicon from .noise (schematic, typical, run outside CI on commit 0a148ee). The detector's own flicker noise dominates it: the reading's error is 118 uV rms with a 1 us average and 69 uV rms with a 10 us average, against a budget of 73 uV (0.003 dB of gain on a 105 mV reading) that 3 sigma must fit. Longer averages gain little (61 uV rms after 1 ms), because the input devices' flicker noise sets a floor, so no minimum averaging time can be given yet and the search's reading noise is open.
 
 ## Layout of the repository
 
