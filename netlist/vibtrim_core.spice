@@ -6,14 +6,16 @@
 .subckt vibtrim_core RFIN SRC DRN B3 B2 B1 B0 IREF VBN VDD VSS
 
 * input device and cascode
-* 25 fingers of 2.4 um keep Cgs + 2 Cgd near 120 fF, so the bank tunes a 21 nH loop near midscale
+* The centre is Lg + Ls of 23.65 nH with the gain peak at code 8 at typical. S11 at the gain peak
+* sets the loop, so the coil is as large as its 45 ohm loss at Q 8 allows.
+* 25 fingers of 2.4 um carry 2.5 mA with Cgs and the Miller Cgd near 110 fF, which leaves the bank its range
 XM1 D1 GATE SRC VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=25 ad=9.05 as=9.05 pd=69.94 ps=69.94
 * same size as M1, so the replica stack copies M1's Vds
 XM2 DRN IREF D1 VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=25 ad=9.05 as=9.05 pd=69.94 ps=69.94
 CWD1 D1 VSS 4f
 
 * DC block
-* 2.5 pF is about 20 times Ctot
+* 2.5 pF is about 25 times Ctot at midscale
 XCB1 GATE RFIN sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCB2 GATE RFIN sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * bottom plates on RFIN, about 1% of the plate value
