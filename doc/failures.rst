@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each failure below was met while the first cut was designed. The figures come from the schematic at
-typical unless a corner is named.
+Each failure below was met while the first cut was designed. The figures come from the schematic,
+at typical unless a corner is named, in ``signoff sim`` and ``signoff run`` runs of the tree as it
+stood before each fix.
 
 Bank unit of two plates in series
 ---------------------------------
