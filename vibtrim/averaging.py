@@ -13,8 +13,6 @@ import numpy as np
 
 from vibtrim import ngspice, trimmed
 
-# Reading error the search can take: 0.003 dB of gain
-BUDGET_DB = 0.003
 # Codes in one sweep; noise slower than a sweep is a common offset and cancels
 SWEEP_CODES = 16
 CODE = 8
@@ -115,7 +113,7 @@ def main():
     own = vectors["onoise_spectrum"]
     converted = slope * carrier
     density = np.sqrt(own**2 + converted**2)
-    budget = levels[0] * (10 ** (2 * BUDGET_DB / 20) - 1)
+    budget = trimmed.gain_budget(levels[0])
     print(f"carrier_noise_nv = {carrier * 1e9:.3f}")
     print(f"budget_uv = {budget * 1e6:.2f}")
     for average in (30e-9, 1e-6, 10e-6, 1e-3):

@@ -12,7 +12,6 @@ STEP_AT = 40e-9
 EDGE = 100e-12
 PIN_OHMS = 1e3
 WAITS = (10e-9, 20e-9, 30e-9, 50e-9, 80e-9)
-BUDGET_DB = 0.003
 
 
 def shortest_wait(waits, errors, budget):
@@ -73,7 +72,7 @@ def main():
         fresh = trimmed.tagged(log, "after")
         log = ngspice.run(step_deck(header_text, netlist, start, end), folder, f"step_{start}_{end}", timeout=1800)
         after = trimmed.tagged(log, "after")
-        budget = fresh[0] * (10 ** (2 * BUDGET_DB / 20) - 1)
+        budget = trimmed.gain_budget(fresh[0])
         errors = [abs(after[index] - fresh[index]) for index in range(len(WAITS))]
         for wait, error in zip(WAITS, errors):
             print(f"step {start} to {end}, wait {wait * 1e9:.0f} ns: {error * 1e6:.1f} uV (budget {budget * 1e6:.1f} uV)")

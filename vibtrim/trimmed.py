@@ -33,6 +33,8 @@ READ_PERIODS = 8
 SPAN_FLOOR = 2e-3
 # Readings within this step are taken as equal when the curve's shape is judged
 SHAPE_TIE = 20e-6
+# Gain error that a reading may carry, a third of the step between codes near the peak
+BUDGET_DB = 0.003
 
 COIL_GATE = 23.6e-9
 COIL_SOURCE = 0.05e-9
@@ -185,8 +187,8 @@ def check_repeat(header_text, netlist, folder, readings, code):
     """Read the peak and its neighbours again with a 10% longer maximum step; they must agree within the budget."""
     codes = [code + 1, code, code - 1]
     log = ngspice.run(search_deck(header_text, netlist, codes, tmax_factor=1.1), folder, "repeat", timeout=600)
-    again = tagged(log, "reading")
-    error = max(abs(again[one] - readings[one]) for one in codes)
+    again = readings_by_code(log, "reading", codes)
+    error = max(abs(value - readings[one]) for one, value in zip(codes, again))
     budget = reading_budget(readings, code)
     print(f"repeat_error_uv = {error * 1e6:.2f}")
     print(f"repeat_budget_uv = {budget * 1e6:.2f}")
@@ -209,12 +211,9 @@ def noise_shares(text):
     total = float(total.group(1)) ** 2
     shares = {}
     for name, value in values.items():
-        part = re.sub(r"(_thermal|_1overf)$", "", name)
-        if part != name or name == "spectrum":
+        if name == "spectrum" or re.search(r"(_thermal|_1overf|\.msky130_fd_pr__[np]fet_01v8\.\w+)$", name):
             continue
-        device = re.sub(r"\.(rbody|rhead|msky130_fd_pr__[np]fet_01v8.*)$", "", name)
-        if re.search(r"\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)$", name) and ".msky130" in name:
-            continue
+        device = re.sub(r"\.(rbody|rhead|msky130_fd_pr__[np]fet_01v8)$", "", name)
         shares[device] = shares.get(device, 0.0) + value**2 / total
     silent = [name for name, value in values.items()
               if re.search(r"\.r(body|head)$", name) and not value > 0]
@@ -234,12 +233,18 @@ def tagged(log, tag):
     return found
 
 
-def readings_by_code(log, tag):
+def readings_by_code(log, tag, codes=CODES):
+    """Values echoed under `tag` for each of `codes`, in that order."""
     found = tagged(log, tag)
-    missing = [code for code in CODES if code not in found]
+    missing = [code for code in codes if code not in found]
     if missing:
         raise ValueError(f"no {tag} for codes {missing}")
-    return [found[code] for code in CODES]
+    return [found[code] for code in codes]
+
+
+def gain_budget(reading, budget_db=BUDGET_DB):
+    """Reading change for `budget_db` of gain, as the reading goes with the square of the amplitude."""
+    return reading * (10 ** (2 * budget_db / 20) - 1)
 
 
 def main():
@@ -255,13 +260,10 @@ def main():
 
     def sweep(codes):
         log = ngspice.run(search_deck(production, netlist, codes), folder, "search", timeout=1800)
-        found = tagged(log, "reading")
-        missing = [code for code in codes if code not in found]
-        if missing:
-            raise ValueError(f"no reading for codes {missing}")
-        for code in codes:
-            print(f"code {code:2d}: {found[code] * 1e3:.4f} mV")
-        return [found[code] for code in codes]
+        values = readings_by_code(log, "reading", codes)
+        for code, value in zip(codes, values):
+            print(f"code {code:2d}: {value * 1e3:.4f} mV")
+        return values
 
     code, readings = trim.trim(sweep, floor=SPAN_FLOOR, tie=SHAPE_TIE)
     print(f"code = {code}")
