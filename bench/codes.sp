@@ -16,7 +16,7 @@ vs emf 0 dc 0 ac 2
 rs emf p1 50
 xlg p1 rfin coil l=23.6n
 xls src 0 coil l=0.05n
-xld vdd drn coil l=3n
+xld vdd drn coil l=6n
 
 xdut rfin src drn out detp detn b3 b2 b1 b0 iref vdd 0 vibtrim
 xload out 0 mixer_load

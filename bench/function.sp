@@ -23,7 +23,7 @@ rs emf p1 50
 xlg p1 rfin coil l=23.6n
 xls src 0 coil l=0.05n
 vld vdd ldtop 0
-xld ldtop drn coil l=3n
+xld ldtop drn coil l=6n
 
 xdut rfin src drn out detp detn b3 b2 b1 b0 iref vdd 0 vibtrim
 xload out 0 mixer_load

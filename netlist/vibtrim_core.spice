@@ -8,8 +8,12 @@
 * input device and cascode
 * The centre is Lg + Ls of 23.65 nH with the gain peak at code 8 at typical. S11 at the gain peak
 * sets the loop, so the coil is as large as its 45 ohm loss at Q 8 allows.
-* 25 fingers of 2.4 um carry 2.5 mA with Cgs and the Miller Cgd near 110 fF, which leaves the bank its range
-XM1 D1 GATE SRC VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=25 ad=9.05 as=9.05 pd=69.94 ps=69.94
+* 60 um carries 3 mA with Cgs and the Miller Cgd near 110 fF, which leaves the bank its range.
+* The model has no gate resistance, so the drawing keeps it small. Gate resistance, hand estimate:
+* 60 fingers of 1 um contacted at both ends give 48 ohm/sq x 1 / 0.15 / 12 / 60 = 0.44 ohm of poly,
+* and a poly strap at each end with two rows of contacts (about 320 at 145 ohm) adds 0.45 ohm,
+* about 0.9 ohm in all. Fingers of 0.5 um cost 0.1 dB of NF at ss_hot for no gain.
+XM1 D1 GATE SRC VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=60 ad=9.01 as=9.01 pd=96.22 ps=96.22
 * same size as M1, so the replica stack copies M1's Vds
 XM2 DRN IREF D1 VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=25 ad=9.05 as=9.05 pd=69.94 ps=69.94
 CWD1 D1 VSS 4f
@@ -27,10 +31,11 @@ CWGATE GATE VSS 8f
 XRB VBN GATE VSS sky130_fd_pr__res_high_po w=0.35 l=26
 
 * bias mirror
-* 1:25 replica of M1 and M2; IREF x 5.9 kohm puts M1's Vds about 0.45 V above Vdsat
+* 1:30 replica of M1 and 1:25 of M2; IREF x 5.9 kohm puts M1's Vds about 0.45 V above Vdsat
 XRT IREF VBN VSS sky130_fd_pr__res_high_po w=0.35 l=5
 XM2R VBN IREF REPD VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=1 ad=0.7 as=0.7 pd=5.38 ps=5.38
-XM1R REPD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=1 ad=0.7 as=0.7 pd=5.38 ps=5.38
+* two of M1's fingers; 3 mA buys 0.13 dB of NF at ss_hot over 2.5 mA
+XM1R REPD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
 * M2's gate is the IREF node, held at AC ground
 XCC IREF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * filters mirror noise ahead of R_B
@@ -40,11 +45,13 @@ CWVBN VBN VSS 4f
 CWREPD REPD VSS 1f
 
 * drain tank capacitor and de-Q
-* 1.2 pF with device caps resonates 3 nH at 2.44 GHz
-XCD DRN VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-* two 371 ohm arms in parallel hold the tank Q near 2, so a 5% MIM shift costs under 0.5 dB
-XRQ1 DRN VDD VSS sky130_fd_pr__res_high_po w=2.85 l=2
-XRQ2 DRN VDD VSS sky130_fd_pr__res_high_po w=2.85 l=2
+* 0.5 pF with device caps resonates 6 nH at 2.44 GHz
+XCD DRN VSS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+* Two 740 ohm arms in parallel hold the tank Q near 2.6, so a 5% MIM shift costs under 0.5 dB.
+* A 6 nH coil doubles the tank's impedance at that Q, and the 6 dB more gain at DRN cuts the
+* buffer's share of the output noise from 10% to 3%.
+XRQ1 DRN VDD VSS sky130_fd_pr__res_high_po w=2.85 l=5.25
+XRQ2 DRN VDD VSS sky130_fd_pr__res_high_po w=2.85 l=5.25
 CWDRN DRN VSS 10f
 
 * trim bank, binary weighted

@@ -38,7 +38,7 @@ BUDGET_DB = 0.003
 
 COIL_GATE = 23.6e-9
 COIL_SOURCE = 0.05e-9
-COIL_DRAIN = 3e-9
+COIL_DRAIN = 6e-9
 
 
 def emf_amplitude(dbm, ohms=SOURCE_OHMS):
