@@ -14,8 +14,10 @@
 * and a poly strap at each end with two rows of contacts (about 320 at 145 ohm) adds 0.45 ohm,
 * about 0.9 ohm in all. Fingers of 0.5 um cost 0.1 dB of NF at ss_hot for no gain.
 XM1 D1 GATE SRC VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=60 ad=9.01 as=9.01 pd=96.22 ps=96.22
-* same size as M1, so the replica stack copies M1's Vds
-XM2 DRN IREF D1 VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=25 ad=9.05 as=9.05 pd=69.94 ps=69.94
+* The cascode's gm x ro sets how much of DRN reaches D1 and M1's Miller capacitance, so the
+* drain tank's detuning over the MIM corners moves the trim code. At twice M1's width and
+* L 0.3 the code spread from high to low MIM at ss_hot falls from 9 to 8 codes.
+XM2 DRN IREF D1 VSS sky130_fd_pr__nfet_01v8 w=120 l=0.3 nf=50 ad=17.75 as=17.75 pd=137.1 ps=137.1
 CWD1 D1 VSS 4f
 
 * DC block
@@ -31,9 +33,9 @@ CWGATE GATE VSS 8f
 XRB VBN GATE VSS sky130_fd_pr__res_high_po w=0.35 l=26
 
 * bias mirror
-* 1:30 replica of M1 and 1:25 of M2; IREF x 5.9 kohm puts M1's Vds about 0.45 V above Vdsat
+* 1:30 replica of M1 and one finger of M2; IREF x 5.9 kohm puts M1's Vds about 0.45 V above Vdsat
 XRT IREF VBN VSS sky130_fd_pr__res_high_po w=0.35 l=5
-XM2R VBN IREF REPD VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=1 ad=0.7 as=0.7 pd=5.38 ps=5.38
+XM2R VBN IREF REPD VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.3 nf=1 ad=0.7 as=0.7 pd=5.38 ps=5.38
 * two of M1's fingers; 3 mA buys 0.13 dB of NF at ss_hot over 2.5 mA
 XM1R REPD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
 * M2's gate is the IREF node, held at AC ground
