@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: check build test signoff pending centre sim codes averaging codestep lock
+.PHONY: check build test signoff pending centre sim codes averaging codestep gate-resistance lock
 
 # Build, test and sign off: the command that CI runs
 check: build test signoff pending
@@ -45,6 +45,19 @@ averaging:
 
 codestep:
 	$(SIGNOFF) sim signoff/vibtrim.toml codestep --corner $(CORNER)
+
+# Trimmed bench on the schematic with M1's estimated gate resistance in series with its gate.
+# The kit's model has none, so this run stands in for it.
+GATE_OHMS ?= 0.9
+gate-resistance:
+	mkdir -p build/gate_resistance
+	cp netlist/vibtrim_buffer.spice netlist/vibtrim_detector.spice build/gate_resistance/
+	sed -e 's/^XM1 D1 GATE SRC /RGATE GATE GATE_M1 $(GATE_OHMS)\nXM1 D1 GATE_M1 SRC /' \
+		netlist/vibtrim_core.spice > build/gate_resistance/vibtrim_core.spice
+	grep -q '^RGATE GATE GATE_M1' build/gate_resistance/vibtrim_core.spice
+	sed -e 's#^schematic = .*#schematic = "build/gate_resistance/{cell}.spice"#' -e '/^layout = /d' \
+		signoff/vibtrim.toml > build/gate_resistance/vibtrim.toml
+	$(SIGNOFF) sim build/gate_resistance/vibtrim.toml trimmed --corner $(CORNER) --out build/gate_resistance/run
 
 # Copy the locked limits; never run by CI
 lock:
