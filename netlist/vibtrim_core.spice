@@ -1,7 +1,6 @@
 * vibtrim_core: cascode LNA core with trim bank and bias
 * Junction geometry of every MOSFET: ad = as = 0.29 um x finger width x (nf/2 + 1),
 * pd = ps = 2 x (finger width + 0.29 um) x (nf/2 + 1), with nf/2 rounded down.
-* Capacitors named CW* are estimated wire loads or MIM bottom plates; they leave once the core is drawn.
 
 .subckt vibtrim_core RFIN SRC DRN B3 B2 B1 B0 IREF VBN VDD VSS
 
@@ -16,15 +15,11 @@
 XM1 D1 GATE SRC VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=60 ad=9.01 as=9.01 pd=96.22 ps=96.22
 * same size as M1, so the replica stack copies M1's Vds
 XM2 DRN IREF D1 VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=25 ad=9.05 as=9.05 pd=69.94 ps=69.94
-CWD1 D1 VSS 4f
 
 * DC block
 * 2.5 pF is about 25 times Ctot at midscale
 XCB1 GATE RFIN sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCB2 GATE RFIN sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-* bottom plates on RFIN, about 1% of the plate value
-CWRFIN RFIN VSS 25f
-CWGATE GATE VSS 8f
 
 * gate feed
 * 26.8 kohm keeps its NF cost near 0.2 dB
@@ -40,9 +35,6 @@ XM1R REPD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.58 pd
 XCC IREF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * filters mirror noise ahead of R_B
 XCG VBN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-CWIREF IREF VSS 4f
-CWVBN VBN VSS 4f
-CWREPD REPD VSS 1f
 
 * drain tank capacitor and de-Q
 * 0.5 pF with device caps resonates 6 nH at 2.44 GHz
@@ -52,7 +44,6 @@ XCD DRN VSS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 * buffer's share of the output noise from 10% to 3%.
 XRQ1 DRN VDD VSS sky130_fd_pr__res_high_po w=2.85 l=5.25
 XRQ2 DRN VDD VSS sky130_fd_pr__res_high_po w=2.85 l=5.25
-CWDRN DRN VSS 10f
 
 * trim bank, binary weighted
 XU0 GATE SRC B0 VSS vibtrim_bank_half
@@ -63,7 +54,6 @@ XU3a GATE SRC B3 VSS vibtrim_bank_unit
 XU3b GATE SRC B3 VSS vibtrim_bank_unit
 XU3c GATE SRC B3 VSS vibtrim_bank_unit
 XU3d GATE SRC B3 VSS vibtrim_bank_unit
-CWSRC SRC VSS 8f
 .ends vibtrim_core
 
 * bank unit
@@ -76,7 +66,6 @@ XSW SW BIT SRC VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10
 * It also makes an off unit lossier than an on unit. The loss then falls as the code rises,
 * which moves the gain peak about two codes towards resonance, where S11 is better.
 XRS SW SRC VSS sky130_fd_pr__res_high_po w=0.35 l=80
-CWSW SW VSS 0.5f
 .ends vibtrim_bank_unit
 
 * bank half unit
@@ -89,5 +78,4 @@ XCP SW SRC sky130_fd_pr__cap_mim_m3_1 w=2.28 l=2.28
 * at its peak that an unweighted loss step shows as a false maximum at every odd code
 XSW SW BIT SRC VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRS SW SRC VSS sky130_fd_pr__res_high_po w=0.35 l=40
-CWSW SW VSS 0.5f
 .ends vibtrim_bank_half
