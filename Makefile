@@ -2,20 +2,32 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+MAGIC ?= magic
+KLAYOUT ?= klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: check build test signoff pending centre sim codes averaging codestep lock
+.PHONY: check build layout layout-picture test signoff pending centre sim codes averaging codestep lock
 
 # Build, test and sign off: the command that CI runs
-check: build test signoff pending
+check: build layout test signoff pending
 
 # Compile the Python and write the centre study's report
 build:
 	$(PYTHON) -m compileall -q vibtrim tests
 	mkdir -p build
 	$(PYTHON) -m vibtrim.centre | tee build/centre.txt
+
+# Draw the core in Magic and write its GDS
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/vibtrim_core.gds
+	cd build/layout && LAYOUT_OUT=vibtrim_core.gds $(MAGIC) -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		../../layout/vibtrim_core.tcl < /dev/null > magic.log 2>&1 || (cat magic.log; exit 1)
+	@grep "^vibtrim_core:" build/layout/magic.log
+	test -s build/layout/vibtrim_core.gds
 
 test:
 	$(PYTHON) -m pytest -rA tests
