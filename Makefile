@@ -29,6 +29,10 @@ layout:
 	@grep "^vibtrim_core:" build/layout/magic.log
 	test -s build/layout/vibtrim_core.gds
 
+# Picture of the built core for the documents
+layout-picture: layout
+	$(KLAYOUT) -zz -r layout/picture.py -rd gds=build/layout/vibtrim_core.gds -rd png=doc/vibtrim_core_layout.png
+
 test:
 	$(PYTHON) -m pytest -rA tests
 
