@@ -388,6 +388,7 @@ for {set row 0} {$row < $rows} {incr row} {
         select clear
         if {$kind eq "dummy"} continue
         set active 1
+        set last_tile_x $tile_x
 
         # stubs down to the bit and SRC tracks
         lassign $tile_stub($kind) gate_x source_xs
@@ -417,7 +418,7 @@ for {set row 0} {$row < $rows} {incr row} {
     via23 [expr {$src_line_x + 0.1}] [expr {$base + $low + 0.05}] \
         [expr {$src_line_x + 1.1}] [expr {$base + $high - 0.05}]
     rect m4 $gate_spine_x [expr {$base + $tile_height - 0.4}] \
-        [expr {$bank_right - 1.0}] [expr {$base + $tile_height + 0.6}]
+        [expr {$last_tile_x + 4.0}] [expr {$base + $tile_height + 0.6}]
     lappend active_bases $base
 }
 set bank_top [expr {$bank_y + $rows * $tile_pitch_y}]
