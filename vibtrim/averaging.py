@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from vibtrim import ngspice, trimmed
+from vibtrim import bench, ngspice
 
 # Codes in one sweep; noise slower than a sweep is a common offset and cancels
 SWEEP_CODES = 16
@@ -52,17 +52,17 @@ def shortest_average(freq, density, budget, longest=1e-3):
 
 
 def decks(header_text, netlist):
-    period = 1 / trimmed.FREQ
-    start = trimmed.TONE_START + trimmed.READ_DELAY
-    stop = start + trimmed.READ_PERIODS * period
+    period = 1 / bench.FREQ
+    start = bench.TONE_START + bench.READ_DELAY
+    stop = start + bench.READ_PERIODS * period
     tmax = period / 64
-    body = trimmed.circuit(header_text, netlist, CODE)
+    body = bench.circuit(header_text, netlist, CODE)
     lines = [body, ".control", "save detp detn out"]
 
     # reading at two tone levels for the detector's slope
     for index, scale in enumerate((1.0, 10 ** (STEP_DB / 20))):
         lines += [
-            f"alterparam tone_emf={trimmed.emf_amplitude(trimmed.TONE_DBM) * scale}",
+            f"alterparam tone_emf={bench.emf_amplitude(bench.TONE_DBM) * scale}",
             "reset",
             f"tran {tmax:.6e} {stop:.6e} 0 {tmax:.6e}",
             "let det = v(detp) - v(detn)",
@@ -73,12 +73,12 @@ def decks(header_text, netlist):
 
     # noise at the carrier and at the detector output
     lines += [
-        f"alterparam tone_emf={trimmed.emf_amplitude(trimmed.TONE_DBM)}",
+        f"alterparam tone_emf={bench.emf_amplitude(bench.TONE_DBM)}",
         "reset",
-        f"ac lin 1 {trimmed.FREQ} {trimmed.FREQ}",
+        f"ac lin 1 {bench.FREQ} {bench.FREQ}",
         "let amplitude = mag(v(out))",
         'echo "out_per_volt $&amplitude"',
-        f"noise v(out) vs lin 1 {trimmed.FREQ} {trimmed.FREQ}",
+        f"noise v(out) vs lin 1 {bench.FREQ} {bench.FREQ}",
         "setplot noise1",
         "let carrier = onoise_spectrum",
         'echo "carrier_noise $&carrier"',
@@ -94,14 +94,14 @@ def decks(header_text, netlist):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    header_text = trimmed.header(os.environ["SIGNOFF_HEADER"])
+    header_text = bench.header(os.environ["SIGNOFF_HEADER"])
     log = ngspice.run(decks(header_text, os.environ["SIGNOFF_NETLIST"]), folder, "averaging", timeout=1800)
-    levels = trimmed.tagged(log, "level")
-    carrier = trimmed.tagged(log, "carrier_noise")[None]
-    per_volt = trimmed.tagged(log, "out_per_volt")[None]
+    levels = bench.tagged(log, "level")
+    carrier = bench.tagged(log, "carrier_noise")[None]
+    per_volt = bench.tagged(log, "out_per_volt")[None]
 
     # detector slope against the tone's amplitude at OUT
-    amplitude = per_volt * trimmed.emf_amplitude(trimmed.TONE_DBM) / 2
+    amplitude = per_volt * bench.emf_amplitude(bench.TONE_DBM) / 2
     step = 10 ** (STEP_DB / 20) - 1
     slope = (levels[1] - levels[0]) / (amplitude * step)
     print(f"reading_mv = {levels[0] * 1e3:.3f}")
@@ -113,7 +113,7 @@ def main():
     own = vectors["onoise_spectrum"]
     converted = slope * carrier
     density = np.sqrt(own**2 + converted**2)
-    budget = trimmed.gain_budget(levels[0])
+    budget = bench.gain_budget(levels[0])
     print(f"carrier_noise_nv = {carrier * 1e9:.3f}")
     print(f"budget_uv = {budget * 1e6:.2f}")
     for average in (30e-9, 1e-6, 10e-6, 1e-3):

@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from vibtrim import ngspice, trimmed
+from vibtrim import bench, ngspice
 
 STEPS = ((3, 4), (7, 8), (11, 12))
 STEP_AT = 40e-9
@@ -30,7 +30,7 @@ def bits(code):
 
 def step_circuit(header_text, netlist, start, end):
     """The bench circuit with pin drivers that move the code from `start` to `end` at STEP_AT."""
-    text = trimmed.circuit(header_text, netlist, start)
+    text = bench.circuit(header_text, netlist, start)
     drivers = []
     for name, before, after in zip(("b3", "b2", "b1", "b0"), bits(start), bits(end)):
         drivers += [
@@ -45,8 +45,8 @@ def step_circuit(header_text, netlist, start, end):
 
 
 def step_deck(header_text, netlist, start, end):
-    period = 1 / trimmed.FREQ
-    window = trimmed.READ_PERIODS * period
+    period = 1 / bench.FREQ
+    window = bench.READ_PERIODS * period
     stop = STEP_AT + max(WAITS) + window
     tmax = period / 64
     lines = [step_circuit(header_text, netlist, start, end), ".control", "save detp detn",
@@ -62,17 +62,17 @@ def step_deck(header_text, netlist, start, end):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = os.environ["SIGNOFF_NETLIST"]
-    header_text = trimmed.header(os.environ["SIGNOFF_HEADER"])
+    header_text = bench.header(os.environ["SIGNOFF_HEADER"])
 
     worst_wait = 0.0
     for start, end in STEPS:
         # read a fresh start and the step at the same times, so the gate's slow settling after
         # the tone starts is common to both and only the code change shows
         log = ngspice.run(step_deck(header_text, netlist, end, end), folder, f"fresh_{end}", timeout=1800)
-        fresh = trimmed.tagged(log, "after")
+        fresh = bench.tagged(log, "after")
         log = ngspice.run(step_deck(header_text, netlist, start, end), folder, f"step_{start}_{end}", timeout=1800)
-        after = trimmed.tagged(log, "after")
-        budget = trimmed.gain_budget(fresh[0])
+        after = bench.tagged(log, "after")
+        budget = bench.gain_budget(fresh[0])
         errors = [abs(after[index] - fresh[index]) for index in range(len(WAITS))]
         for wait, error in zip(WAITS, errors):
             print(f"step {start} to {end}, wait {wait * 1e9:.0f} ns: {error * 1e6:.1f} uV (budget {budget * 1e6:.1f} uV)")

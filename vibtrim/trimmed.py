@@ -13,19 +13,8 @@ from pathlib import Path
 import numpy as np
 
 from vibtrim import ngspice, rf, trim
-
-ROOT = Path(__file__).resolve().parent.parent
-FREQ = 2.44e9
-TONE_DBM = -30.0
-SOURCE_OHMS = 50.0
-PRODUCTION_TEMP = 27.0
-PRODUCTION_VDD = 1.8
-CODES = range(16)
-
-# Tester timing, in seconds from the tone's start
-TONE_START = 1e-9
-READ_DELAY = 30e-9
-READ_PERIODS = 8
+from vibtrim.bench import (CODES, FREQ, PRODUCTION_TEMP, PRODUCTION_VDD, READ_DELAY, READ_PERIODS,
+                           SOURCE_OHMS, TONE_START, circuit, header, reading_budget, readings_by_code, tagged)
 
 # Least span of a real sweep. The detector reads about 105 mV at -30 dBm at
 # typical, and the gain moves by about 0.5 dB over the bank, so a live sweep
@@ -33,66 +22,6 @@ READ_PERIODS = 8
 SPAN_FLOOR = 2e-3
 # Readings within this step are taken as equal when the curve's shape is judged
 SHAPE_TIE = 20e-6
-# Gain error that a reading may carry, a third of the step between codes near the peak
-BUDGET_DB = 0.003
-
-COIL_GATE = 23.6e-9
-COIL_SOURCE = 0.05e-9
-COIL_DRAIN = 6e-9
-
-
-def emf_amplitude(dbm, ohms=SOURCE_OHMS):
-    """Peak EMF of a source that delivers `dbm` into a matched load."""
-    watts = 1e-3 * 10 ** (dbm / 10)
-    return 2 * math.sqrt(2 * ohms * watts)
-
-
-def header(path, temp=None, vdd=None):
-    """The corner's header, optionally at another temperature and supply."""
-    text = Path(path).read_text()
-    if temp is not None:
-        text, count = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp}", text)
-        if count != 1:
-            raise ValueError(f"header {path} has {count} .temp lines, expected 1")
-    if vdd is not None:
-        text, count = re.subn(r"(?m)^\.param vdd=\S+", f".param vdd={vdd}", text)
-        if count != 1:
-            raise ValueError(f"header {path} has {count} vdd parameters, expected 1")
-    return text
-
-
-def circuit(header_text, netlist, code):
-    """Deck body shared by every analysis: same devices in the same order, so a mismatch draw repeats."""
-    emf = emf_amplitude(TONE_DBM)
-    return f"""vibtrim trimmed bench
-{header_text}
-.include {netlist}
-.include {ROOT}/netlist/vibtrim.spice
-.include {ROOT}/netlist/coil.spice
-.include {ROOT}/netlist/mixer_load.spice
-.options reltol=1e-5 abstol=1e-13 vntol=1e-8 chgtol=1e-18 method=gear
-.param code={code}
-.param tone_emf={emf}
-.param port2_ohms=1e12
-
-vdd vdd 0 {{vdd}}
-iref vdd iref 100u
-vb3 b3 0 {{vdd*floor(code/8)}}
-vb2 b2 0 {{vdd*(floor(code/4)-2*floor(code/8))}}
-vb1 b1 0 {{vdd*(floor(code/2)-2*floor(code/4))}}
-vb0 b0 0 {{vdd*(code-2*floor(code/2))}}
-
-vs emf 0 dc 0 ac 2 sin(0 {{tone_emf}} {FREQ} {TONE_START})
-rs emf p1 {SOURCE_OHMS}
-xlg p1 rfin coil l={COIL_GATE}
-xls src 0 coil l={COIL_SOURCE}
-xld vdd drn coil l={COIL_DRAIN}
-
-xdut rfin src drn out detp detn b3 b2 b1 b0 iref vdd 0 vibtrim
-xload out 0 mixer_load
-vp2 emf2 0 dc 0 ac 0
-rp2 emf2 out {{port2_ohms}}
-"""
 
 
 def search_deck(header_text, netlist, codes=tuple(reversed(CODES)), tmax_factor=1.0):
@@ -176,11 +105,6 @@ def ac_deck(header_text, netlist, trim_code):
     return "\n".join(lines)
 
 
-def reading_budget(readings, code):
-    """One third of the reading step between the first and second codes beside the peak, on the flatter side."""
-    steps = [readings[code + 1] - readings[code + 2] if code + 2 < len(readings) else math.inf,
-             readings[code - 1] - readings[code - 2] if code >= 2 else math.inf]
-    return min(steps) / 3
 
 
 def check_repeat(header_text, netlist, folder, readings, code):
@@ -222,29 +146,10 @@ def noise_shares(text):
     return shares
 
 
-def tagged(log, tag):
-    """Values echoed as 'tag key value' or 'tag value'."""
-    found = {}
-    for match in re.finditer(rf"(?m)^{tag}(?: (\d+))? (\S+)\s*$", log):
-        key = int(match.group(1)) if match.group(1) else None
-        found[key] = float(match.group(2))
-    if not found:
-        raise ValueError(f"the simulation printed no '{tag}' lines")
-    return found
 
 
-def readings_by_code(log, tag, codes=CODES):
-    """Values echoed under `tag` for each of `codes`, in that order."""
-    found = tagged(log, tag)
-    missing = [code for code in codes if code not in found]
-    if missing:
-        raise ValueError(f"no {tag} for codes {missing}")
-    return [found[code] for code in codes]
 
 
-def gain_budget(reading, budget_db=BUDGET_DB):
-    """Reading change for `budget_db` of gain, as the reading goes with the square of the amplitude."""
-    return reading * (10 ** (2 * budget_db / 20) - 1)
 
 
 def main():
