@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from vibtrim.trim import SPAN_FLOOR, SweepError, pick_code, trim
+from vibtrim.trim import SPAN_FLOOR, SweepError, first_maximum, pick_code, trim
 
 CASES = Path(__file__).parent / "cases"
 
@@ -92,3 +92,14 @@ def test_trim_refuses_a_short_sweep():
     with pytest.raises(SweepError):
         trim(lambda codes: [1.0] * 15)
     print("trim: 15 readings refused")
+
+
+def test_exact_tie_goes_to_the_higher_code_in_both_orders():
+    rising = [1.0 - ((code - 6.5) / 4) ** 2 for code in range(16)]
+    falling = rising[::-1]
+    for curve, expect in ((rising, 7), (falling, 9)):
+        tied = [code for code, value in enumerate(curve) if value == max(curve)]
+        print(f"tie at codes {tied}: first maximum {first_maximum(curve)}, search {pick_code(curve, floor=1e-3, tie=0)}")
+        assert len(tied) == 2
+        assert first_maximum(curve) == expect
+        assert pick_code(curve, floor=1e-3, tie=0) == expect

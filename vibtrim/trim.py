@@ -17,6 +17,15 @@ class SweepError(ValueError):
     """The trim sweep cannot be trusted to give a code."""
 
 
+def first_maximum(values):
+    """Code of the first maximum met stepping from the top code down, so an exact tie goes to the higher code."""
+    best = len(values) - 1
+    for code in range(len(values) - 2, -1, -1):
+        if values[code] > values[best]:
+            best = code
+    return best
+
+
 def pick_code(readings, floor=SPAN_FLOOR, tie=TIE):
     """Trim code as the tester picks it: step from 15 down to 0 and keep the first maximum.
 
@@ -44,10 +53,7 @@ def pick_code(readings, floor=SPAN_FLOOR, tie=TIE):
         raise SweepError(f"span {span:.3e} V is below the floor {floor:.3e} V")
 
     # Step down from code 15, so a tie goes to the higher code
-    best = CODES - 1
-    for code in range(CODES - 2, -1, -1):
-        if values[code] > values[best]:
-            best = code
+    best = first_maximum(values)
 
     # Refuse a maximum at either end of the bank
     for end in (0, CODES - 1):

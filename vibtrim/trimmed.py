@@ -178,7 +178,7 @@ def main():
     print("AC, noise and two-port runs at the corner", flush=True)
     log = ngspice.run(ac_deck(header(header_path), netlist, code), folder, "measure", timeout=1800)
     gains = readings_by_code(log, "gain")
-    best = int(np.argmax(gains))
+    best = trim.first_maximum(gains)
     print("gain by code: " + " ".join(f"{value:.3f}" for value in gains))
     print(f"code_max_gain = {best}")
     print(f"code_error_lsb = {abs(code - best)}")
