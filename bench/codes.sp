@@ -57,10 +57,17 @@ while index >= 0
 end
 let code_max_gain = peak
 let s11_peak_db = bands[peak]
-let s11_lower_db = bands[peak - 1]
 let re_zin_ohm = resistances[peak]
 let im_zin_ohm = reactances[peak]
 let gain_peak_db = gains[peak]
-print code_max_gain gain_peak_db s11_peak_db s11_lower_db re_zin_ohm im_zin_ohm
+print code_max_gain gain_peak_db s11_peak_db re_zin_ohm im_zin_ohm
+
+* lower neighbour, only where the peak is above code 0
+if peak > 0
+  let s11_lower_db = bands[peak - 1]
+  print s11_lower_db
+else
+  echo "s11_lower_db: none, the gain peaks at code 0"
+end
 .endc
 .end
