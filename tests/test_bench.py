@@ -43,3 +43,11 @@ def test_missing_code_in_log_fails():
     with pytest.raises(ValueError):
         bench.tagged("nothing here", "gain")
     print("missing code and empty log refused")
+
+
+def test_circuit_loads_both_detector_outputs_with_the_tester():
+    text = bench.circuit("* tt\n", "cells.spice", 8)
+    loads = [line for line in text.splitlines() if line.startswith(("cdetp", "cdetn"))]
+    print("\n".join(loads))
+    assert loads == [f"cdetp detp 0 {bench.TESTER_LOAD}", f"cdetn detn 0 {bench.TESTER_LOAD}"]
+    assert bench.TESTER_LOAD >= 2e-12

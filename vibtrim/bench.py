@@ -24,6 +24,9 @@ COIL_GATE = 23.6e-9
 COIL_SOURCE = 0.05e-9
 COIL_DRAIN = 6e-9
 
+# Tester's input on each detector output, pad and probe
+TESTER_LOAD = 2e-12
+
 
 def emf_amplitude(dbm, ohms=SOURCE_OHMS):
     """Peak EMF of a source that delivers `dbm` into a matched load."""
@@ -74,6 +77,8 @@ xld vdd drn coil l={COIL_DRAIN}
 
 xdut rfin src drn out detp detn b3 b2 b1 b0 iref vdd 0 vibtrim
 xload out 0 mixer_load
+cdetp detp 0 {TESTER_LOAD}
+cdetn detn 0 {TESTER_LOAD}
 vp2 emf2 0 dc 0 ac 0
 rp2 emf2 out {{port2_ohms}}
 """
