@@ -31,3 +31,9 @@ def test_shortest_wait_needs_every_later_reading_within_budget():
     with pytest.raises(ValueError):
         codestep.shortest_wait(waits, (5.0,), 1.0)
     print("shortest wait: 20 ns, 50 ns, unsettled and short lists checked")
+
+
+def test_steps_include_the_search_direction():
+    print("steps:", codestep.STEPS)
+    assert (8, 7) in codestep.STEPS
+    assert any(start < end for start, end in codestep.STEPS)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from vibtrim import bench, ngspice
 
-STEPS = ((3, 4), (7, 8), (11, 12))
+STEPS = ((3, 4), (7, 8), (8, 7), (11, 12))
 STEP_AT = 40e-9
 EDGE = 100e-12
 PIN_OHMS = 1e3
