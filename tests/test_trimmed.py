@@ -31,3 +31,20 @@ def test_noise_shares_refuse_silent_poly_and_empty_summary():
     with pytest.raises(ValueError):
         trimmed.noise_shares("frequency = 2.44e9\n")
     print("silent poly resistor and empty summary refused")
+
+
+def test_measure_deck_writes_the_s11_band_of_every_code():
+    deck = trimmed.ac_deck("* tt\n", "cells.spice", 7)
+    bands = [line for line in deck.splitlines() if line.startswith("wrdata s11_code_")]
+    print(f"{len(bands)} S11 bands written")
+    assert bands == [f"wrdata s11_code_{code}.txt s11" for code in range(16)]
+
+
+def test_noise_deck_resets_before_noise_and_reaches_below_1_hz():
+    lines = trimmed.noise_deck("* tt\n", "cells.spice", 7).splitlines()
+    first_noise = next(index for index, line in enumerate(lines) if line.startswith("noise "))
+    sweep = next(line for line in lines if line.startswith("noise v(detp,detn)"))
+    print(sweep)
+    assert "reset" in lines[lines.index(".control"):first_noise]
+    start, stop = (float(value) for value in sweep.split()[-2:])
+    assert start <= 0.01 and stop >= 1e9

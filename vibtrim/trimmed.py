@@ -12,16 +12,28 @@ from pathlib import Path
 
 import numpy as np
 
-from vibtrim import ngspice, rf, trim
+from vibtrim import noisy, ngspice, rf, trim
 from vibtrim.bench import (CODES, FREQ, PRODUCTION_TEMP, PRODUCTION_VDD, READ_DELAY, READ_PERIODS,
-                           SOURCE_OHMS, TONE_START, circuit, header, reading_budget, readings_by_code, tagged)
+                           SOURCE_OHMS, TONE_START, circuit, emf_amplitude, header, reading_budget,
+                           readings_by_code, tagged)
 
-# Least span of a real sweep. The detector reads about 105 mV at -30 dBm at
-# typical, and the gain moves by about 0.5 dB over the bank, so a live sweep
-# spans over 10 mV.
+# Least span of a real sweep. On the schematic a live sweep at -30 dBm spans
+# 40 mV or more at every corner.
 SPAN_FLOOR = 2e-3
-# Readings within this step are taken as equal when the curve's shape is judged
-SHAPE_TIE = 20e-6
+# Readings within this step are taken as equal when the curve's shape is judged.
+# It sits above the 80 uV rms difference that noise leaves between neighbouring
+# 10 us readings, and below the 0.3 mV step beside the peak at the fast corners.
+SHAPE_TIE = 100e-6
+
+# Tester's search settings, with the wait after a code change from the code-step bench
+SEARCH_TONE_DBM = -30.0
+AVERAGE = 10e-6
+CODE_WAIT = 30e-9
+
+# Noisy sweeps
+NOISY_SWEEPS = 8192
+NOISE_SEED = 1
+SLOPE_STEP_DB = 1.0
 
 
 def search_deck(header_text, netlist, codes=tuple(reversed(CODES)), tmax_factor=1.0):
@@ -29,7 +41,7 @@ def search_deck(header_text, netlist, codes=tuple(reversed(CODES)), tmax_factor=
     start = TONE_START + READ_DELAY
     stop = start + READ_PERIODS * period
     tmax = period / 64 * tmax_factor
-    lines = [circuit(header_text, netlist, codes[0]), ".control", "save detp detn"]
+    lines = [circuit(header_text, netlist, codes[0], SEARCH_TONE_DBM), ".control", "save detp detn"]
     for code in codes:
         lines += [
             f"alterparam code={code}",
@@ -47,7 +59,7 @@ def search_deck(header_text, netlist, codes=tuple(reversed(CODES)), tmax_factor=
 def ac_deck(header_text, netlist, trim_code):
     lines = [circuit(header_text, netlist, trim_code), ".control", "save p1 out"]
 
-    # gain of every code
+    # gain and S11 band of every code, for the picks of the noisy sweeps
     for code in CODES:
         lines += [
             f"alterparam code={code}",
@@ -55,10 +67,13 @@ def ac_deck(header_text, netlist, trim_code):
             f"ac lin 1 {FREQ} {FREQ}",
             "let gain = db(v(out))",
             f'echo "gain {code} $&gain"',
+            "ac lin 81 2.40e9 2.48e9",
+            "let s11 = v(p1) - 1",
+            f"wrdata s11_code_{code}.txt s11",
             "destroy all",
         ]
 
-    # trimmed part: gain, noise and the S11 band
+    # trimmed part: gain and noise
     lines += [
         f"alterparam code={trim_code}",
         "reset",
@@ -70,22 +85,8 @@ def ac_deck(header_text, netlist, trim_code):
         "let density = inoise_spectrum",
         'echo "input_noise $&density"',
         "print all > noise_contributions.txt",
-        "ac lin 81 2.40e9 2.48e9",
-        "let s11 = v(p1) - 1",
-        "wrdata s11_band.txt s11",
         "destroy all",
     ]
-
-    # the lower neighbour, half a step further to the capacitive side
-    if trim_code > 0:
-        lines += [
-            f"alterparam code={trim_code - 1}",
-            "reset",
-            "ac lin 81 2.40e9 2.48e9",
-            "let s11 = v(p1) - 1",
-            "wrdata s11_lower.txt s11",
-            "destroy all",
-        ]
 
     # two-port runs for mu, port 2 at OUT with the mixer load kept
     lines += [
@@ -105,6 +106,58 @@ def ac_deck(header_text, netlist, trim_code):
     return "\n".join(lines)
 
 
+def noise_deck(header_text, netlist, code):
+    """Reading at a louder tone for the detector's slope, then the carrier's and the detector's noise."""
+    period = 1 / FREQ
+    start = TONE_START + READ_DELAY
+    stop = start + READ_PERIODS * period
+    tmax = period / 64
+    lines = [circuit(header_text, netlist, code, SEARCH_TONE_DBM + SLOPE_STEP_DB), ".control", "save detp detn out",
+             f"tran {tmax:.6e} {stop:.6e} 0 {tmax:.6e}",
+             "let det = v(detp) - v(detn)",
+             f"meas tran reading avg det from={start:.6e} to={stop:.6e}",
+             'echo "louder $&reading"',
+             "destroy all",
+
+             # reset, because the tran's save list would leave .noise nothing to save
+             "reset",
+
+             # carrier at OUT
+             f"ac lin 1 {FREQ} {FREQ}",
+             "let amplitude = mag(v(out))",
+             'echo "out_per_volt $&amplitude"',
+             f"noise v(out) vs lin 1 {FREQ} {FREQ}",
+             "setplot noise1",
+             "let carrier = onoise_spectrum",
+             'echo "carrier_noise $&carrier"',
+
+             # detector output from far below 1 Hz to past its band
+             "noise v(detp,detn) vs dec 10 1e-3 1e10",
+             "setplot previous",
+             "wrdata detector_noise.txt onoise_spectrum",
+             ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def reading_noise(folder, log, reading):
+    """Reading noise density by frequency: the detector's own and the carrier's, converted by the slope."""
+    louder = tagged(log, "louder")[None]
+    amplitude = tagged(log, "out_per_volt")[None] * emf_amplitude(SEARCH_TONE_DBM) / 2
+    slope = (louder - reading) / (amplitude * (10 ** (SLOPE_STEP_DB / 20) - 1))
+    carrier = tagged(log, "carrier_noise")[None]
+    freq, own = noisy.read_spectrum(folder / "detector_noise.txt")
+    converted = noisy.carrier_density(carrier, slope)
+    print(f"out_amplitude_mv = {amplitude * 1e3:.2f}")
+    print(f"detector_slope = {slope:.4f}")
+    print(f"carrier_noise_nv = {carrier * 1e9:.3f}")
+    print(f"converted_noise_nv = {converted * 1e9:.3f}")
+    return freq, np.sqrt(own**2 + converted**2)
+
+
+def s11_band(path):
+    """Worst S11 in dB over the band, and its frequency, from one code's sweep."""
+    freq, vectors = ngspice.read_wrdata(path, ["s11"])
+    return rf.worst_s11_db(freq, vectors["s11"])
 
 
 def check_repeat(header_text, netlist, folder, readings, code):
@@ -149,9 +202,6 @@ def noise_shares(text):
 
 
 
-
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -190,13 +240,12 @@ def main():
     print(f"rb_noise_pct = {100 * shares['r.xdut.xcore.xrb']:.2f}")
     print(f"rb_nf_cost_db = {-10 * math.log10(1 - shares['r.xdut.xcore.xrb']):.3f}")
     print(f"gate_coil_noise_pct = {100 * shares['r.xlg.r1']:.2f}")
-    freq, vectors = ngspice.read_wrdata(folder / "s11_band.txt", ["s11"])
-    worst, at = rf.worst_s11_db(freq, vectors["s11"])
-    print(f"s11_db = {worst:.4f}")
-    print(f"s11_worst_ghz = {at / 1e9:.4f}")
+    bands = [s11_band(folder / f"s11_code_{one}.txt") for one in CODES]
+    print("worst S11 by code: " + " ".join(f"{worst:.2f}" for worst, _ in bands))
+    print(f"s11_db = {bands[code][0]:.4f}")
+    print(f"s11_worst_ghz = {bands[code][1] / 1e9:.4f}")
     if code > 0:
-        freq, vectors = ngspice.read_wrdata(folder / "s11_lower.txt", ["s11"])
-        print(f"s11_lower_db = {rf.worst_s11_db(freq, vectors['s11'])[0]:.4f}")
+        print(f"s11_lower_db = {bands[code - 1][0]:.4f}")
     runs = []
     for name in ("port1_driven.txt", "port2_driven.txt"):
         freq, vectors = ngspice.read_wrdata(folder / name, ["v(p1)", "v(out)"])
@@ -205,6 +254,31 @@ def main():
     least = int(np.argmin(mu))
     print(f"mu_min = {mu[least]:.4f}")
     print(f"mu_min_ghz = {freq[least] / 1e9:.4f}")
+
+    # reading noise at the production conditions
+    print("reading noise at the production conditions, an estimate from .noise without the tone "
+          "because ngspice has no periodic noise analysis", flush=True)
+    log = ngspice.run(noise_deck(production, netlist, code), folder, "reading_noise", timeout=1800)
+    freq, density = reading_noise(folder, log, readings[code])
+
+    # sweeps of the search on readings with that noise, back to back at the tester's timing
+    spacing = CODE_WAIT + AVERAGE
+    count = NOISY_SWEEPS * len(CODES)
+    noise = noisy.window_series(freq, density, AVERAGE, spacing, count, NOISE_SEED)
+    picks = noisy.noisy_trims(readings, noise, SPAN_FLOOR, SHAPE_TIE)
+    print(f"noisy_tone_dbm = {SEARCH_TONE_DBM:.1f}")
+    print(f"noisy_average_us = {AVERAGE * 1e6:.3f}")
+    print(f"noisy_wait_ns = {CODE_WAIT * 1e9:.0f}")
+    print(f"noisy_tie_uv = {SHAPE_TIE * 1e6:.1f}")
+    print(f"noisy_floor_mv = {SPAN_FLOOR * 1e3:.2f}")
+    print(f"noisy_sweeps = {NOISY_SWEEPS}")
+    print(f"noisy_seed = {NOISE_SEED}")
+    print(f"reading_sigma_uv = {noisy.window_sigma(freq, density, AVERAGE, spacing, count) * 1e6:.2f}")
+    print(f"drawn_sigma_uv = {np.std(noise) * 1e6:.2f}")
+    tally = {pick: picks.count(pick) for pick in sorted(set(picks), key=lambda one: -1 if one is None else one)}
+    print("noisy picks: " + ", ".join(f"{'refused' if pick is None else pick} {number}" for pick, number in tally.items()))
+    for name, value in noisy.figures(picks, best, [worst for worst, _ in bands]).items():
+        print(f"{name} = {value:.3f}")
     print(f"cpu_s = {time.process_time() - started + children_cpu():.1f}")
 
 
