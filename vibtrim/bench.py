@@ -48,9 +48,9 @@ def header(path, temp=None, vdd=None):
     return text
 
 
-def circuit(header_text, netlist, code):
+def circuit(header_text, netlist, code, tone_dbm=TONE_DBM):
     """Deck body shared by every analysis: same devices in the same order, so a mismatch draw repeats."""
-    emf = emf_amplitude(TONE_DBM)
+    emf = emf_amplitude(tone_dbm)
     return f"""vibtrim command bench
 {header_text}
 .include {netlist}
