@@ -12,87 +12,28 @@ from pathlib import Path
 
 import numpy as np
 
-from vibtrim import ngspice, rf, trim
+from vibtrim import noisy, ngspice, rf, trim
+from vibtrim.bench import (CODES, FREQ, PRODUCTION_TEMP, PRODUCTION_VDD, READ_DELAY, READ_PERIODS,
+                           SOURCE_OHMS, TONE_START, circuit, emf_amplitude, header, reading_budget,
+                           readings_by_code, tagged)
 
-ROOT = Path(__file__).resolve().parent.parent
-FREQ = 2.44e9
-TONE_DBM = -30.0
-SOURCE_OHMS = 50.0
-PRODUCTION_TEMP = 27.0
-PRODUCTION_VDD = 1.8
-CODES = range(16)
-
-# Tester timing, in seconds from the tone's start
-TONE_START = 1e-9
-READ_DELAY = 30e-9
-READ_PERIODS = 8
-
-# Least span of a real sweep. The detector reads about 105 mV at -30 dBm at
-# typical, and the gain moves by about 0.5 dB over the bank, so a live sweep
-# spans over 10 mV.
+# Least span of a real sweep. On the schematic a live sweep at -30 dBm spans
+# 40 mV or more at every corner.
 SPAN_FLOOR = 2e-3
-# Readings within this step are taken as equal when the curve's shape is judged
-SHAPE_TIE = 20e-6
-# Gain error that a reading may carry, a third of the step between codes near the peak
-BUDGET_DB = 0.003
+# Readings within this step are taken as equal when the curve's shape is judged.
+# It sits above the 80 uV rms difference that noise leaves between neighbouring
+# 10 us readings, and below the 0.3 mV step beside the peak at the fast corners.
+SHAPE_TIE = 100e-6
 
-COIL_GATE = 23.6e-9
-COIL_SOURCE = 0.05e-9
-COIL_DRAIN = 6e-9
+# Tester's search settings, with the wait after a code change from the code-step bench
+SEARCH_TONE_DBM = -30.0
+AVERAGE = 10e-6
+CODE_WAIT = 30e-9
 
-
-def emf_amplitude(dbm, ohms=SOURCE_OHMS):
-    """Peak EMF of a source that delivers `dbm` into a matched load."""
-    watts = 1e-3 * 10 ** (dbm / 10)
-    return 2 * math.sqrt(2 * ohms * watts)
-
-
-def header(path, temp=None, vdd=None):
-    """The corner's header, optionally at another temperature and supply."""
-    text = Path(path).read_text()
-    if temp is not None:
-        text, count = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp}", text)
-        if count != 1:
-            raise ValueError(f"header {path} has {count} .temp lines, expected 1")
-    if vdd is not None:
-        text, count = re.subn(r"(?m)^\.param vdd=\S+", f".param vdd={vdd}", text)
-        if count != 1:
-            raise ValueError(f"header {path} has {count} vdd parameters, expected 1")
-    return text
-
-
-def circuit(header_text, netlist, code):
-    """Deck body shared by every analysis: same devices in the same order, so a mismatch draw repeats."""
-    emf = emf_amplitude(TONE_DBM)
-    return f"""vibtrim trimmed bench
-{header_text}
-.include {netlist}
-.include {ROOT}/netlist/vibtrim.spice
-.include {ROOT}/netlist/coil.spice
-.include {ROOT}/netlist/mixer_load.spice
-.options reltol=1e-5 abstol=1e-13 vntol=1e-8 chgtol=1e-18 method=gear
-.param code={code}
-.param tone_emf={emf}
-.param port2_ohms=1e12
-
-vdd vdd 0 {{vdd}}
-iref vdd iref 100u
-vb3 b3 0 {{vdd*floor(code/8)}}
-vb2 b2 0 {{vdd*(floor(code/4)-2*floor(code/8))}}
-vb1 b1 0 {{vdd*(floor(code/2)-2*floor(code/4))}}
-vb0 b0 0 {{vdd*(code-2*floor(code/2))}}
-
-vs emf 0 dc 0 ac 2 sin(0 {{tone_emf}} {FREQ} {TONE_START})
-rs emf p1 {SOURCE_OHMS}
-xlg p1 rfin coil l={COIL_GATE}
-xls src 0 coil l={COIL_SOURCE}
-xld vdd drn coil l={COIL_DRAIN}
-
-xdut rfin src drn out detp detn b3 b2 b1 b0 iref vdd 0 vibtrim
-xload out 0 mixer_load
-vp2 emf2 0 dc 0 ac 0
-rp2 emf2 out {{port2_ohms}}
-"""
+# Noisy sweeps
+NOISY_SWEEPS = 8192
+NOISE_SEED = 1
+SLOPE_STEP_DB = 1.0
 
 
 def search_deck(header_text, netlist, codes=tuple(reversed(CODES)), tmax_factor=1.0):
@@ -100,7 +41,7 @@ def search_deck(header_text, netlist, codes=tuple(reversed(CODES)), tmax_factor=
     start = TONE_START + READ_DELAY
     stop = start + READ_PERIODS * period
     tmax = period / 64 * tmax_factor
-    lines = [circuit(header_text, netlist, codes[0]), ".control", "save detp detn"]
+    lines = [circuit(header_text, netlist, codes[0], SEARCH_TONE_DBM), ".control", "save detp detn"]
     for code in codes:
         lines += [
             f"alterparam code={code}",
@@ -118,7 +59,7 @@ def search_deck(header_text, netlist, codes=tuple(reversed(CODES)), tmax_factor=
 def ac_deck(header_text, netlist, trim_code):
     lines = [circuit(header_text, netlist, trim_code), ".control", "save p1 out"]
 
-    # gain of every code
+    # gain and S11 band of every code, for the picks of the noisy sweeps
     for code in CODES:
         lines += [
             f"alterparam code={code}",
@@ -126,10 +67,13 @@ def ac_deck(header_text, netlist, trim_code):
             f"ac lin 1 {FREQ} {FREQ}",
             "let gain = db(v(out))",
             f'echo "gain {code} $&gain"',
+            "ac lin 81 2.40e9 2.48e9",
+            "let s11 = v(p1) - 1",
+            f"wrdata s11_code_{code}.txt s11",
             "destroy all",
         ]
 
-    # trimmed part: gain, noise and the S11 band
+    # trimmed part: gain and noise
     lines += [
         f"alterparam code={trim_code}",
         "reset",
@@ -141,22 +85,8 @@ def ac_deck(header_text, netlist, trim_code):
         "let density = inoise_spectrum",
         'echo "input_noise $&density"',
         "print all > noise_contributions.txt",
-        "ac lin 81 2.40e9 2.48e9",
-        "let s11 = v(p1) - 1",
-        "wrdata s11_band.txt s11",
         "destroy all",
     ]
-
-    # the lower neighbour, half a step further to the capacitive side
-    if trim_code > 0:
-        lines += [
-            f"alterparam code={trim_code - 1}",
-            "reset",
-            "ac lin 81 2.40e9 2.48e9",
-            "let s11 = v(p1) - 1",
-            "wrdata s11_lower.txt s11",
-            "destroy all",
-        ]
 
     # two-port runs for mu, port 2 at OUT with the mixer load kept
     lines += [
@@ -176,11 +106,58 @@ def ac_deck(header_text, netlist, trim_code):
     return "\n".join(lines)
 
 
-def reading_budget(readings, code):
-    """One third of the reading step between the first and second codes beside the peak, on the flatter side."""
-    steps = [readings[code + 1] - readings[code + 2] if code + 2 < len(readings) else math.inf,
-             readings[code - 1] - readings[code - 2] if code >= 2 else math.inf]
-    return min(steps) / 3
+def noise_deck(header_text, netlist, code):
+    """Reading at a louder tone for the detector's slope, then the carrier's and the detector's noise."""
+    period = 1 / FREQ
+    start = TONE_START + READ_DELAY
+    stop = start + READ_PERIODS * period
+    tmax = period / 64
+    lines = [circuit(header_text, netlist, code, SEARCH_TONE_DBM + SLOPE_STEP_DB), ".control", "save detp detn out",
+             f"tran {tmax:.6e} {stop:.6e} 0 {tmax:.6e}",
+             "let det = v(detp) - v(detn)",
+             f"meas tran reading avg det from={start:.6e} to={stop:.6e}",
+             'echo "louder $&reading"',
+             "destroy all",
+
+             # reset, because the tran's save list would leave .noise nothing to save
+             "reset",
+
+             # carrier at OUT
+             f"ac lin 1 {FREQ} {FREQ}",
+             "let amplitude = mag(v(out))",
+             'echo "out_per_volt $&amplitude"',
+             f"noise v(out) vs lin 1 {FREQ} {FREQ}",
+             "setplot noise1",
+             "let carrier = onoise_spectrum",
+             'echo "carrier_noise $&carrier"',
+
+             # detector output from far below 1 Hz to past its band
+             "noise v(detp,detn) vs dec 10 1e-3 1e10",
+             "setplot previous",
+             "wrdata detector_noise.txt onoise_spectrum",
+             ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def reading_noise(folder, log, reading):
+    """Reading noise density by frequency: the detector's own and the carrier's, converted by the slope."""
+    louder = tagged(log, "louder")[None]
+    amplitude = tagged(log, "out_per_volt")[None] * emf_amplitude(SEARCH_TONE_DBM) / 2
+    slope = (louder - reading) / (amplitude * (10 ** (SLOPE_STEP_DB / 20) - 1))
+    carrier = tagged(log, "carrier_noise")[None]
+    freq, own = noisy.read_spectrum(folder / "detector_noise.txt")
+    converted = noisy.carrier_density(carrier, slope)
+    print(f"out_amplitude_mv = {amplitude * 1e3:.2f}")
+    print(f"detector_slope = {slope:.4f}")
+    print(f"carrier_noise_nv = {carrier * 1e9:.3f}")
+    print(f"converted_noise_nv = {converted * 1e9:.3f}")
+    return freq, np.sqrt(own**2 + converted**2)
+
+
+def s11_band(path):
+    """Worst S11 in dB over the band, and its frequency, from one code's sweep."""
+    freq, vectors = ngspice.read_wrdata(path, ["s11"])
+    return rf.worst_s11_db(freq, vectors["s11"])
 
 
 def check_repeat(header_text, netlist, folder, readings, code):
@@ -222,29 +199,7 @@ def noise_shares(text):
     return shares
 
 
-def tagged(log, tag):
-    """Values echoed as 'tag key value' or 'tag value'."""
-    found = {}
-    for match in re.finditer(rf"(?m)^{tag}(?: (\d+))? (\S+)\s*$", log):
-        key = int(match.group(1)) if match.group(1) else None
-        found[key] = float(match.group(2))
-    if not found:
-        raise ValueError(f"the simulation printed no '{tag}' lines")
-    return found
 
-
-def readings_by_code(log, tag, codes=CODES):
-    """Values echoed under `tag` for each of `codes`, in that order."""
-    found = tagged(log, tag)
-    missing = [code for code in codes if code not in found]
-    if missing:
-        raise ValueError(f"no {tag} for codes {missing}")
-    return [found[code] for code in codes]
-
-
-def gain_budget(reading, budget_db=BUDGET_DB):
-    """Reading change for `budget_db` of gain, as the reading goes with the square of the amplitude."""
-    return reading * (10 ** (2 * budget_db / 20) - 1)
 
 
 def main():
@@ -273,7 +228,7 @@ def main():
     print("AC, noise and two-port runs at the corner", flush=True)
     log = ngspice.run(ac_deck(header(header_path), netlist, code), folder, "measure", timeout=1800)
     gains = readings_by_code(log, "gain")
-    best = int(np.argmax(gains))
+    best = trim.first_maximum(gains)
     print("gain by code: " + " ".join(f"{value:.3f}" for value in gains))
     print(f"code_max_gain = {best}")
     print(f"code_error_lsb = {abs(code - best)}")
@@ -285,13 +240,12 @@ def main():
     print(f"rb_noise_pct = {100 * shares['r.xdut.xcore.xrb']:.2f}")
     print(f"rb_nf_cost_db = {-10 * math.log10(1 - shares['r.xdut.xcore.xrb']):.3f}")
     print(f"gate_coil_noise_pct = {100 * shares['r.xlg.r1']:.2f}")
-    freq, vectors = ngspice.read_wrdata(folder / "s11_band.txt", ["s11"])
-    worst, at = rf.worst_s11_db(freq, vectors["s11"])
-    print(f"s11_db = {worst:.4f}")
-    print(f"s11_worst_ghz = {at / 1e9:.4f}")
+    bands = [s11_band(folder / f"s11_code_{one}.txt") for one in CODES]
+    print("worst S11 by code: " + " ".join(f"{worst:.2f}" for worst, _ in bands))
+    print(f"s11_db = {bands[code][0]:.4f}")
+    print(f"s11_worst_ghz = {bands[code][1] / 1e9:.4f}")
     if code > 0:
-        freq, vectors = ngspice.read_wrdata(folder / "s11_lower.txt", ["s11"])
-        print(f"s11_lower_db = {rf.worst_s11_db(freq, vectors['s11'])[0]:.4f}")
+        print(f"s11_lower_db = {bands[code - 1][0]:.4f}")
     runs = []
     for name in ("port1_driven.txt", "port2_driven.txt"):
         freq, vectors = ngspice.read_wrdata(folder / name, ["v(p1)", "v(out)"])
@@ -300,6 +254,31 @@ def main():
     least = int(np.argmin(mu))
     print(f"mu_min = {mu[least]:.4f}")
     print(f"mu_min_ghz = {freq[least] / 1e9:.4f}")
+
+    # reading noise at the production conditions
+    print("reading noise at the production conditions, an estimate from .noise without the tone "
+          "because ngspice has no periodic noise analysis", flush=True)
+    log = ngspice.run(noise_deck(production, netlist, code), folder, "reading_noise", timeout=1800)
+    freq, density = reading_noise(folder, log, readings[code])
+
+    # sweeps of the search on readings with that noise, back to back at the tester's timing
+    spacing = CODE_WAIT + AVERAGE
+    count = NOISY_SWEEPS * len(CODES)
+    noise = noisy.window_series(freq, density, AVERAGE, spacing, count, NOISE_SEED)
+    picks = noisy.noisy_trims(readings, noise, SPAN_FLOOR, SHAPE_TIE)
+    print(f"noisy_tone_dbm = {SEARCH_TONE_DBM:.1f}")
+    print(f"noisy_average_us = {AVERAGE * 1e6:.3f}")
+    print(f"noisy_wait_ns = {CODE_WAIT * 1e9:.0f}")
+    print(f"noisy_tie_uv = {SHAPE_TIE * 1e6:.1f}")
+    print(f"noisy_floor_mv = {SPAN_FLOOR * 1e3:.2f}")
+    print(f"noisy_sweeps = {NOISY_SWEEPS}")
+    print(f"noisy_seed = {NOISE_SEED}")
+    print(f"reading_sigma_uv = {noisy.window_sigma(freq, density, AVERAGE, spacing, count) * 1e6:.2f}")
+    print(f"drawn_sigma_uv = {np.std(noise) * 1e6:.2f}")
+    tally = {pick: picks.count(pick) for pick in sorted(set(picks), key=lambda one: -1 if one is None else one)}
+    print("noisy picks: " + ", ".join(f"{'refused' if pick is None else pick} {number}" for pick, number in tally.items()))
+    for name, value in noisy.figures(picks, best, [worst for worst, _ in bands]).items():
+        print(f"{name} = {value:.3f}")
     print(f"cpu_s = {time.process_time() - started + children_cpu():.1f}")
 
 
