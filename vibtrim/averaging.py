@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from vibtrim import bench, ngspice
+from vibtrim import bench, ngspice, noisy
 
 # Codes in one sweep; noise slower than a sweep is a common offset and cancels
 SWEEP_CODES = 16
@@ -111,7 +111,7 @@ def main():
     # add the carrier's amplitude noise, white across the detector's band, to the detector's own
     freq, vectors = ngspice.read_wrdata(folder / "detector_noise.txt", ["onoise_spectrum"])
     own = vectors["onoise_spectrum"]
-    converted = slope * carrier
+    converted = noisy.carrier_density(carrier, slope)
     density = np.sqrt(own**2 + converted**2)
     budget = bench.gain_budget(levels[0])
     print(f"carrier_noise_nv = {carrier * 1e9:.3f}")
