@@ -205,7 +205,7 @@ proc strapped_nfet {name params x y rows bus_height {feed spine}} {
             rect m2 $cx1 $bottom_bus_high $cx2 [expr {$via_high + 0.06}]
         }
 
-        # feed stacks in the gaps that the metal2 columns leave
+        # feed stacks of two cuts in the gaps that the metal2 columns leave
         if {$feed eq "stacks"} {
             if {$column % 4 == 0} {
                 set strap_y [lindex $strap_centre 1]
@@ -214,10 +214,9 @@ proc strapped_nfet {name params x y rows bus_height {feed spine}} {
             } else {
                 continue
             }
-            via12 $cx1 [expr {$strap_y - 0.13}] $cx2 [expr {$strap_y + 0.13}]
-            via23 [expr {$cx - 0.14}] [expr {$strap_y - 0.14}] [expr {$cx + 0.14}] [expr {$strap_y + 0.14}]
-            via34 [expr {$cx - 0.16}] [expr {$strap_y - 0.16}] [expr {$cx + 0.16}] [expr {$strap_y + 0.16}]
-            rect m3 [expr {$cx - 0.3}] [expr {$strap_y - 0.22}] [expr {$cx + 0.3}] [expr {$strap_y + 0.22}]
+            via12 $cx1 [expr {$strap_y - 0.29}] $cx2 [expr {$strap_y + 0.29}]
+            via23 [expr {$cx - 0.14}] [expr {$strap_y - 0.34}] [expr {$cx + 0.14}] [expr {$strap_y + 0.34}]
+            via34 [expr {$cx - 0.16}] [expr {$strap_y - 0.36}] [expr {$cx + 0.16}] [expr {$strap_y + 0.36}]
         }
     }
     set bus_left [expr {$x - $nf * $pitch / 2.0 - 0.13}]
@@ -415,8 +414,8 @@ for {set row 2} {$row >= 0} {incr row -1} {
 }
 set src_x1 31.4
 set src_x2 32.4
-set gate_x1 28.6
-set gate_x2 29.2
+set gate_x1 24.8
+set gate_x2 26.8
 
 puts "vibtrim_core: placing the bank"
 # bit tracks
@@ -528,14 +527,18 @@ set m2_y [expr {[lindex $d1_bus 3] + $m2_ring + 0.45}]
 set m2_shape [strapped_nfet XM2 $size(M2) $m1_x $m2_y 1 1.2]
 set drn_bus [dict get $m2_shape top]
 
-# M1's gate lines on metal4, joined at the right and fed from the left
+# M1's gate lines on metal4, both fed from the left end
+# Metal4 is 47 mohm/sq, so the lines are wide: a line's fringe, not its
+# area, sets its capacitance.
 lassign [dict get $m1_shape straps] strap_top strap_bottom
-set gate_right [expr {[dict get $m1_shape ring_right] + 0.9}]
+set gate_right [expr {[dict get $m1_shape ring_right] - 0.3}]
+set gate_left [expr {$m1_x - [dict get $size(M1) nf] * 0.24 - 2.4}]
 foreach strap [list $strap_top $strap_bottom] {
-    rect m4 $gate_x1 [expr {$strap - 0.25}] $gate_right [expr {$strap + 0.25}]
+    rect m4 $gate_left [expr {$strap - 0.6}] $gate_right [expr {$strap + 0.6}]
 }
-rect m4 [expr {$gate_right - 0.5}] [expr {$strap_bottom - 0.25}] $gate_right [expr {$strap_top + 0.25}]
-rect m4 [expr {$array_x - 0.01}] [expr {$strap_y - 0.2}] [expr {$array_x + 0.39}] [expr {$strap_bottom + 0.25}]
+rect m4 $gate_left [expr {$strap_bottom - 0.6}] [expr {$gate_left + 1.6}] [expr {$strap_top + 0.6}]
+rect m4 $gate_x1 [expr {$strap_bottom - 1.5}] [expr {$gate_left + 1.6}] [expr {$strap_bottom + 0.6}]
+rect m4 [expr {$array_x - 0.01}] [expr {$strap_y - 0.2}] [expr {$array_x + 0.39}] [expr {$strap_bottom}]
 
 # SRC: M1's source bus, the bank's buses and the pin
 lassign [dict get $m1_shape bottom] sx1 sy1 sx2 sy2
@@ -622,7 +625,6 @@ rect m3 [expr {$cg_x + $m3r - 0.5}] [expr {$cg_y - 0.5}] $cg_tap [expr {$cg_y + 
 # IREF line above the capacitors, VBN rail above it
 set iref_y [expr {$cg_y + $m3h + 1.3}]
 set vbn_y [expr {$iref_y + 1.2}]
-set vbn_top [expr {$cg_y + $m3h}]
 rect m4 [expr {$vbn_end - 0.46}] [expr {$cg_y + 9.0}] [expr {$vbn_end + 0.86}] [expr {$vbn_y + 0.6}]
 via34 [expr {$vbn_end - 0.36}] [expr {$vbn_y + 0.05}] [expr {$vbn_end + 0.76}] [expr {$vbn_y + 0.55}]
 via23 [expr {$vbn_end - 0.36}] [expr {$vbn_y + 0.05}] [expr {$vbn_end + 0.76}] [expr {$vbn_y + 0.55}]
