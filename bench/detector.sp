@@ -22,13 +22,26 @@ xld vdd drn coil l=6n
 xdut rfin src drn out detp detn b3 b2 b1 b0 iref vdd 0 vibtrim
 xload out 0 mixer_load
 
+* load each output with the tester's input
+cdetp detp 0 2p
+cdetn detn 0 2p
+
 .options method=gear reltol=1e-5
 .tran 6.4p 110n 0 6.4p
-.save v(detp) v(detn)
+.save v(vdd) v(detp) v(detn)
++ @m.xdut.xdet.xm4.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xdet.xm5.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xdet.xm6.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xdet.xm7.msky130_fd_pr__pfet_01v8[vdsat]
 
 .control
 run
 let det = v(detp) - v(detn)
 wrdata detector.txt det
+
+* take each driver device's source-drain voltage above vdsat
+let follower_signal = v(detp) - @m.xdut.xdet.xm4.msky130_fd_pr__pfet_01v8[vdsat]
+let source_signal = v(vdd) - v(detp) - @m.xdut.xdet.xm5.msky130_fd_pr__pfet_01v8[vdsat]
+let follower_reference = v(detn) - @m.xdut.xdet.xm6.msky130_fd_pr__pfet_01v8[vdsat]
+let source_reference = v(vdd) - v(detn) - @m.xdut.xdet.xm7.msky130_fd_pr__pfet_01v8[vdsat]
+wrdata headroom.txt follower_signal source_signal follower_reference source_reference
 .endc
 .end
