@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from vibtrim.detector import settle_time
+from vibtrim.detector import least_headroom, settle_time
 
 
 def exponential(tau, step, start=10e-9, stop=110e-9, points=20001, offset=0.3):
@@ -49,3 +49,26 @@ def test_short_run_and_garbled_input_fail():
     with pytest.raises(ValueError):
         settle_time(time, np.full_like(time, 0.3), 10e-9)
     print("short run, NaN and dead detector refused")
+
+
+def test_headroom_is_the_least_margin_of_any_device():
+    time = np.linspace(0, 110e-9, 1001)
+    vectors = {
+        "follower_signal": np.full_like(time, 0.8),
+        "source_signal": 0.5 - 0.3 * (time > 10e-9),
+        "source_reference": np.full_like(time, 0.5),
+    }
+    least = least_headroom(vectors, ["source_signal", "source_reference"])
+    print(f"least source headroom {least * 1e3:.0f} mV")
+    assert least == pytest.approx(0.2)
+    assert least_headroom(vectors, ["follower_signal"]) == pytest.approx(0.8)
+
+
+def test_headroom_refuses_missing_or_broken_vectors():
+    vectors = {"source_signal": np.array([0.4, np.nan]), "follower_signal": np.array([])}
+    for device in ("source_signal", "follower_signal"):
+        with pytest.raises(ValueError):
+            least_headroom(vectors, [device])
+    with pytest.raises(KeyError):
+        least_headroom(vectors, ["source_reference"])
+    print("NaN, empty and missing headroom refused")

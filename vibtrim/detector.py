@@ -10,6 +10,7 @@ from vibtrim import ngspice
 TONE_START = 10e-9
 FINAL_WINDOW = 10e-9
 BAND = 0.01
+HEADROOM = ("follower_signal", "source_signal", "follower_reference", "source_reference")
 
 
 def settle_time(time, signal, start, final_window=FINAL_WINDOW, band=BAND):
@@ -49,6 +50,17 @@ def settle_time(time, signal, start, final_window=FINAL_WINDOW, band=BAND):
     return time[last + 1] - start, step
 
 
+def least_headroom(vectors, devices):
+    """Least margin over the run of the named devices, each a source-drain voltage above vdsat."""
+    margins = []
+    for device in devices:
+        values = np.asarray(vectors[device], dtype=float)
+        if values.size == 0 or not np.all(np.isfinite(values)):
+            raise ValueError(f"no finite headroom for {device}")
+        margins.append(float(values.min()))
+    return min(margins)
+
+
 def _mean(time, values):
     if time.size < 2:
         return float(values.mean())
@@ -61,6 +73,13 @@ def main():
     settle, step = settle_time(time, vectors["det"], TONE_START)
     print(f"settle_ns = {settle * 1e9:.3f}")
     print(f"step_mv = {step * 1e3:.3f}")
+
+    # Report the driver's least headroom, followers and current sources apart
+    _, margins = ngspice.read_wrdata(folder / "headroom.txt", HEADROOM)
+    followers = least_headroom(margins, [name for name in HEADROOM if name.startswith("follower")])
+    sources = least_headroom(margins, [name for name in HEADROOM if name.startswith("source")])
+    print(f"follower_headroom_mv = {followers * 1e3:.1f}")
+    print(f"source_headroom_mv = {sources * 1e3:.1f}")
 
 
 if __name__ == "__main__":
