@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: check build layout layout-picture test signoff pending centre sim codes averaging codestep gate-resistance lock
+.PHONY: check build layout layout-picture test signoff pending centre sim codes averaging codestep gate-resistance crossings lock
 
 # Build, test and sign off: the command that CI runs
 check: build layout test signoff pending
@@ -62,18 +62,25 @@ averaging:
 codestep:
 	$(SIGNOFF) sim signoff/vibtrim.toml codestep --corner $(CORNER)
 
-# Trimmed bench on the schematic with M1's estimated gate resistance in series with its gate.
-# The kit's model has none, so this run stands in for it.
-GATE_OHMS ?= 0.9
-gate-resistance:
-	mkdir -p build/gate_resistance
-	cp netlist/vibtrim_buffer.spice netlist/vibtrim_detector.spice build/gate_resistance/
-	sed -e 's/^XM1 D1 GATE SRC /RGATE GATE GATE_M1 $(GATE_OHMS)\nXM1 D1 GATE_M1 SRC /' \
-		netlist/vibtrim_core.spice > build/gate_resistance/vibtrim_core.spice
-	grep -q '^RGATE GATE GATE_M1' build/gate_resistance/vibtrim_core.spice
-	sed -e 's#^schematic = .*#schematic = "build/gate_resistance/{cell}.spice"#' -e '/^layout = /d' \
+# Trimmed bench on the extracted core with M1's estimated gate resistance in series with its fingers.
+# The kit's model has none and the extraction is capacitance only, so this run stands in for it.
+GATE_OHMS ?= 1.0
+gate-resistance: layout
+	$(SIGNOFF) sim signoff/vibtrim.toml function --corner tt --samples 0 --out build/gate_resistance/extracted
+	mkdir -p build/gate_resistance/netlist
+	cp netlist/vibtrim_buffer.spice netlist/vibtrim_detector.spice build/gate_resistance/netlist/
+	sed -E -e 's/^(X[0-9]+ [^ ]+) gate ([^ ]+ VSS sky130_fd_pr__nfet_01v8 .* w=1 l=0.15)$$/\1 gate_m1 \2/' \
+		-e '/^\.subckt vibtrim_core /a RGATE gate gate_m1 $(GATE_OHMS)' \
+		build/gate_resistance/extracted/netlists/vibtrim_core.spice > build/gate_resistance/netlist/vibtrim_core.spice
+	test "$$(grep -c ' gate_m1 ' build/gate_resistance/netlist/vibtrim_core.spice)" -eq 61
+	sed -e 's#^schematic = .*#schematic = "build/gate_resistance/netlist/{cell}.spice"#' -e '/^layout = /d' \
 		signoff/vibtrim.toml > build/gate_resistance/vibtrim.toml
-	$(SIGNOFF) sim build/gate_resistance/vibtrim.toml trimmed --corner $(CORNER) --out build/gate_resistance/run
+	$(SIGNOFF) sim build/gate_resistance/vibtrim.toml trimmed --corner $(CORNER) --samples 0 --out build/gate_resistance/run
+
+# Whole-circuit benches at the four crossings of process, supply and passives; outside CI
+crossings: layout
+	$(PYTHON) -m vibtrim.crossings signoff/vibtrim.limits.toml signoff/vibtrim.toml build/crossings
+	$(SIGNOFF) sim build/crossings/vibtrim.toml function detector trimmed --samples 0 --out build/crossings/run
 
 # Copy the locked limits; never run by CI
 lock:

@@ -1,0 +1,59 @@
+# Crossing configuration
+
+import pytest
+
+from vibtrim import crossings
+
+LIMITS = '''kind = "models"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+
+[[corner]]
+name = "ss_hot"
+process = "ss"
+
+[[spec]]
+name = "power"
+figure = "function.power_mw"
+max = 13
+corners = ["tt"]
+reason = "typical only"
+about = "Supply power"
+
+[[spec]]
+name = "nf"
+figure = "trimmed.nf_db"
+max = 5
+'''
+
+
+def test_corners_replaced(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS)
+    config = tmp_path / "config.toml"
+    config.write_text('include = "signoff/vibtrim.limits.toml"\n\n[[bench]]\nname = "function"\n')
+    written = crossings.write(limits, config, tmp_path / "out")
+    text = (tmp_path / "out" / "vibtrim.limits.toml").read_text()
+    assert text.startswith('kind = "models"')
+    assert text.count("[[corner]]") == len(crossings.CROSSINGS)
+    assert 'name = "tt"' not in text and 'name = "ss_hot"' not in text
+    assert "corners = " not in text and "reason = " not in text
+    assert 'name = "nf"' in text and 'name = "power"' in text
+    assert f'include = "{tmp_path / "out" / "vibtrim.limits.toml"}"' in written.read_text()
+
+
+def test_limits_without_corners_refused():
+    with pytest.raises(ValueError):
+        crossings.without_corners('kind = "models"\n\n[[spec]]\nname = "nf"\n')
+
+
+def test_config_without_include_refused(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS)
+    config = tmp_path / "config.toml"
+    config.write_text('[[bench]]\nname = "function"\n')
+    with pytest.raises(ValueError):
+        crossings.write(limits, config, tmp_path / "out")
