@@ -71,3 +71,25 @@ through 185 fF with the bottom plate on the gate, and biases both gates from an 
 one undecoupled midpoint. The ratio of reading to noise improved 3.1 times and the mismatch offset
 fell from 66 to 23 mV (16 seeds at typical), but the noise is still over its budget, so the tester's
 averaging time stays open.
+
+Bank switch nodes loaded by long lines
+--------------------------------------
+
+The first compact drawing of the core put the bank's plates in a ring of dummies under M1, and each
+unit's switch and DC-return resistor in one of two slot rows below the array, joined to its plate's
+bottom plate by a metal2 line with jogs (one such node had 20 um2 and 100 um of perimeter on
+metal2). Extraction gave the switch nodes 2.9 to 6.0 fF to VSS, 1.1 to 1.4 fF to SRC and 0.6 to
+1.0 fF to GATE, 6.2 to 10.1 fF in all. An off unit is its plate in series with that node, so the
+bank's capacitance at GATE (an AC current into GATE at 2.44 GHz, typical) stepped by 2.30 fF per
+LSB instead of the schematic's 2.79 fF, with single steps from 1.6 to 2.8 fF. The fix draws each
+unit beside its plate. The two active rows are pulled apart, with a dummy on every plate's outer
+side, and each unit's band lies between its row and the bit tracks at the middle: the switch on
+its side under the plate's edge, its drain taken to the bottom plate by one via stack, and the
+resistor beyond it with its near head under that stack. A full unit's node now has 0.74 um2 and
+6.1 um of perimeter on metal2 and 3.7 fF in all, about 1.0 fF more than a lone plate and switch
+extract to, and the half unit's 6.3 fF (1.35 fF more than
+its plate, fixed plate and twice-wide switch). The step is 2.63 fF per LSB, single steps 2.15 to
+2.74 fF, at the same capacitance at code 0. The price is a second GATE strap on metal4, run to the
+DC block's top plate, which adds 4.7 fF to GATE. The resistors stay res_high_po: in a DC run with
+the kit's model, res_xhigh_po of the same resistance reads 75.0 kohm at -40, 27 and 85 C, so
+ngspice drops its temperature coefficient.

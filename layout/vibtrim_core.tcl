@@ -17,7 +17,7 @@ array set size {
     RQ     {w 2.85 l 5.25 nx 1}
     UNIT_CT {w 2 l 2}
     UNIT_SW {w 5 l 0.15 nf 1}
-    UNIT_RS {w 0.35 l 80 nx 8}
+    UNIT_RS {w 0.35 l 80 nx 7}
     HALF_CT {w 2 l 2}
     HALF_CP {w 2.28 l 2.28}
     HALF_SW {w 10 l 0.15 nf 1}
@@ -263,115 +263,207 @@ proc stack14 {x1 y1 x2 y2} {
     via34 $x1 $y1 $x2 $y2
 }
 
-# Bank switch and resistor slot
-# A slot holds one unit's switch and DC-return resistor, the half unit's
-# slot also its fixed plate. Row A is drawn with its head edge (resistor
-# ends, SRC bus) at the top and row B mirrored with it at the bottom, so
-# both rows turn their switch gates towards the bit tracks between them.
-# The arguments give the slot's left edge, its width, its head edge and
-# the direction into the slot (-1 down, 1 up).
-proc slot_y {head sign offset} {
-    return [expr {$head + $sign * $offset}]
+# Bank unit beside its plate
+# A unit's switch, DC-return resistor and links lie in the band between its
+# plate's row and the bit tracks at the middle of the bank. Row 1 turns its
+# band down and row 2 up; sign is the direction into the band (-1 down, 1 up)
+# and d a distance from the plate's centre into it. A full unit's switch lies
+# on its side with the drain strip under the plate's bottom-plate metal3, so
+# the SW node is the plate, one via stack, the drain strip, a short metal2
+# drop over the switch and the resistor's near head. The half unit's longer
+# switch stands upright beside its resistor, with its fixed plate over them.
+proc band {py sign d} {
+    return [expr {$py + $sign * $d}]
 }
 
-proc draw_slot {name kind xs width head sign track_y} {
-    global size
-    if {$kind eq "half"} {
-        set sw $size(HALF_SW)
-        set rs $size(HALF_RS)
-        set res_x [expr {$xs + 2.0}]
-    } else {
-        set sw $size(UNIT_SW)
-        set rs $size(UNIT_RS)
-        set res_x [expr {$xs + 3.6}]
-    }
-    set sw_w [dict get $sw w]
-    set switch_x [expr {$xs + $width - 1.6}]
+proc brect {layer x1 x2 py sign d1 d2} {
+    set a [band $py $sign $d1]
+    set b [band $py $sign $d2]
+    rect $layer $x1 [expr {min($a, $b)}] $x2 [expr {max($a, $b)}]
+}
+
+# Rows of the band, as distances from the plate's centre
+array set unit_d {
+    drain 0.95
+    gate 1.17
+    res 2.55
+    half_res 1.5
+    half_src 3.225
+}
+# The resistor's implant reaches 0.46 um past its poly at the head end and
+# 0.2 um at the far end; its head contacts start 0.08 um in from the poly.
+set res_head_rpm 0.46
+set res_far_rpm 0.2
+
+# Resistor body length from the netlist's l, as poly_res draws it
+proc res_segment {rs} {
     set nx [dict get $rs nx]
-    set end_x [expr {($nx - 1) * 0.83 / 2.0}]
-    set segment [expr {round(([dict get $rs l] + 4.29 - 0.13 * $nx) / $nx * 100.0) / 100.0}]
+    return [expr {round(([dict get $rs l] + 4.29 - 0.13 * $nx) / $nx * 100.0) / 100.0}]
+}
 
-    # resistor with its ends at the head edge
-    set res_half [expr {$segment / 2.0}]
-    set res_y [slot_y $head $sign [expr {0.6 + $res_half}]]
-    if {$sign < 0} {set orient 180} else {set orient 0}
-    poly_res ${name}_RS $rs $res_x $res_y $orient {guard 0}
-    set left_end [expr {$res_x - $end_x}]
-    set right_end [expr {$res_x + $end_x}]
-    foreach end [list $left_end $right_end] {
-        set a [slot_y $head $sign 0.8]
-        set b [slot_y $head $sign 2.56]
-        rect viali [expr {$end - 0.085}] [expr {min($a, $b)}] [expr {$end + 0.085}] [expr {max($a, $b)}]
-        set a [slot_y $head $sign 0.74]
-        set b [slot_y $head $sign 2.62]
-        rect m1 [expr {$end - 0.145}] [expr {min($a, $b)}] [expr {$end + 0.145}] [expr {max($a, $b)}]
-    }
-
-    # switch with its gate contact away from the head edge
-    set ring [expr {$sw_w / 2.0 + 0.715}]
-    set sw_y [slot_y $head $sign [expr {0.3 + $ring}]]
-    if {$sign < 0} {
-        nfet ${name}_SW $sw $switch_x $sw_y {guard 1 topc 0 botc 1}
-    } else {
-        nfet ${name}_SW $sw $switch_x $sw_y {guard 1 topc 1 botc 0}
-    }
-
-    # SW link from the resistor to the switch drain
-    set a [slot_y $head $sign 1.2]
-    set b [slot_y $head $sign 1.6]
-    if {$sign > 0} {
-        set link_left [expr {$xs + 1.4}]
-    } elseif {$kind eq "half"} {
-        set link_left [expr {$xs + 2.4}]
-    } else {
-        set link_left [expr {$right_end - 0.145}]
-    }
-    rect m1 $link_left [expr {min($a, $b)}] [expr {$switch_x - 0.105}] [expr {max($a, $b)}]
-
-    # SRC from the resistor and the switch source up to the bus
-    set a [slot_y $head $sign -0.9]
-    set b [slot_y $head $sign 2.62]
-    rect m1 [expr {$left_end - 0.145}] [expr {min($a, $b)}] [expr {$left_end + 0.145}] [expr {max($a, $b)}]
-    set b [slot_y $head $sign 1.0]
-    rect m1 [expr {$switch_x + 0.105}] [expr {min($a, $b)}] [expr {$switch_x + 0.335}] [expr {max($a, $b)}]
-    set bus [slot_y $head $sign -0.7]
-    foreach cx [list $left_end [expr {$switch_x + 0.22}]] {
-        via12 [expr {$cx - 0.13}] [expr {$bus - 0.13}] [expr {$cx + 0.13}] [expr {$bus + 0.13}]
-        via23 [expr {$cx - 0.14}] [expr {$bus - 0.14}] [expr {$cx + 0.14}] [expr {$bus + 0.14}]
-    }
-
-    # switch gate to its bit track
-    set pad [slot_y $head $sign [expr {0.3 + $ring + $sw_w / 2.0 + 0.12}]]
-    if {$sign < 0} {
-        set gx $switch_x
-        rect m1 [expr {$gx - 0.145}] [expr {$track_y - 0.19}] [expr {$gx + 0.145}] $pad
-    } else {
-        set gx [expr {$switch_x + 0.6}]
-        set turn [slot_y $head $sign [expr {0.3 + 2.0 * $ring + 0.17}]]
-        rect m1 [expr {$switch_x - 0.145}] $pad [expr {$switch_x + 0.145}] [expr {$turn + 0.29}]
-        rect m1 [expr {$switch_x - 0.145}] $turn [expr {$gx + 0.145}] [expr {$turn + 0.29}]
-        rect m1 [expr {$gx - 0.145}] $turn [expr {$gx + 0.145}] [expr {$track_y + 0.19}]
-    }
-    via12 [expr {$gx - 0.13}] [expr {$track_y - 0.13}] [expr {$gx + 0.13}] [expr {$track_y + 0.13}]
-    via23 [expr {$gx - 0.14}] [expr {$track_y - 0.14}] [expr {$gx + 0.14}] [expr {$track_y + 0.14}]
-
-    # fixed plate of the half unit on the SRC bus, its top plate to SW
+# Far edge of a unit's band from its plate's centre
+proc band_depth {kind} {
+    global size unit_d res_head_rpm res_far_rpm
     if {$kind eq "half"} {
-        if {$sign > 0} {error "the half unit is drawn in row A only"}
-        set cp $size(HALF_CP)
-        set cp_x [expr {$xs + 6.3}]
-        set cp_y [slot_y $head $sign 2.2]
-        mim ${name}_CP $cp $cp_x $cp_y
-        rect m3 [expr {$cp_x - 1.5}] [slot_y $head $sign 1.0] [expr {$cp_x + 1.2}] [slot_y $head $sign -0.4]
-        set sx [expr {$xs + 2.62}]
-        set sy [slot_y $head $sign 1.4]
-        via12 [expr {$sx - 0.13}] [expr {$sy - 0.13}] [expr {$sx + 0.13}] [expr {$sy + 0.13}]
-        via23 [expr {$sx - 0.14}] [expr {$sy - 0.14}] [expr {$sx + 0.14}] [expr {$sy + 0.14}]
-        via34 [expr {$sx - 0.16}] [expr {$sy - 0.16}] [expr {$sx + 0.16}] [expr {$sy + 0.16}]
-        rect m3 [expr {$sx - 0.3}] [expr {$sy - 0.22}] [expr {$sx + 0.3}] [expr {$sy + 0.22}]
-        rect m4 [expr {$sx - 0.22}] [expr {$sy - 0.22}] [expr {$cp_x - 1.3}] [expr {$sy + 0.22}]
+        set start $unit_d(half_res)
+        set rs $size(HALF_RS)
+    } else {
+        set start $unit_d(res)
+        set rs $size(UNIT_RS)
     }
-    return [list [expr {$xs + 1.7}] [expr {$xs + $width - 2.85}]]
+    return [expr {$start + $res_head_rpm + [res_segment $rs] + $res_far_rpm}]
+}
+
+# Resistor with its first head towards the plate and on the right; returns
+# the head x values (left, right) and the d of the poly's near and far ends.
+# A snake of even nx has both heads at the near end, one of odd nx its left
+# head at the far end.
+proc unit_res {name rs rc py sign start} {
+    global res_head_rpm
+    set segment [res_segment $rs]
+    set near [expr {$start + $res_head_rpm}]
+    if {$sign < 0} {set orient 180} else {set orient h}
+    poly_res $name $rs $rc [band $py $sign [expr {$near + $segment / 2.0}]] $orient {guard 0}
+    set end_x [expr {([dict get $rs nx] - 1) * 0.83 / 2.0}]
+    return [list [expr {$rc - $end_x}] [expr {$rc + $end_x}] $near [expr {$near + $segment}]]
+}
+
+# li to metal1 contact on a resistor head, 0.1 um in from the poly's end
+proc head_contact {hx py sign near} {
+    set a [band $py $sign [expr {$near + 0.1}]]
+    set b [band $py $sign [expr {$near + 0.27}]]
+    mcon [expr {$hx - 0.085}] [expr {min($a, $b)}] [expr {$hx + 0.085}] [expr {max($a, $b)}]
+    return [expr {$near + 0.185}]
+}
+
+# Via stack from metal1 up to top (m2, m3 or m4) centred at x, d. Metal1
+# and metal2 reach further across (or, with along, along) d for via1's end rule.
+proc unit_stack {x py sign d {top m3} {reach across}} {
+    if {$reach eq "across"} {
+        set rx 0.19
+        set rd 0.13
+    } else {
+        set rx 0.13
+        set rd 0.19
+    }
+    brect via1 [expr {$x - 0.13}] [expr {$x + 0.13}] $py $sign [expr {$d - 0.13}] [expr {$d + 0.13}]
+    brect m1 [expr {$x - $rx}] [expr {$x + $rx}] $py $sign [expr {$d - $rd}] [expr {$d + $rd}]
+    brect m2 [expr {$x - $rx}] [expr {$x + $rx}] $py $sign [expr {$d - $rd}] [expr {$d + $rd}]
+    if {$top eq "m2"} return
+    brect via2 [expr {$x - 0.14}] [expr {$x + 0.14}] $py $sign [expr {$d - 0.14}] [expr {$d + 0.14}]
+    brect m2 [expr {$x - 0.19}] [expr {$x + 0.19}] $py $sign [expr {$d - 0.19}] [expr {$d + 0.19}]
+    brect m3 [expr {$x - 0.19}] [expr {$x + 0.19}] $py $sign [expr {$d - 0.19}] [expr {$d + 0.19}]
+    if {$top eq "m3"} return
+    brect via3 [expr {$x - 0.16}] [expr {$x + 0.16}] $py $sign [expr {$d - 0.16}] [expr {$d + 0.16}]
+    brect m3 [expr {$x - 0.25}] [expr {$x + 0.25}] $py $sign [expr {$d - 0.25}] [expr {$d + 0.25}]
+    brect m4 [expr {$x - 0.22}] [expr {$x + 0.22}] $py $sign [expr {$d - 0.22}] [expr {$d + 0.22}]
+}
+
+# Draw one unit beside the plate at px, py. Returns the x and d of the
+# switch gate's metal2 line, which the caller runs to the bit track, and the
+# x and d of the metal2 end that the caller joins to the SRC bus.
+proc draw_unit {name kind px py sign} {
+    global size unit_d
+    if {$kind eq "half"} {
+        return [draw_half $name $px $py $sign]
+    }
+    set sw $size(UNIT_SW)
+    set d_drain $unit_d(drain)
+    set d_gate $unit_d(gate)
+    set d_source [expr {2 * $d_gate - $d_drain}]
+
+    # switch on its side, gate contact at its right end
+    set xs [expr {$px - 0.5}]
+    device ${name}_SW sky130_fd_pr__nfet_01v8 [concat $sw {guard 1 topc 1 botc 0}] \
+        $xs [band $py $sign $d_gate] 90
+    set strip_left [expr {$xs - [dict get $sw w] / 2.0 - 0.155}]
+
+    # drain to the plate's bottom metal3, between its top plate and its via3
+    set dx [expr {$px + 1.55}]
+    unit_stack $dx $py $sign $d_drain
+
+    # resistor beyond the switch, its near head under the drain stack
+    set end_x [expr {([dict get $size(UNIT_RS) nx] - 1) * 0.83 / 2.0}]
+    lassign [unit_res ${name}_RS $size(UNIT_RS) [expr {$dx - $end_x}] $py $sign $unit_d(res)] \
+        src_head sw_head near far
+    set head_d [head_contact $sw_head $py $sign $near]
+    unit_stack $sw_head $py $sign $head_d m2
+    brect m2 [expr {$dx - 0.13}] [expr {$dx + 0.13}] $py $sign $d_drain $head_d
+
+    # far head to the SRC bus by the bit tracks, and the source strip round
+    # the switch's left end and down over the resistor to the same stack, so
+    # that no SRC metal crosses the SW drop
+    set far_d [expr {$far - 0.25}]
+    head_contact $src_head $py $sign [expr {$far_d - 0.185}]
+    unit_stack $src_head $py $sign $far_d
+    brect m1 [expr {$src_head - 0.19}] [expr {$strip_left + 0.05}] $py $sign \
+        [expr {$d_source - 0.115}] [expr {$d_source + 0.115}]
+    unit_stack $src_head $py $sign $d_source m2
+    brect m2 [expr {$src_head - 0.13}] [expr {$src_head + 0.13}] $py $sign $d_source $far_d
+
+    # gate contact out to a via clear of the drain stack
+    set gx [expr {$px + 2.8}]
+    set pad [expr {$xs + 2.505}]
+    brect m1 $pad [expr {$gx + 0.19}] $py $sign [expr {$d_gate - 0.145}] [expr {$d_gate + 0.145}]
+    unit_stack $gx $py $sign $d_gate m2
+    return [list $gx $d_gate [list $src_head $far_d]]
+}
+
+# The half unit: upright switch, resistor to its left, fixed plate over them
+# high in the band, clear of the plates' bottom metal3 and of every via2.
+proc draw_half {name px py sign} {
+    global size unit_d
+    if {$sign < 0} {error "the half unit is drawn in row 2 only"}
+    set sw $size(HALF_SW)
+    set w [dict get $sw w]
+    set xs [expr {$px + 1.1}]
+    set d_diff 0.6
+    set d_sw [expr {$d_diff + $w / 2.0 + 0.155}]
+    nfet ${name}_SW $sw $xs [band $py $sign $d_sw] {guard 1 topc 1 botc 0}
+    set drain [expr {$xs - 0.22}]
+    set source [expr {$xs + 0.22}]
+
+    # drain to the plate's bottom metal3
+    unit_stack $drain $py $sign 0.8 m3 along
+
+    # resistor left of the switch, its right head joined to the drain on metal1
+    set rs $size(HALF_RS)
+    set end_x [expr {([dict get $rs nx] - 1) * 0.83 / 2.0}]
+    set rpm_half [expr {$end_x + 0.175 + 0.46}]
+    set rc [expr {$xs - 1.055 - 0.4 - $rpm_half}]
+    lassign [unit_res ${name}_RS $rs $rc $py $sign $unit_d(half_res)] src_head sw_head near far
+    set head_d [head_contact $sw_head $py $sign $near]
+    brect m1 [expr {$sw_head - 0.115}] [expr {$drain + 0.115}] $py $sign [expr {$head_d - 0.13}] [expr {$head_d + 0.13}]
+
+    # source strip and the other head joined on metal2 over the drain strip;
+    # the caller runs a metal2 line from the head to the SRC bus
+    set src_d $unit_d(half_src)
+    head_contact $src_head $py $sign [expr {$src_d - 0.185}]
+    unit_stack $src_head $py $sign $src_d m2
+    unit_stack $source $py $sign $src_d m2 along
+    brect m2 [expr {$src_head - 0.13}] [expr {$source + 0.13}] $py $sign [expr {$src_d - 0.13}] [expr {$src_d + 0.13}]
+
+    # fixed plate over the switch and resistor, its bottom metal3 1.2 um
+    # clear of the unit plate's (capm.2b): its top plate joins the unit
+    # plate's bottom-plate metal4 on a short metal4 bar, and a via2 outside
+    # its capm takes its bottom plate down to the SRC line on metal2
+    set cp $size(HALF_CP)
+    set cp_w [dict get $cp w]
+    set cp_x [expr {$px + 0.3}]
+    set d_cp [expr {1.2 + 1.2 + $cp_w / 2.0 + 0.2 + 0.05}]
+    device ${name}_CP sky130_fd_pr__cap_mim_m3_1 $cp $cp_x [band $py $sign $d_cp] 180
+    brect m4 [expr {$px + 1.43}] [expr {$px + 1.91}] $py $sign 1.0 [expr {$d_cp - 0.8}]
+    set cp_bottom [expr {$cp_x - 1.81}]
+    set a [band $py $sign [expr {$src_d - 0.14}]]
+    set b [band $py $sign [expr {$src_d + 0.14}]]
+    via23 [expr {$cp_bottom - 0.14}] [expr {min($a, $b)}] [expr {$cp_bottom + 0.14}] [expr {max($a, $b)}]
+
+    # gate contact at the far end
+    set d_gate [expr {$d_diff + $w + 0.275}]
+    set d_via [expr {$d_gate + 0.16}]
+    brect m1 [expr {$xs - 0.145}] [expr {$xs + 0.145}] $py $sign [expr {$d_gate - 0.1}] [expr {$d_via + 0.13}]
+    unit_stack $xs $py $sign $d_via m2
+    return [list $xs $d_via [list $src_head $src_d]]
 }
 
 # Build the top cell
@@ -379,62 +471,54 @@ cellname create vibtrim_core
 load vibtrim_core
 
 # Bank geometry
-# Row 2 of the plan (lower active row) is served by slot row A, row 1 by B.
+# The plates keep a grid of equal pitch, with rows 1 and 2 (the active rows)
+# pulled apart to hold both bands and the bit tracks between them, so that
+# every active plate has a dummy on its outer side and its own switch on its
+# inner side. The top dummy row keeps its place, from which M1 is placed.
 set rows [llength $bank_plan]
 set columns [llength [lindex $bank_plan 0]]
 set bank_left 33.0
-set unit_width 9.8
-set half_width 12.2
-set slot_x {}
-set x $bank_left
-for {set column 1} {$column < $columns - 1} {incr column} {
-    lappend slot_x $x
-    set width $unit_width
-    foreach row $bank_plan {
-        if {[lindex $row $column] eq "0"} {set width $half_width}
-    }
-    lappend slot_width $width
-    set x [expr {$x + $width}]
-}
-set bank_right $x
+set bank_right 74.6
 set core_right [expr {$bank_right + 1.0}]
-set array_x [expr {($bank_left + $bank_right) / 2.0}]
-set plate_pitch_x 5.1
+set array_x 53.8
+set plate_pitch_x 7.5
 set plate_pitch_y 3.6
-set slot_height 12.0
-set head_b 2.6
-set track_base [expr {$head_b + $slot_height + 0.3}]
 set track_pitch 0.75
-set head_a [expr {$track_base + 3 * $track_pitch + 0.4 + 0.3 + $slot_height}]
-set jog_base [expr {$head_a + 1.5}]
-set jog_pitch 0.7
-set row_y [dict create 3 [expr {$head_a + 4.0}]]
-for {set row 2} {$row >= 0} {incr row -1} {
-    dict set row_y $row [expr {[dict get $row_y [expr {$row + 1}]] + $plate_pitch_y}]
-}
-set src_x1 31.4
-set src_x2 32.4
+set track_margin 0.45
+set track_order {1 3 2 0}
+set row_y [dict create 0 44.65]
+dict set row_y 1 [expr {[dict get $row_y 0] - $plate_pitch_y}]
+set track_top [expr {[dict get $row_y 1] - [band_depth unit] - $track_margin}]
+set track_bottom [expr {$track_top - ([llength $track_order] - 1) * $track_pitch - 0.4}]
+dict set row_y 2 [expr {$track_bottom - $track_margin - [band_depth unit]}]
+dict set row_y 3 [expr {[dict get $row_y 2] - $plate_pitch_y}]
+# GATE straps on the outer side of each active row; strap_y is the upper one
+set strap_y [expr {[dict get $row_y 1] + $plate_pitch_y / 2.0}]
+set strap_low [expr {[dict get $row_y 2] - $plate_pitch_y / 2.0}]
+# SRC line 1.2 um clear of the dummies' bottom plates (capm.2b) and 1.34 um
+# of their capm (capm.11)
+set src_x1 30.4
+set src_x2 31.4
 set gate_x1 24.8
 set gate_x2 26.8
 
 puts "vibtrim_core: placing the bank"
 # bit tracks
-foreach bit {0 1 2 3} {
-    set low [expr {$track_base + $bit * $track_pitch}]
-    set track($bit) [expr {$low + 0.2}]
-    rect m3 $bank_left $low $core_right [expr {$low + 0.4}]
-    pin B$bit m3 [expr {$core_right - 1.0}] $low $core_right [expr {$low + 0.4}]
+set index 0
+foreach bit $track_order {
+    set high [expr {$track_top - $index * $track_pitch}]
+    set track($bit) [expr {$high - 0.2}]
+    rect m3 $bank_left [expr {$high - 0.4}] $core_right $high
+    pin B$bit m3 [expr {$core_right - 1.0}] [expr {$high - 0.4}] $core_right $high
+    incr index
 }
 
-# SRC buses of both slot rows
-rect m3 $src_x1 [expr {$head_a + 0.3}] [expr {$bank_right - 0.5}] [expr {$head_a + 1.1}]
-rect m3 $src_x1 [expr {$head_b - 1.1}] [expr {$bank_right - 0.5}] [expr {$head_b - 0.3}]
-
-# plates, switches and resistors
-set lines {}
+# plates and units
 set unit_count 0
+set src_ends {}
 for {set row 0} {$row < $rows} {incr row} {
     set py [dict get $row_y $row]
+    set sign [expr {$row == 1 ? -1 : 1}]
     for {set column 0} {$column < $columns} {incr column} {
         set px [expr {$array_x + ($column - ($columns - 1) / 2.0) * $plate_pitch_x}]
         set bit [lindex $bank_plan $row $column]
@@ -444,76 +528,66 @@ for {set row 0} {$row < $rows} {incr row} {
             rect m4 [expr {$px - 0.2}] [expr {$py - 0.3}] [expr {$px + 1.6}] [expr {$py + 0.3}]
             continue
         }
-        set slot [expr {$column - 1}]
-        set xs [lindex $slot_x $slot]
-        set width [lindex $slot_width $slot]
         set kind [expr {$bit eq "0" ? "half" : "unit"}]
-        if {$row == 2} {
-            set lanes [draw_slot XU_${row}_${column} $kind $xs $width $head_a -1 $track($bit)]
-            set target [lindex $lanes 1]
-            set source [expr {$px + 0.85}]
-            lappend lines [list $source $py $target [expr {$head_a - 1.4}]]
-        } else {
-            set lanes [draw_slot XU_${row}_${column} $kind $xs $width $head_b 1 $track($bit)]
-            set target [lindex $lanes 0]
-            set source [expr {$px - 0.6}]
-            # step aside between the rows, clear of the lower plate's via
-            set step [expr {$py - $plate_pitch_y / 2.0}]
-            rect m2 [expr {$px + 0.65}] [expr {$step - 0.2}] [expr {$px + 1.05}] $py
-            rect m2 [expr {$source - 0.2}] [expr {$step - 0.2}] [expr {$px + 1.05}] [expr {$step + 0.2}]
-            lappend lines [list $source $step $target [expr {$head_b + 1.4}]]
-        }
-        via23 [expr {$px + 0.65}] [expr {$py - 0.2}] [expr {$px + 1.05}] [expr {$py + 0.2}]
-
-        # top plate to the GATE strap between the active rows
-        set strap_y [expr {[dict get $row_y 2] + $plate_pitch_y / 2.0}]
-        rect m4 [expr {$px - 1.3}] [expr {min($py, $strap_y)}] [expr {$px - 0.2}] [expr {max($py, $strap_y)}]
+        lassign [draw_unit XU_${row}_${column} $kind $px $py $sign] gx gd src_end
+        # switch gate to its bit track
+        set a [band $py $sign $gd]
+        set b $track($bit)
+        rect m2 [expr {$gx - 0.1}] [expr {min($a, $b)}] [expr {$gx + 0.1}] [expr {max($a, $b)}]
+        via23 [expr {$gx - 0.14}] [expr {$b - 0.14}] [expr {$gx + 0.14}] [expr {$b + 0.14}]
+        # top plate to the GATE strap on the row's outer side
+        set strap [band $py $sign [expr {-$plate_pitch_y / 2.0}]]
+        rect m4 [expr {$px - 1.3}] [expr {min($py, $strap)}] [expr {$px - 0.2}] [expr {max($py, $strap)}]
+        dict lappend src_ends $row $src_end
         incr unit_count
     }
 }
 puts "vibtrim_core: bank of $unit_count units in a ring of dummies"
 
-# SW lines from the plates to the slots
-# Lines that move left take the higher jogs from the left, lines that move
-# right from the right, so that no two of them cross on metal2.
-set left_lines [lsort -real -index 0 [lmap line $lines {expr {[lindex $line 2] < [lindex $line 0] ? $line : [continue]}}]]
-set right_lines [lsort -real -decreasing -index 0 [lmap line $lines {expr {[lindex $line 2] >= [lindex $line 0] ? $line : [continue]}}]]
-set level [expr {[llength $lines] - 1}]
-foreach line [concat $left_lines $right_lines] {
-    lassign $line source start target end
-    set jog [expr {$jog_base + $level * $jog_pitch}]
-    rect m2 [expr {$source - 0.2}] $jog [expr {$source + 0.2}] $start
-    rect m2 [expr {min($source, $target) - 0.2}] $jog [expr {max($source, $target) + 0.2}] [expr {$jog + 0.4}]
-    rect m2 [expr {$target - 0.2}] [expr {min($end, $jog)}] [expr {$target + 0.2}] [expr {max($end, $jog + 0.4)}]
-    via12 [expr {$target - 0.13}] [expr {$end - 0.13}] [expr {$target + 0.13}] [expr {$end + 0.13}]
-    incr level -1
+# SRC buses by the bit tracks, from the SRC line at the left, over the
+# resistors' far heads; a unit whose metal2 ends elsewhere (the half unit)
+# runs it to the bus
+set bus_d [expr {[band_depth unit] - $res_far_rpm - 0.25}]
+foreach row {1 2} {
+    set sign [expr {$row == 1 ? -1 : 1}]
+    set py [dict get $row_y $row]
+    set right [tcl::mathfunc::max {*}[lmap end [dict get $src_ends $row] {lindex $end 0}]]
+    brect m3 $src_x1 [expr {$right + 0.19}] $py $sign [expr {$bus_d - 0.3}] [expr {$bus_d + 0.25}]
+    foreach end [dict get $src_ends $row] {
+        lassign $end x d
+        if {abs($d - $bus_d) < 0.01} continue
+        brect m2 [expr {$x - 0.13}] [expr {$x + 0.13}] $py $sign $d $bus_d
+        unit_stack $x $py $sign $bus_d
+    }
 }
 
-# GATE strap, and its feed up the centre between two columns
-set strap_y [expr {[dict get $row_y 2] + $plate_pitch_y / 2.0}]
+# GATE straps: the upper one meets the riser to M1's gate lines, the lower
+# one runs left onto the metal4 top plate of the lower DC-block capacitor
+# (GATE from y 1.7 um up, under the gate line's x), which costs 1.5 fF less
+# than a riser up the middle of the bank past both bands.
 set first_x [expr {$array_x - ($columns - 3) / 2.0 * $plate_pitch_x}]
 set last_x [expr {$array_x + ($columns - 3) / 2.0 * $plate_pitch_x}]
 rect m4 [expr {$first_x - 1.3}] [expr {$strap_y - 0.2}] [expr {$last_x - 0.2}] [expr {$strap_y + 0.2}]
+rect m4 $gate_x1 [expr {$strap_low - 0.2}] [expr {$last_x - 0.2}] [expr {$strap_low + 0.2}]
 
-# dummy plates joined on metal3 and tapped
-for {set column 0} {$column < $columns - 1} {incr column} {
-    set px [expr {$array_x + ($column - ($columns - 1) / 2.0) * $plate_pitch_x}]
-    foreach row [list 0 [expr {$rows - 1}]] {
-        set py [dict get $row_y $row]
+# dummy plates joined on metal3 and tapped, the upper ring's part (row 0
+# and the end columns' row 1) and the lower one's apart. Each tap sits
+# between the first two plates, 1.34 um clear of their capm (capm.11).
+set left_plate [expr {$array_x - ($columns - 1) / 2.0 * $plate_pitch_x}]
+foreach {outer inner} {0 1 3 2} {
+    set py [dict get $row_y $outer]
+    set py_inner [dict get $row_y $inner]
+    for {set column 0} {$column < $columns - 1} {incr column} {
+        set px [expr {$left_plate + $column * $plate_pitch_x}]
         rect m3 [expr {$px + 1.8}] [expr {$py - 0.6}] [expr {$px + $plate_pitch_x - 1.8}] [expr {$py + 0.6}]
     }
-}
-foreach column [list 0 [expr {$columns - 1}]] {
-    set px [expr {$array_x + ($column - ($columns - 1) / 2.0) * $plate_pitch_x}]
-    for {set row 0} {$row < $rows - 1} {incr row} {
-        set py [dict get $row_y $row]
-        rect m3 [expr {$px - 0.6}] [expr {$py - $plate_pitch_y + 1.0}] [expr {$px + 0.6}] [expr {$py - 1.0}]
+    foreach column [list 0 [expr {$columns - 1}]] {
+        set px [expr {$left_plate + $column * $plate_pitch_x}]
+        rect m3 [expr {$px - 0.6}] [expr {min($py, $py_inner) + 1.0}] \
+            [expr {$px + 0.6}] [expr {max($py, $py_inner) - 1.0}]
     }
+    vss_tap [expr {$left_plate + 1.93 + 0.32}] [expr {$py - 1.0}] m3
 }
-set left_plate [expr {$array_x - ($columns - 1) / 2.0 * $plate_pitch_x}]
-set tap_y [expr {[dict get $row_y 1] - 1.0}]
-vss_tap [expr {$left_plate - 5.2}] $tap_y m3
-rect m3 [expr {$left_plate - 3.4}] [expr {$tap_y + 0.5}] [expr {$left_plate - 1.5}] [expr {$tap_y + 1.5}]
 
 puts "vibtrim_core: drawing the input device and cascode"
 set m1_x $array_x
