@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: check build layout layout-picture test signoff pending centre sim codes averaging codestep gate-resistance crossings lock
+.PHONY: check build layout layout-picture test signoff pending centre sim codes averaging codestep bank-unit gate-resistance crossings lock
 
 # Build, test and sign off: the command that CI runs
 check: build layout test signoff pending
@@ -61,6 +61,23 @@ averaging:
 
 codestep:
 	$(SIGNOFF) sim signoff/vibtrim.toml codestep --corner $(CORNER)
+
+# One full and one half bank unit in AC at typical, run by ngspice directly. The deck includes
+# kit_tt.spice, written here with the same model files and settings as signoff's header.
+KIT_MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined
+KIT_TT := continuous/parameters_fet_tt continuous/parameters_res_nom continuous/parameters_cap_nom \
+	continuous/models_global continuous/models_fet continuous/models_bjt continuous/models_diodes \
+	continuous/models_resistors continuous/models_capacitors corners/tt corners/tt/specialized_cells \
+	rescap/res_typical__cap_typical rescap/res_typical__cap_typical__lin
+bank-unit:
+	mkdir -p build/bank_unit
+	printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' 'set ngbehavior=hsa' \
+		"setcs sourcepath = ( \$$sourcepath '$(CURDIR)' )" > build/bank_unit/.spiceinit
+	{ echo '.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1'; \
+		for model in $(KIT_TT); do echo ".include $(KIT_MODELS)/$$model.spice"; done; \
+		echo '.temp 27'; echo '.param vdd=1.8'; } > build/bank_unit/kit_tt.spice
+	cd build/bank_unit && ngspice -b $(CURDIR)/bench/bank_unit.sp 2>&1 | tee bank_unit.log
+	! grep -q -i -E "error|warning: .*not found" build/bank_unit/bank_unit.log
 
 # Trimmed bench on the extracted core with M1's estimated gate resistance in series with its fingers.
 # The kit's model has none and the extraction is capacitance only, so this run stands in for it.

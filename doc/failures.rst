@@ -93,3 +93,41 @@ its plate, fixed plate and twice-wide switch). The step is 2.63 fF per LSB, sing
 DC block's top plate, which adds 4.7 fF to GATE. The resistors stay res_high_po: in a DC run with
 the kit's model, res_xhigh_po of the same resistance reads 75.0 kohm at -40, 27 and 85 C, so
 ngspice drops its temperature coefficient.
+
+Trim code spread by small bank plates
+-------------------------------------
+
+The bank's units first used 2 um by 2 um MIM plates. The kit gives cap_mim_m3_1 an area capacitance
+that moves by 11.5% between its cap corners and an edge term dw of 0.15 um that moves by 0.095 um,
+and on so small a plate the two add up to about +22% at cap_high and -19% at cap_low. In a study on
+an emulated extraction of the core, the code of maximum gain spread over 10 to 11 codes between high
+and low passives, which leaves no room for two spare codes at each end of the 16. The same study
+gave about 7 codes with plates of 2.4 um by 2.4 um, because the step then grows against the bank's
+fixed capacitance.
+
+The fix draws every bank plate, dummies included, at 2.4 um by 2.4 um. Against the larger plate a
+5 um switch's on-resistance reads 3.0% of the plate's reactance, so the full unit's switch is 5.5 um
+(2.7%). The half unit keeps its 2.4 um plate, and its fixed plate (2.6 um by 2.6 um), switch
+(11.02 um) and DC return (39.95 um) are sized again so that both of its steps are half a full
+unit's within 1%. The one-unit AC run (`make bank-unit`, 2.44 GHz, typical) gives:
+
+====== ======== ========= ======== ========= ========== =========
+Unit   C on     C off     C step   G on      G off      G step
+====== ======== ========= ======== ========= ========== =========
+Full   12.99 fF 4.32 fF   8.67 fF  5.454 uS  5.623 uS   -0.170 uS
+Half   13.00 fF 8.67 fF   4.33 fF  2.714 uS  2.799 uS   -0.085 uS
+====== ======== ========= ======== ========= ========== =========
+
+The schematic's step is 4.34 fF per LSB instead of 2.80 fF. Note that an off unit is now lossier
+than an on unit by only 0.17 uS, against 1.59 uS with the 2 um plate, because the on unit's loss
+grows with the square of its plate's capacitance. The half unit's loss step is that small difference halved, so
+0.01 um on its switch moves it by almost 2%.
+
+The drawing keeps each switch beside its plate. The plate pitch is 7.5 um across and 4.0 um down,
+every row of the bands moves 0.2 um out with the plate's edge, and the rows below the top dummy row
+move down by up to 1.2 um, so the core stays 75.6 um by 110.9 um. On the extracted core (typical) a full unit's switch node
+reads 4.1 to 4.2 fF and the half unit's 7.1 fF, against 3.7 and 6.3 fF before. The bank's
+capacitance at GATE steps by 4.12 fF per LSB (single steps 3.53 to 4.30 fF), and code 0 reads
+234.6 fF instead of 225.0 fF. The core bench gives an NF of 4.68 dB at ss_hot, against 4.51 dB with
+the 2 um plates. In both layouts the whole circuit's gain peaks at code 0 at typical on the
+extracted core, so the input loop must be centred again before the trim rows can be judged.

@@ -15,13 +15,13 @@ array set size {
     RB     {w 0.35 l 26 nx 1}
     RT     {w 0.35 l 5 nx 1}
     RQ     {w 2.85 l 5.25 nx 1}
-    UNIT_CT {w 2 l 2}
-    UNIT_SW {w 5 l 0.15 nf 1}
+    UNIT_CT {w 2.4 l 2.4}
+    UNIT_SW {w 5.5 l 0.15 nf 1}
     UNIT_RS {w 0.35 l 80 nx 7}
-    HALF_CT {w 2 l 2}
-    HALF_CP {w 2.28 l 2.28}
-    HALF_SW {w 10 l 0.15 nf 1}
-    HALF_RS {w 0.35 l 40 nx 4}
+    HALF_CT {w 2.4 l 2.4}
+    HALF_CP {w 2.6 l 2.6}
+    HALF_SW {w 11.02 l 0.15 nf 1}
+    HALF_RS {w 0.35 l 39.95 nx 4}
 }
 
 # Bank array, top row first
@@ -284,11 +284,11 @@ proc brect {layer x1 x2 py sign d1 d2} {
 
 # Rows of the band, as distances from the plate's centre
 array set unit_d {
-    drain 0.95
-    gate 1.17
-    res 2.55
-    half_res 1.5
-    half_src 3.225
+    drain 1.15
+    gate 1.37
+    res 2.75
+    half_res 1.7
+    half_src 3.425
 }
 # The resistor's implant reaches 0.46 um past its poly at the head end and
 # 0.2 um at the far end; its head contacts start 0.08 um in from the poly.
@@ -373,13 +373,13 @@ proc draw_unit {name kind px py sign} {
     set d_source [expr {2 * $d_gate - $d_drain}]
 
     # switch on its side, gate contact at its right end
-    set xs [expr {$px - 0.5}]
+    set xs [expr {$px - 0.55}]
     device ${name}_SW sky130_fd_pr__nfet_01v8 [concat $sw {guard 1 topc 1 botc 0}] \
         $xs [band $py $sign $d_gate] 90
     set strip_left [expr {$xs - [dict get $sw w] / 2.0 - 0.155}]
 
     # drain to the plate's bottom metal3, between its top plate and its via3
-    set dx [expr {$px + 1.55}]
+    set dx [expr {$px + 1.75}]
     unit_stack $dx $py $sign $d_drain
 
     # resistor beyond the switch, its near head under the drain stack
@@ -402,8 +402,8 @@ proc draw_unit {name kind px py sign} {
     brect m2 [expr {$src_head - 0.13}] [expr {$src_head + 0.13}] $py $sign $d_source $far_d
 
     # gate contact out to a via clear of the drain stack
-    set gx [expr {$px + 2.8}]
-    set pad [expr {$xs + 2.505}]
+    set gx [expr {$px + 3.0}]
+    set pad [expr {$xs + [dict get $sw w] / 2.0 + 0.005}]
     brect m1 $pad [expr {$gx + 0.19}] $py $sign [expr {$d_gate - 0.145}] [expr {$d_gate + 0.145}]
     unit_stack $gx $py $sign $d_gate m2
     return [list $gx $d_gate [list $src_head $far_d]]
@@ -416,8 +416,8 @@ proc draw_half {name px py sign} {
     if {$sign < 0} {error "the half unit is drawn in row 2 only"}
     set sw $size(HALF_SW)
     set w [dict get $sw w]
-    set xs [expr {$px + 1.1}]
-    set d_diff 0.6
+    set xs [expr {$px + 1.3}]
+    set d_diff 0.8
     set d_sw [expr {$d_diff + $w / 2.0 + 0.155}]
     nfet ${name}_SW $sw $xs [band $py $sign $d_sw] {guard 1 topc 1 botc 0}
     set drain [expr {$xs - 0.22}]
@@ -449,11 +449,12 @@ proc draw_half {name px py sign} {
     # its capm takes its bottom plate down to the SRC line on metal2
     set cp $size(HALF_CP)
     set cp_w [dict get $cp w]
-    set cp_x [expr {$px + 0.3}]
-    set d_cp [expr {1.2 + 1.2 + $cp_w / 2.0 + 0.2 + 0.05}]
+    set cp_x [expr {$px + 0.5}]
+    set ct_w [dict get $size(HALF_CT) w]
+    set d_cp [expr {$ct_w / 2.0 + 0.2 + 1.2 + $cp_w / 2.0 + 0.2 + 0.05}]
     device ${name}_CP sky130_fd_pr__cap_mim_m3_1 $cp $cp_x [band $py $sign $d_cp] 180
-    brect m4 [expr {$px + 1.43}] [expr {$px + 1.91}] $py $sign 1.0 [expr {$d_cp - 0.8}]
-    set cp_bottom [expr {$cp_x - 1.81}]
+    brect m4 [expr {$px + 1.63}] [expr {$px + 2.11}] $py $sign 1.2 [expr {$d_cp - 0.8}]
+    set cp_bottom [expr {$cp_x - $cp_w / 2.0 - 0.67}]
     set a [band $py $sign [expr {$src_d - 0.14}]]
     set b [band $py $sign [expr {$src_d + 0.14}]]
     via23 [expr {$cp_bottom - 0.14}] [expr {min($a, $b)}] [expr {$cp_bottom + 0.14}] [expr {max($a, $b)}]
@@ -482,7 +483,7 @@ set bank_right 74.6
 set core_right [expr {$bank_right + 1.0}]
 set array_x 53.8
 set plate_pitch_x 7.5
-set plate_pitch_y 3.6
+set plate_pitch_y 4.0
 set track_pitch 0.75
 set track_margin 0.45
 set track_order {1 3 2 0}
@@ -525,7 +526,7 @@ for {set row 0} {$row < $rows} {incr row} {
         mim XC_${row}_${column} $size(UNIT_CT) $px $py
         if {$bit eq "D"} {
             # dummy: top plate to bottom plate
-            rect m4 [expr {$px - 0.2}] [expr {$py - 0.3}] [expr {$px + 1.6}] [expr {$py + 0.3}]
+            rect m4 [expr {$px - 0.2}] [expr {$py - 0.3}] [expr {$px + 1.8}] [expr {$py + 0.3}]
             continue
         }
         set kind [expr {$bit eq "0" ? "half" : "unit"}]
@@ -572,7 +573,8 @@ rect m4 $gate_x1 [expr {$strap_low - 0.2}] [expr {$last_x - 0.2}] [expr {$strap_
 
 # dummy plates joined on metal3 and tapped, the upper ring's part (row 0
 # and the end columns' row 1) and the lower one's apart. Each tap sits
-# between the first two plates, 1.34 um clear of their capm (capm.11).
+# midway between the first two plates' capm, at least 1.34 um from each
+# (capm.11).
 set left_plate [expr {$array_x - ($columns - 1) / 2.0 * $plate_pitch_x}]
 foreach {outer inner} {0 1 3 2} {
     set py [dict get $row_y $outer]
@@ -586,7 +588,7 @@ foreach {outer inner} {0 1 3 2} {
         rect m3 [expr {$px - 0.6}] [expr {min($py, $py_inner) + 1.0}] \
             [expr {$px + 0.6}] [expr {max($py, $py_inner) - 1.0}]
     }
-    vss_tap [expr {$left_plate + 1.93 + 0.32}] [expr {$py - 1.0}] m3
+    vss_tap [expr {$left_plate + $plate_pitch_x / 2.0 - 1.73}] [expr {$py - 1.0}] m3
 }
 
 puts "vibtrim_core: drawing the input device and cascode"

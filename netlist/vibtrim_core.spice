@@ -59,25 +59,28 @@ XU3d GATE SRC B3 VSS vibtrim_bank_unit
 .ends vibtrim_core
 
 * bank unit
-* One minimum MIM plate switched to SRC gives a 5.4 fF step, two LSBs.
+* A 2.4 um plate switched to SRC gives an 8.67 fF step, two LSBs of 4.34 fF. Plates of 2 um
+* spread the code of maximum gain too far over the MIM corners for the bank's 16 codes.
 .subckt vibtrim_bank_unit GATE SRC BIT VSS
-XCT GATE SW sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-* 5 um keeps Ron under 3% of the plate's reactance
-XSW SW BIT SRC VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XCT GATE SW sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+* 5.5 um keeps Ron at 2.7% of the plate's reactance, where 5 um reads 3.0%
+XSW SW BIT SRC VSS sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
 * DC return, 75 kohm drains the node in under a nanosecond
-* It also makes an off unit lossier than an on unit. The loss then falls as the code rises,
-* which moves the gain peak about two codes towards resonance, where S11 is better.
+* It also makes an off unit lossier than an on unit, by 0.17 uS. The loss then falls as the code rises,
+* which moves the gain peak towards resonance, where S11 is better.
 XRS SW SRC VSS sky130_fd_pr__res_high_po w=0.35 l=80
 .ends vibtrim_bank_unit
 
 * bank half unit
 * A fixed plate across the switch halves the step, because the kit draws no plate small enough for one LSB.
 .subckt vibtrim_bank_half GATE SRC BIT VSS
-XCT GATE SW sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-* 2.28 um sets the capacitance step to half a full unit's
-XCP SW SRC sky130_fd_pr__cap_mim_m3_1 w=2.28 l=2.28
-* 10 um and 38 kohm set the loss step to half a full unit's; the gain curve is flat enough
-* at its peak that an unweighted loss step shows as a false maximum at every odd code
-XSW SW BIT SRC VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRS SW SRC VSS sky130_fd_pr__res_high_po w=0.35 l=40
+XCT GATE SW sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+* 2.6 um sets the capacitance step to half a full unit's
+XCP SW SRC sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+* 11.02 um and 39.95 um set the loss step to half a full unit's. The gain curve is flat enough
+* at its peak that an unweighted loss step shows as a false maximum at every odd code.
+* The loss step is the small difference of the on and off losses, so 0.01 um on the
+* switch moves it by almost 2%.
+XSW SW BIT SRC VSS sky130_fd_pr__nfet_01v8 w=11.02 l=0.15 nf=1 ad=3.1958 as=3.1958 pd=22.62 ps=22.62
+XRS SW SRC VSS sky130_fd_pr__res_high_po w=0.35 l=39.95
 .ends vibtrim_bank_half

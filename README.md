@@ -47,7 +47,7 @@ make check                              # build, pytest, signoff run on every co
 make sim BENCH=trimmed CORNER=ss_hot    # one bench at one corner while you design
 ```
 
-`make centre` prints the first-order centre study of the input loop, and `make codes` runs the AC sweep of all 16 codes at typical.
+`make centre` prints the first-order centre study of the input loop, and `make codes` runs the AC sweep of all 16 codes at typical. `make bank-unit` prints the capacitance and loss steps of one full and one half bank unit at 2.44 GHz and typical.
 
 ## Sign-off
 
