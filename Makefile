@@ -64,7 +64,7 @@ codestep:
 
 # Trimmed bench on the schematic with M1's estimated gate resistance in series with its gate.
 # The kit's model has none, so this run stands in for it.
-GATE_OHMS ?= 0.9
+GATE_OHMS ?= 2.0
 gate-resistance:
 	mkdir -p build/gate_resistance
 	cp netlist/vibtrim_buffer.spice netlist/vibtrim_detector.spice build/gate_resistance/

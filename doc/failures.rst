@@ -71,3 +71,22 @@ through 185 fF with the bottom plate on the gate, and biases both gates from an 
 one undecoupled midpoint. The ratio of reading to noise improved 3.1 times and the mismatch offset
 fell from 66 to 23 mV (16 seeds at typical), but the noise is still over its budget, so the tester's
 averaging time stays open.
+
+Drain and source columns over the gate straps
+---------------------------------------------
+
+The first drawing of M1 was one device of 60 fingers. Its drain and source columns rose and fell
+on metal2 across the metal1 gate straps at both finger ends, and the metal4 feed stacks stood
+between those columns. Each crossing couples about 0.15 fF. With the gate lines cut from the bank
+and the DC block, a capacitance-only extraction of the core gave M1's gate network 21.6 fF to VSS,
+12.3 fF to SRC and 12.3 fF to D1, where Miller multiplies the last. The extracted core's noise
+figure (``core_nf``) read 4.49 dB at ss_hot.
+
+M1 is now three segments of 20 fingers. Over the diffusion, D1 runs on a metal2 rail along the
+middle of the fingers and SRC on a rail along their lower edge, and both leave through the gaps
+between segments, so no drain or source metal crosses a strap. Each strap is fed from metal4 by
+via stacks at its two ends, and the metal1 strap sits on the outer row of poly contacts. The gate
+network now has 19.9 fF to VSS, 10.8 fF to SRC and 6.1 fF to D1, and ``core_nf`` reads 4.32 dB at
+ss_hot. Most of what is left belongs to the poly straps at both finger ends, about 10 fF to VSS.
+The hand estimate of the gate resistance is 2.0 ohm. A single row of poly contacts takes 1.3 fF
+more off VSS but raises it to 2.4 ohm.

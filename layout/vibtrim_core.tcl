@@ -33,7 +33,8 @@ set bank_plan {
     {D D D D D D}
 }
 
-# Gate strap rows of contacts at each end of M1's fingers
+# M1 in segments, and its rows of gate contacts at each finger end
+set m1_segments 3
 set m1_strap_rows 2
 
 # Finger pitch of the generator at each gate length
@@ -132,11 +133,9 @@ proc mim_shape {w} {
 # The generator alternates the gate contacts between the finger ends when
 # l is under 0.26 um, so a poly strap with its own rows of contacts is drawn
 # across every finger end. Even diffusion columns (drain) rise on metal2 to
-# the top bus and odd ones (source) fall to the bottom bus.
-# A spine feed joins both metal1 straps on a metal1 spine at the right. A
-# stack feed drops metal4 onto each strap through via stacks in the gaps
-# between the metal2 columns, so the straps carry no current along their length.
-proc strapped_nfet {name params x y rows bus_height {feed spine}} {
+# the top bus and odd ones (source) fall to the bottom bus. Both metal1
+# straps join on a metal1 spine at the right.
+proc strapped_nfet {name params x y rows bus_height} {
     global finger_pitch
     set w [dict get $params w]
     set nf [dict get $params nf]
@@ -153,14 +152,8 @@ proc strapped_nfet {name params x y rows bus_height {feed spine}} {
     set ring_right [expr {$x + $nf * $pitch / 2.0 + $edge}]
     set spine_left [expr {$ring_right + 0.3}]
     set spine_right [expr {$spine_left + 0.6}]
-    if {$feed eq "spine"} {
-        set m1_right $spine_right
-    } else {
-        set m1_right $strap_right
-    }
 
     # gate straps at both ends
-    set strap_centre {}
     foreach side {1 -1} {
         set inner [expr {$y + $side * ($half_w + 0.075)}]
         set outer [expr {$y + $side * ($half_w + 0.78 + 0.34 * ($rows - 1))}]
@@ -177,14 +170,11 @@ proc strapped_nfet {name params x y rows bus_height {feed spine}} {
         set y2 [expr {max($li_near, $li_far)}]
         rect li $strap_left $y1 $strap_right $y2
         rect viali [expr {$strap_left + 0.1}] $y1 [expr {$strap_right - 0.1}] $y2
-        rect m1 $strap_left [expr {$y1 - 0.06}] $m1_right [expr {$y2 + 0.06}]
-        lappend strap_centre [expr {($y1 + $y2) / 2.0}]
+        rect m1 $strap_left [expr {$y1 - 0.06}] $spine_right [expr {$y2 + 0.06}]
     }
     set gate_low [expr {$y - $half_w - 0.76 - 0.34 * ($rows - 1)}]
     set gate_high [expr {$y + $half_w + 0.76 + 0.34 * ($rows - 1)}]
-    if {$feed eq "spine"} {
-        rect m1 $spine_left $gate_low $spine_right $gate_high
-    }
+    rect m1 $spine_left $gate_low $spine_right $gate_high
 
     # drain and source columns to their buses
     set top_bus_low [expr {$y + $ring + 0.45}]
@@ -204,20 +194,6 @@ proc strapped_nfet {name params x y rows bus_height {feed spine}} {
         } else {
             rect m2 $cx1 $bottom_bus_high $cx2 [expr {$via_high + 0.06}]
         }
-
-        # feed stacks of two cuts in the gaps that the metal2 columns leave
-        if {$feed eq "stacks"} {
-            if {$column % 4 == 0} {
-                set strap_y [lindex $strap_centre 1]
-            } elseif {$column % 4 == 1 && $column < $nf} {
-                set strap_y [lindex $strap_centre 0]
-            } else {
-                continue
-            }
-            via12 $cx1 [expr {$strap_y - 0.29}] $cx2 [expr {$strap_y + 0.29}]
-            via23 [expr {$cx - 0.14}] [expr {$strap_y - 0.34}] [expr {$cx + 0.14}] [expr {$strap_y + 0.34}]
-            via34 [expr {$cx - 0.16}] [expr {$strap_y - 0.36}] [expr {$cx + 0.16}] [expr {$strap_y + 0.36}]
-        }
     }
     set bus_left [expr {$x - $nf * $pitch / 2.0 - 0.13}]
     set bus_right [expr {$x + $nf * $pitch / 2.0 + 0.13}]
@@ -227,8 +203,128 @@ proc strapped_nfet {name params x y rows bus_height {feed spine}} {
         top [list $bus_left $top_bus_low $bus_right $top_bus_high] \
         bottom [list $bus_left $bottom_bus_low $bus_right $bottom_bus_high] \
         gate [list $spine_left $gate_low $spine_right $gate_high] \
-        straps $strap_centre ring_right $ring_right \
+        ring_right $ring_right \
         ring_top [expr {$y + $ring}] ring_bottom [expr {$y - $ring}]]
+}
+
+# Strap, stack and guard ring offsets from the diffusion edge of M1
+# The first row of poly contacts is as near the diffusion as licon.14 allows.
+# Mcon and the metal1 strap sit on the outer row (on li one row out when
+# there is a single row), away from the metal1 of the diffusion columns,
+# because sidewall coupling there reaches D1 and SRC.
+proc railed_geometry {rows} {
+    set near 0.19
+    set reach [expr {$near + 0.17 + 0.34 * ($rows - 1)}]
+    set mcon [expr {$near + 0.34 * max(1, $rows - 1)}]
+    set stack [expr {$mcon - 0.03 + 0.2}]
+    set ring [expr {0.5 + max($reach + 0.355, $stack + 0.52)}]
+    return [dict create near $near reach $reach mcon $mcon stack $stack ring $ring]
+}
+
+# Input device in segments with rails over the diffusion
+# Over every finger D1 runs on a metal2 rail along the middle and SRC on a
+# rail along the lower diffusion edge. D1 rises to the top bus and SRC falls
+# to the bottom bus in the gaps between segments, SRC also at both ends, so
+# no drain or source metal crosses a gate strap. Each strap is fed from
+# metal4 at both its ends, where the stacks face only the risers.
+proc railed_nfet {name params x y segments rows top_bus bottom_bus} {
+    global finger_pitch
+    set nf [expr {[dict get $params nf] / $segments}]
+    set pitch $finger_pitch([dict get $params l])
+    set edge [expr {[dict get $params w] / 2.0}]
+    set geometry [railed_geometry $rows]
+    dict with geometry {}
+    set span [expr {$nf * $pitch}]
+
+    # half a gap holds a strap end, a stack, its spacing and half an SRC riser
+    set half_gap 2.25
+    set step [expr {$span + 2.0 * $half_gap}]
+    set device [list nf $nf guard 1 full_metal 0 gtc 0 gbc 0 min_allc 0 topc 0 botc 0 \
+        viagate 0 viasrc 0 viadrn 0 set_x_to_guard [expr {$half_gap - 0.145}] \
+        set_y_to_guard [expr {$ring - $edge - 0.13}]]
+
+    lassign $top_bus top_gap top_height
+    lassign $bottom_bus bottom_gap bottom_height
+    set top_bus_low [expr {$y + $ring + 0.085 + $top_gap}]
+    set top_bus_high [expr {$top_bus_low + $top_height}]
+    set bottom_bus_high [expr {$y - $ring - 0.085 - $bottom_gap}]
+    set bottom_bus_low [expr {$bottom_bus_high - $bottom_height}]
+    set first_x [expr {$x - ($segments - 1) / 2.0 * $step}]
+    set left_end [expr {$first_x - $span / 2.0 - $half_gap}]
+    set right_end [expr {$left_end + $segments * $step}]
+
+    # D1 and SRC rails along the whole device
+    rect m2 [expr {$left_end + $half_gap}] [expr {$y - 0.13}] [expr {$right_end - $half_gap}] [expr {$y + 0.13}]
+    rect m2 [expr {$left_end - 0.41}] [expr {$y - 0.53}] [expr {$right_end + 0.41}] [expr {$y - 0.27}]
+
+    for {set segment 0} {$segment < $segments} {incr segment} {
+        set sx [expr {$first_x + $segment * $step}]
+        set taps [list glc [expr {$segment == 0}] grc [expr {$segment == $segments - 1}]]
+        nfet ${name}_$segment $params $sx $y [concat $device $taps]
+        set strap_left [expr {$sx - $span / 2.0 - 0.06}]
+        set strap_right [expr {$sx + $span / 2.0 + 0.06}]
+
+        # gate straps at both finger ends
+        foreach side {1 -1} {
+            set inner [expr {$y + $side * ($edge + 0.075)}]
+            set outer [expr {$y + $side * ($edge + $reach + 0.08)}]
+            rect poly $strap_left [expr {min($inner, $outer)}] $strap_right [expr {max($inner, $outer)}]
+            for {set row 0} {$row < $rows} {incr row} {
+                set a [expr {$y + $side * ($edge + $near + 0.34 * $row)}]
+                set b [expr {$a + $side * 0.17}]
+                rect pc [expr {$strap_left + 0.08}] [expr {min($a, $b)}] [expr {$strap_right - 0.08}] [expr {max($a, $b)}]
+            }
+            set a [expr {$y + $side * ($edge + $near)}]
+            set b [expr {$y + $side * ($edge + max($reach, $mcon + 0.17))}]
+            rect li $strap_left [expr {min($a, $b)}] $strap_right [expr {max($a, $b)}]
+            set a [expr {$y + $side * ($edge + $mcon)}]
+            set b [expr {$a + $side * 0.17}]
+            rect viali [expr {$strap_left + 0.1}] [expr {min($a, $b)}] [expr {$strap_right - 0.1}] [expr {max($a, $b)}]
+
+            # metal1 strap and a stack of six cuts at each end
+            set ys [expr {$y + $side * ($edge + $stack)}]
+            set left_stack [expr {$strap_left - 0.76}]
+            set right_stack [expr {$strap_right + 0.76}]
+            rect m1 [expr {$left_stack - 0.62}] [expr {$ys - 0.2}] [expr {$right_stack + 0.62}] [expr {$ys + 0.2}]
+            foreach cx [list $left_stack $right_stack] {
+                via12 [expr {$cx - 0.45}] [expr {$ys - 0.29}] [expr {$cx + 0.45}] [expr {$ys + 0.29}]
+                via23 [expr {$cx - 0.54}] [expr {$ys - 0.34}] [expr {$cx + 0.54}] [expr {$ys + 0.34}]
+                via34 [expr {$cx - 0.56}] [expr {$ys - 0.36}] [expr {$cx + 0.56}] [expr {$ys + 0.36}]
+            }
+        }
+
+        # contacts on the diffusion columns, SRC on even and D1 on odd ones
+        for {set column 0} {$column <= $nf} {incr column} {
+            set cx [expr {$sx + ($column - $nf / 2.0) * $pitch}]
+            if {$column % 2 == 0} {
+                rect m1 [expr {$cx - 0.16}] [expr {$y - 0.53}] [expr {$cx + 0.16}] [expr {$y + 0.53}]
+                rect viali [expr {$cx - 0.085}] [expr {$y - 0.45}] [expr {$cx + 0.085}] [expr {$y + 0.45}]
+                rect via1 [expr {$cx - 0.13}] [expr {$y - 0.53}] [expr {$cx + 0.13}] [expr {$y - 0.27}]
+            } else {
+                rect m1 [expr {$cx - 0.13}] [expr {$y - 0.16}] [expr {$cx + 0.13}] [expr {$y + 0.16}]
+                rect viali [expr {$cx - 0.085}] [expr {$y - 0.085}] [expr {$cx + 0.085}] [expr {$y + 0.085}]
+                rect via1 [expr {$cx - 0.13}] [expr {$y - 0.13}] [expr {$cx + 0.13}] [expr {$y + 0.13}]
+            }
+        }
+    }
+
+    # SRC risers in the gaps and at both ends, D1 risers in the gaps only
+    for {set riser 0} {$riser <= $segments} {incr riser} {
+        set rx [expr {$left_end + $riser * $step}]
+        rect m2 [expr {$rx - 0.41}] $bottom_bus_high [expr {$rx + 0.41}] [expr {$y - 0.27}]
+        if {$riser > 0 && $riser < $segments} {
+            rect m2 [expr {$rx - 0.25}] [expr {$y - 0.13}] [expr {$rx + 0.25}] $top_bus_low
+        }
+    }
+    set bus_left [expr {$left_end - 0.41}]
+    set bus_right [expr {$right_end + 0.41}]
+    rect m2 $bus_left $top_bus_low $bus_right $top_bus_high
+    rect m2 $bus_left $bottom_bus_low $bus_right $bottom_bus_high
+    return [dict create \
+        top [list $bus_left $top_bus_low $bus_right $top_bus_high] \
+        bottom [list $bus_left $bottom_bus_low $bus_right $bottom_bus_high] \
+        straps [list [expr {$y + $edge + $stack}] [expr {$y - $edge - $stack}]] \
+        feed_right [expr {$strap_right + 1.38}]]
 }
 
 # Substrate tap raised to metal5
@@ -517,10 +613,12 @@ rect m3 [expr {$left_plate - 3.4}] [expr {$tap_y + 0.5}] [expr {$left_plate - 1.
 
 puts "vibtrim_core: drawing the input device and cascode"
 set m1_x $array_x
-set bus_height 1.6
-set m1_ring [expr {[dict get $size(M1) w] / 2.0 + 1.055 + 0.34 * ($m1_strap_rows - 1)}]
-set m1_y [expr {[dict get $row_y 0] + 1.2 + 0.6 + $bus_height + 0.45 + $m1_ring}]
-set m1_shape [strapped_nfet XM1 $size(M1) $m1_x $m1_y $m1_strap_rows $bus_height stacks]
+# Gap from the guard ring and height of the D1 and SRC buses
+set d1_bus_plan {1.45 1.2}
+set src_bus_plan {0.9 1.7}
+set m1_ring [dict get [railed_geometry $m1_strap_rows] ring]
+set m1_y [expr {[dict get $row_y 0] + 1.2 + 0.6 + [tcl::mathop::+ {*}$src_bus_plan] + $m1_ring + 0.085}]
+set m1_shape [railed_nfet XM1 $size(M1) $m1_x $m1_y $m1_segments $m1_strap_rows $d1_bus_plan $src_bus_plan]
 set d1_bus [dict get $m1_shape top]
 set m2_ring [expr {[dict get $size(M2) w] / 2.0 + 1.055}]
 set m2_y [expr {[lindex $d1_bus 3] + $m2_ring + 0.45}]
@@ -528,24 +626,32 @@ set m2_shape [strapped_nfet XM2 $size(M2) $m1_x $m2_y 1 1.2]
 set drn_bus [dict get $m2_shape top]
 
 # M1's gate lines on metal4, both fed from the left end
-# Metal4 is 47 mohm/sq, so the lines are wide: a line's fringe, not its
-# area, sets its capacitance.
+# Each line covers its row of stacks and widens outward, away from the rails.
 lassign [dict get $m1_shape straps] strap_top strap_bottom
-set gate_right [expr {[dict get $m1_shape ring_right] - 0.3}]
-set gate_left [expr {$m1_x - [dict get $size(M1) nf] * 0.24 - 2.4}]
-foreach strap [list $strap_top $strap_bottom] {
-    rect m4 $gate_left [expr {$strap - 0.6}] $gate_right [expr {$strap + 0.6}]
+set gate_right [dict get $m1_shape feed_right]
+set gate_left [expr {[lindex [dict get $m1_shape bottom] 0] - 2.6}]
+foreach strap [list $strap_top $strap_bottom] side {1 -1} {
+    set a [expr {$strap - $side * 0.42}]
+    set b [expr {$strap + $side * 1.0}]
+    rect m4 $gate_left [expr {min($a, $b)}] $gate_right [expr {max($a, $b)}]
 }
-rect m4 $gate_left [expr {$strap_bottom - 0.6}] [expr {$gate_left + 1.6}] [expr {$strap_top + 0.6}]
-rect m4 $gate_x1 [expr {$strap_bottom - 1.5}] [expr {$gate_left + 1.6}] [expr {$strap_bottom + 0.6}]
-rect m4 [expr {$array_x - 0.01}] [expr {$strap_y - 0.2}] [expr {$array_x + 0.39}] [expr {$strap_bottom}]
+rect m4 $gate_left [expr {$strap_bottom - 1.0}] [expr {$gate_left + 1.6}] [expr {$strap_top + 1.0}]
+rect m4 $gate_x1 [expr {[lindex [dict get $m1_shape bottom] 3] + 0.5}] [expr {$gate_left + 1.6}] [expr {$strap_bottom + 0.42}]
+rect m4 [expr {$array_x - 0.01}] [expr {$strap_y - 0.2}] [expr {$array_x + 0.39}] $strap_bottom
 
 # SRC: M1's source bus, the bank's buses and the pin
+# M1's 3 mA flows along the bus and down the column to the pin, so the bus
+# is doubled on metal1 and the column is widened and stacked from metal1 to
+# metal3.
 lassign [dict get $m1_shape bottom] sx1 sy1 sx2 sy2
-rect m2 $src_x1 $sy1 $sx2 $sy2
-via23 [expr {$src_x1 + 0.1}] [expr {$sy1 + 0.1}] [expr {$src_x2 - 0.1}] [expr {$sy2 - 0.1}]
-rect m3 $src_x1 0 $src_x2 $sy2
-pin SRC m3 $src_x1 0 $src_x2 1.0
+set src_left [expr {$src_x1 - 1.4}]
+rect m2 $src_left $sy1 $sx2 $sy2
+via12 $src_left [expr {$sy1 + 0.06}] $sx2 [expr {$sy2 - 0.06}]
+via12 $src_left 0.06 $src_x2 [expr {$sy1 + 0.06}]
+via23 [expr {$src_left + 0.05}] 0.05 [expr {$src_x2 - 0.05}] [expr {$sy2 - 0.05}]
+rect m1 $src_left 0 $src_x2 $sy2
+rect m3 $src_left 0 $src_x2 $sy2
+pin SRC m3 $src_left 0 $src_x2 1.0
 
 puts "vibtrim_core: drawing the DC block and the gate node"
 set cb_shape [mim_shape [dict get $size(CB) w]]
