@@ -81,7 +81,7 @@ bank-unit:
 
 # Trimmed bench on the extracted core with M1's estimated gate resistance in series with its fingers.
 # The kit's model has none and the extraction is capacitance only, so this run stands in for it.
-GATE_OHMS ?= 1.0
+GATE_OHMS ?= 2.0
 gate-resistance: layout
 	$(SIGNOFF) sim signoff/vibtrim.toml function --corner tt --samples 0 --out build/gate_resistance/extracted
 	mkdir -p build/gate_resistance/netlist
