@@ -5,8 +5,8 @@
 .subckt vibtrim_core RFIN SRC DRN B3 B2 B1 B0 IREF VBN VDD VSS
 
 * input device and cascode
-* The centre is Lg + Ls of 23.65 nH with the gain peak at code 8 at typical. S11 at the gain peak
-* sets the loop, so the coil is as large as its 45 ohm loss at Q 8 allows.
+* Lg of 16 nH puts the gain peak of the extracted core near code 8 at typical. The drawn gate's
+* capacitance forces that coil, and S11 at the gain peak needs 20 nH or more, so it misses -8 dB.
 * 60 um carries 3 mA with Cgs and the Miller Cgd near 110 fF, which leaves the bank its range.
 * The model has no gate resistance. Hand estimate of the drawn gate, 2.0 ohm in all:
 * fingers contacted at both ends, 48.2 ohm/sq x 1 / 0.15 / 12 / 60 = 0.45 ohm. Each of the 120
@@ -14,7 +14,7 @@
 * two rows of 1.4 poly contacts at 152 ohm with the inner row reaching mcon through li (61 ohm)
 * and mcon (7 ohm), 110 ohm or 0.92 ohm for all ends. Metal1 straps add 0.06 ohm, 72 cuts each of
 * via1, via2 and via3 0.16 ohm, and the metal4 lines from the DC block's gate line 0.38 ohm.
-* Fingers of 0.5 um cost 0.1 dB of NF at ss_hot for no gain.
+* 1 ohm would take 0.5 um fingers and twice the strap capacitance, which costs S11 and code range.
 XM1 D1 GATE SRC VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=60 ad=9.01 as=9.01 pd=96.22 ps=96.22
 * The cascode's gm x ro sets how much of DRN reaches D1 and M1's Miller capacitance, so the
 * drain tank's detuning over the MIM corners moves the trim code. At twice M1's width and
