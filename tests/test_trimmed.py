@@ -48,3 +48,25 @@ def test_noise_deck_resets_before_noise_and_reaches_below_1_hz():
     assert "reset" in lines[lines.index(".control"):first_noise]
     start, stop = (float(value) for value in sweep.split()[-2:])
     assert start <= 0.01 and stop >= 1e9
+
+
+def test_gate_feed_named_in_schematic_and_extraction():
+    schematic = (".subckt vibtrim_core RFIN SRC VBN VSS\n"
+                 "XRB VBN GATE VSS sky130_fd_pr__res_high_po w=0.35 l=26\n.ends vibtrim_core\n")
+    extracted = (".subckt vibtrim_buffer DRN OUT VBN VDD VSS\n"
+                 "X3 VBN gate VSS sky130_fd_pr__res_high_po_0p35 l=10\n.ends\n"
+                 ".subckt vibtrim_core RFIN SRC VBN VSS\n"
+                 "X16 xu1_sw SRC VSS sky130_fd_pr__res_high_po_0p35 l=80\n"
+                 "X68 gate VBN VSS sky130_fd_pr__res_high_po_0p35 l=26\n.ends\n")
+    assert trimmed.gate_feed(schematic) == "r.xdut.xcore.xrb"
+    assert trimmed.gate_feed(extracted) == "r.xdut.xcore.x68"
+
+
+def test_gate_feed_refuses_none_or_two():
+    with pytest.raises(ValueError):
+        trimmed.gate_feed(".subckt vibtrim_core A\nX1 A B VSS sky130_fd_pr__res_high_po\n.ends\n")
+    with pytest.raises(ValueError):
+        trimmed.gate_feed(".subckt vibtrim_core A\nX1 VBN GATE VSS sky130_fd_pr__res_high_po\n"
+                          "X2 GATE VBN VSS sky130_fd_pr__res_high_po\n.ends\n")
+    with pytest.raises(ValueError):
+        trimmed.gate_feed("X1 VBN GATE VSS sky130_fd_pr__res_high_po\n")

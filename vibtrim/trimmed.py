@@ -202,6 +202,19 @@ def noise_shares(text):
 
 
 
+def gate_feed(netlist_text):
+    """Noise name of R_B, the poly resistor from VBN to M1's gate, in the schematic or the extracted core."""
+    core = re.search(r"(?ims)^\.subckt vibtrim_core .*?^\.ends", netlist_text)
+    if not core:
+        raise ValueError("the netlist holds no vibtrim_core")
+    found = [name for name, first, second in
+             re.findall(r"(?im)^(x\S+) (\S+) (\S+) \S+ sky130_fd_pr__res_high_po\S*", core.group(0))
+             if {first.lower(), second.lower()} == {"vbn", "gate"}]
+    if len(found) != 1:
+        raise ValueError(f"expected one poly resistor from VBN to GATE, found {len(found)}")
+    return f"r.xdut.xcore.{found[0].lower()}"
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -237,8 +250,9 @@ def main():
     density = tagged(log, "input_noise")[None]
     print(f"nf_db = {rf.noise_figure_db(density, rs=SOURCE_OHMS, temp_c=temp):.4f}")
     shares = noise_shares((folder / "noise_contributions.txt").read_text())
-    print(f"rb_noise_pct = {100 * shares['r.xdut.xcore.xrb']:.2f}")
-    print(f"rb_nf_cost_db = {-10 * math.log10(1 - shares['r.xdut.xcore.xrb']):.3f}")
+    feed = shares[gate_feed(Path(netlist).read_text())]
+    print(f"rb_noise_pct = {100 * feed:.2f}")
+    print(f"rb_nf_cost_db = {-10 * math.log10(1 - feed):.3f}")
     print(f"gate_coil_noise_pct = {100 * shares['r.xlg.r1']:.2f}")
     bands = [s11_band(folder / f"s11_code_{one}.txt") for one in CODES]
     print("worst S11 by code: " + " ".join(f"{worst:.2f}" for worst, _ in bands))
