@@ -250,7 +250,12 @@ def main():
     density = tagged(log, "input_noise")[None]
     print(f"nf_db = {rf.noise_figure_db(density, rs=SOURCE_OHMS, temp_c=temp):.4f}")
     shares = noise_shares((folder / "noise_contributions.txt").read_text())
-    feed = shares[gate_feed(Path(netlist).read_text())]
+    # The extracted core's res_high_po_0p35 wraps the kit's res_high_po one level down
+    feed_name = gate_feed(Path(netlist).read_text())
+    feed_parts = [value for name, value in shares.items() if name == feed_name or name.startswith(feed_name + ".")]
+    if not feed_parts:
+        raise ValueError(f"no noise from R_B ({feed_name}) in the noise summary")
+    feed = sum(feed_parts)
     print(f"rb_noise_pct = {100 * feed:.2f}")
     print(f"rb_nf_cost_db = {-10 * math.log10(1 - feed):.3f}")
     print(f"gate_coil_noise_pct = {100 * shares['r.xlg.r1']:.2f}")
