@@ -3,8 +3,10 @@ Crossings
 
 The specification's corners pair slow transistors with high passives and a low supply, and fast
 transistors with low passives and a high supply. The crossings below mix them the other way. They
-were simulated once on the schematic, outside CI, with the whole-circuit benches of the tree at
-commit a77bb57, through a copy of the configuration whose corners were replaced by these.
+are run outside CI by ``make crossings``, which writes a copy of the locked limits with these four
+corners in place of the specification's and runs the function, detector and trimmed benches on the
+extracted core with the schematic buffer and detector. The figures come from that run at commit
+58446d8, with Lg of 16 nH.
 
 .. list-table::
    :header-rows: 1
@@ -13,50 +15,50 @@ commit a77bb57, through a copy of the configuration whose corners were replaced 
      - Process, supply, temperature, passives
      - Gain, code 8 (dB)
      - LNA current (mA)
-     - Detector settling (ns)
+     - Detector settling into 2 pF (ns)
      - Trim code and code of maximum gain
      - Spare codes
      - NF after trim (dB)
-     - S11 after trim (dB)
+     - S11 after trim, and one code below (dB)
    * - slow, cold, high supply
      - ss, 1.98 V, -40 C, high
-     - 21.49
-     - 2.60
+     - 26.01
+     - 3.00
+     - 17.6
+     - 4, 4
+     - 4
+     - 2.58
+     - -7.55, -6.76
+   * - fast, hot, low supply
+     - ff, 1.62 V, 85 C, low
+     - 23.43
+     - 3.03
+     - 10.7
+     - 11, 11
+     - 4
+     - 3.74
+     - -7.52, -6.98
+   * - slow transistors, low passives
+     - ss, 1.62 V, 85 C, low
+     - 22.01
+     - 3.00
+     - 9.9
+     - 12, 11
+     - 3
+     - 4.04
+     - -7.66, -7.17
+   * - fast transistors, high passives
+     - ff, 1.98 V, -40 C, high
+     - 26.94
+     - 3.04
      - 19.2
      - 4, 4
      - 4
-     - 3.29
-     - -9.10
-   * - fast, hot, low supply
-     - ff, 1.62 V, 85 C, low
-     - 18.24
-     - 2.38
-     - 13.8
-     - 12, 12
-     - 3
-     - 4.74
-     - -8.89
-   * - slow transistors, low passives
-     - ss, 1.62 V, 85 C, low
-     - 17.24
-     - 2.54
-     - 13.8
-     - 13, 14
-     - 2
-     - 4.98
-     - -8.92
-   * - fast transistors, high passives
-     - ff, 1.98 V, -40 C, high
-     - 22.02
-     - 2.42
-     - 19.1
-     - 4, 4
-     - 4
-     - 3.20
-     - -9.03
+     - 2.45
+     - -7.50, -6.68
 
-Every binding row that these benches measure holds at the crossings. Slow transistors with low
-passives sit at the edge of two rows, with 2 spare codes and an NF 0.02 dB under its limit, so the
-crossings must be run again once the corners are closed. At the two cold crossings the function
-bench's idle current still moves by 0.3 to 0.5% between its two read times, because R_B is
-larger when cold, against 0.07% at typical.
+Gain, NF, mu, trim, trim range, power and detector settling hold at every crossing, and the search
+under the estimated reading noise picks within one code of the maximum with no refusals. S11 after
+trim misses -8 dB at every crossing, as it does at every corner (see ``signoff/pending``). The
+crossings span codes 4 to 12, inside the corners' 4 to 11 plus one code, so they leave 3 spare codes
+or more.

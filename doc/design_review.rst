@@ -1,15 +1,18 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete
-cases through the plan by hand and with a first-order model of the input loop, and no circuit was
-simulated. A second review of the plan added the cases R1 to R3. The table keeps each finding with the
-test or run that now covers it. Figures named here come from the schematic (SPICE netlists with
-estimated wire loads). Row figures come from ``signoff run signoff/vibtrim.toml`` on the circuits
-of commit 0a148ee, and the others from the command named beside them.
+The plan was checked before any design work by working concrete cases through it by hand and with a
+first-order model of the input loop, with no circuit simulated. A second pass over the plan added
+the cases R1 to R3. The first cut (every block as transistors, every row measured on the schematic)
+was then checked by reading its netlists, benches, measurement code and documents, with
+single-corner runs and a few what-if runs, which gave the cases D1 to D6. The tables keep each
+finding with the test or run that now covers it. Figures name their run and say whether they come
+from the schematic or the extracted core. "Extracted" means ``signoff sim`` of the named bench on
+``signoff/vibtrim.toml``, whose core is the extracted layout with the schematic buffer and detector,
+at commit 58446d8 with Lg of 16 nH.
 
-Findings
---------
+Findings on the plan
+--------------------
 
 .. list-table::
    :header-rows: 1
@@ -31,8 +34,9 @@ Findings
        ``doc/failures.rst``). The centre study puts the gain peak about 3.5 codes (9 fF) lower
        than the transistors do, so Lg was set from the transistor AC run of all codes.
      - ``vibtrim/centre.py`` and its tests; ``make codes`` prints S11 at the gain peak and its lower
-       neighbour (typical: -9.73 and -8.68 dB, Re(Zin) 58.6 ohm); s11 row at every corner
-       (worst -8.67 dB at ss_hot). Met on the schematic, open until the core is extracted.
+       neighbour. The case returned after extraction: the drawn gate holds Lg to 16 nH, and the
+       s11 row reads -6.92 dB at tt and -7.64 dB at best (ss_cold) on the extracted core (trimmed
+       bench, every corner). Open, listed in ``signoff/pending``.
    * - S2
      - The Ls budget ignored the gate coil's loss, so Re(Zin) overshoots 50 ohm.
      - serious
@@ -67,8 +71,11 @@ Findings
      - The code range has no slack, and extraction moves the peak down by 2 to 4 codes.
      - serious
      - Midscale is code 8 at typical. Bottom plates are carried as estimates on their real nodes.
-     - trim_range row at every corner (worst 3 spare codes at ff_cold). The schematic against
-       extraction comparison is open until the core is drawn.
+     - trim_range row at every corner. With Lg at 16 nH the extracted core's code of maximum gain
+       is 4 at ss_cold, 3 at ss_hot, 6 at tt and 11 at ff_cold and ff_hot (trimmed bench), and the
+       schematic's lies above code 15 at every corner, with Im(Zin) at code 15 from -82 to -154 ohm
+       (``codes`` bench with ``--schematic``). Trim codes leave 4 spare codes or more. Closed on the
+       extracted core.
    * - S7
      - The search accepts a dead, flat or glitched sweep.
      - serious
@@ -86,7 +93,8 @@ Findings
      - A replica cascode cannot copy M1's Vds while M2's gate sits at VDD.
      - minor
      - M2's gate is biased from a 1:25 replica stack of M1 and M2.
-     - The function bench prints the LNA current: 2.48 mA at typical. The other corners are open.
+     - The function bench prints the LNA current: 3.00 to 3.04 mA at the four crossings
+       (``make crossings``, extracted). Closed.
    * - M3
      - The input-referred noise density must be squared before 4kTRs is subtracted.
      - minor
@@ -101,13 +109,15 @@ Findings
    * - M5
      - The untrimmed drain tank detunes by 5.3% over the MIM corners.
      - minor
-     - The tank is de-Q'd to a Q near 2 by two 371 ohm res_high_po arms.
-     - gain row at every corner (worst 18.58 dB at ff_hot). Closed on the schematic.
+     - The tank is de-Q'd to a Q near 2.6 by two 740 ohm res_high_po arms on a 6 nH coil.
+     - gain row at every corner (worst 21.95 dB at the crossing ss, 1.62 V, 85 C, low passives,
+       ``make crossings``, extracted). Closed.
    * - M6
      - The NF budget left out the tank, the follower and R_B.
      - minor
      - None. The gate coil alone adds about 2.5 dB at Q 8.
-     - nf_typical stretch row, printed: 4.07 dB at typical, missed.
+     - nf_typical stretch row, printed: 3.24 dB at typical on the extracted core (trimmed bench),
+       met. Closed.
    * - M7
      - At 10 MHz, mu is about 1/abs(S22), so its margin is small there.
      - minor
@@ -129,8 +139,9 @@ Findings
        fixed 2.28 um plate across the switch halves the step. The LSB is 2.71 fF, 1.4% of the
        capacitance that the loop resonates. Its parasitics are in the netlist and in the centre
        study.
-     - Bank sizing runs of one unit at typical (capacitance and loss steps of the half unit within
-       1% of half a full unit's). Drawing one unit is open with the layout.
+     - ``make bank-unit`` at typical: the half unit's capacitance and loss steps are 0.4995 and
+       0.4993 of a full unit's. The plates are now 2.4 um (see ``doc/failures.rst``), the LSB
+       4.34 fF on the schematic and 4.12 fF on the extracted core. Closed.
    * - R3
      - The search needs readings finer than the detector's noise on silicon, and the procedure
        sets no minimum averaging time.
@@ -140,5 +151,87 @@ Findings
      - ``make averaging`` (estimate from .noise, typical): with the first detector the reading
        error was 429 uV rms after a 10 us average against a 145 uV budget. The detector was
        redesigned (see ``doc/failures.rst``), and it is now 69 uV rms after 10 us and 61 uV after
-       1 ms against a 73 uV budget that 3 sigma must fit. The case holds. Open, listed in
-       ``signoff/pending``.
+       1 ms against a 73 uV budget that 3 sigma must fit. The absolute budget was replaced by the
+       noisy search of D5, which sets the averaging time. Closed by D5.
+
+Findings on the first cut
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - D1
+     - M1's gate resistance is in no simulation. With 2.4 um fingers it was about 5.5 ohm, and
+       5.5 ohm in series with the gate gave NF 5.06 dB at the slow, low-passive crossing.
+     - serious
+     - M1 is 60 fingers of 1 um, contacted at both ends, in three segments fed from metal4 at the
+       strap ends. The hand estimate beside XM1 is 2.0 ohm (0.45 ohm of finger poly, 0.92 ohm of
+       necks, straps and contacts, 0.6 ohm of metal and vias). 1 ohm would take 0.5 um fingers and
+       twice the strap capacitance, which the gate node cannot afford (see S1).
+     - ``make gate-resistance CORNER=ss_hot``: 2.0 ohm in series with M1's fingers in the extracted
+       core gives NF 3.92 dB at ss_hot, against 3.90 dB without it (trimmed bench). The failing
+       case is closed. The drawing's 1 ohm is not met, and the estimate stands beside the device.
+   * - D2
+     - The buffer stage is 8 to 10% of the output noise, and NF is 4.76 dB at ss_hot.
+     - serious
+     - A 6 nH drain coil at the same tank Q doubles the tank's impedance, and the buffer's share
+       falls to about 3% with M5's tolerance kept.
+     - nf row at every corner on the extracted core: worst 3.90 dB at ss_hot (trimmed bench), and
+       4.04 dB at the worst crossing. Closed.
+   * - D3
+     - The code range does not survive extraction: the first drawing put every corner at code 0.
+     - serious
+     - Lg is re-centred to 16 nH on the extracted core. The bank plates grew to 2.4 um, which cuts
+       the MIM corners' spread in codes, and the switch nodes were shortened.
+     - trim_range row: 4 spare codes or more at every corner (trimmed bench) and 3 or more at the
+       crossings (``make crossings``). The seeds are judged by the trim_mismatch row in CI.
+       Closed on the extracted core.
+   * - D4
+     - S11 fails one code below the trimmed code, which the trim row allows and a tester produces.
+     - serious
+     - No fix holds yet. S11 at the trimmed code itself misses -8 dB on the extracted core.
+     - s11 row and noisy_s11_miss row: S11 at the trimmed code is -6.92 to -7.64 dB at the corners
+       and -6.33 to -6.90 dB one code below (trimmed bench). Open, listed in ``signoff/pending``.
+   * - D5
+     - The trim has no figure under reading noise.
+     - serious
+     - The trimmed bench adds seeded noise with the detector's .noise spectrum, flicker included,
+       as a time series at the tester's timing, and runs the unchanged ``trim.pick_code`` on 8192
+       noisy sweeps. A 10 us average, a -30 dBm tone and a 100 uV tie set the procedure.
+     - noisy_code_error and noisy_refused rows: 0% at every corner and crossing (trimmed bench,
+       extracted). Closed. noisy_s11_miss follows the s11 row (D4).
+   * - D6
+     - The detector cannot drive its tester: 140 kohm into a 5 fF bench load.
+     - serious
+     - A pfet follower on each output, and every bench loads DETP and DETN with 2 pF.
+     - detector_settle row at every corner into 2 pF: 9.9 to 17.4 ns (``detector`` bench), with at
+       least 782 mV of headroom on the followers and 365 mV on their current sources. The code-step
+       bench steps 8 to 7 too: it settles within 20 ns at ss_cold and at typical, extracted,
+       against the tester's 30 ns wait. Closed.
+   * - m1
+     - ``bench/codes.sp`` reads the band of the code below the peak with no guard for a peak at 0.
+     - minor
+     - The deck reads the lower neighbour only when the peak lies above code 0.
+     - ``codes`` bench at ss_cold with Lg of 17.5 nH, extracted, where the gain peaks at code 0:
+       the log says that there is no lower neighbour. Closed.
+   * - m2
+     - The trimmed bench broke a gain tie to the lower code, the search to the higher.
+     - minor
+     - Both use ``trim.first_maximum``, which keeps the higher code.
+     - ``tests/test_trim.py``. Closed.
+   * - m3
+     - The three command benches imported each other's deck and log helpers.
+     - minor
+     - ``vibtrim/bench.py`` holds them.
+     - ``tests/test_bench.py``. Closed.
+   * - m4
+     - This table said that people read the plan.
+     - minor
+     - It says what was read and run.
+     - This document. Closed.

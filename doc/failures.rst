@@ -1,9 +1,9 @@
 Design failures
 ===============
 
-Each failure below was met while the first cut was designed. The figures come from the schematic,
-at typical unless a corner is named, in ``signoff sim`` and ``signoff run`` runs of the tree as it
-stood before each fix.
+Each failure below was met while the design was built. Each note says where its figures come
+from: the schematic, at typical unless a corner is named, or the extracted core, in ``signoff sim``
+and ``signoff run`` runs of the tree as it stood before each fix.
 
 Bank unit of two plates in series
 ---------------------------------
@@ -150,3 +150,48 @@ network now has 19.9 fF to VSS, 10.8 fF to SRC and 6.1 fF to D1, and ``core_nf``
 ss_hot. Most of what is left belongs to the poly straps at both finger ends, about 10 fF to VSS.
 The hand estimate of the gate resistance is 2.0 ohm. A single row of poly contacts takes 1.3 fF
 more off VSS but raises it to 2.4 ohm.
+
+Gate coil centred on the schematic
+----------------------------------
+
+The gate coil was first centred on the schematic, with 8 fF of estimated wire load on GATE, at
+23.6 nH. On the first drawing the extracted core peaked at code 0 at every corner, with Im(Zin)
+at code 0 between +50 and +68 ohm (``codes`` bench, each corner). The drawn gate node carried
+62 fF beyond the schematic to everything but RFIN (30 fF to VSS, 13 fF to SRC and 12 fF to D1),
+and the switch nodes of the bank another 3 to 6 fF each. With the coil re-centred at 16 nH the
+peak came back near code 8 at typical, but S11 at the gain peak fell from about -8.7 dB to between
+-6.9 and -7.2 dB. The code of maximum gain lies where the loop's reactance is -R^2/(wL), R being the
+source and the loop's losses in series, so a smaller coil takes the peak further from the match.
+The bank and M1 were redrawn to cut the gate's capacitance (see the notes above), and the coil was
+centred again on the extracted core at 16 nH. S11 after trim is still short of -8 dB, from
+-6.92 dB at typical to -7.64 dB at ss_cold (trimmed bench, extracted core), and stays in
+``signoff/pending``. An emulated extraction with the gate's couplings cut to a quarter centred at
+18.5 to 20 nH and gave -8.2 to -9.0 dB, so about 60 fF less on the gate is needed. Most of what is
+left is the poly straps at M1's finger ends, the metal4 gate lines and the bank's off state.
+
+Fingers of 0.5 um
+-----------------
+
+M1 was tried as 120 fingers of 0.5 um, for a lower gate resistance. On the schematic, where the
+kit's model has no gate resistance, it cost 0.1 dB of NF at ss_hot against 60 fingers of 1 um with
+no gain in return, and in the drawing it would double the poly straps' capacitance. M1 keeps 1 um
+fingers, and its gate resistance is carried as a hand estimate in the ``gate-resistance`` run.
+
+Drain tank of 6 nH and the cascode
+----------------------------------
+
+Raising the drain coil from 3 to 6 nH at the same tank Q doubled the tank's impedance and cut the
+buffer's share of the output noise from 10% to 3%. It also let more of the tank's detuning over
+the MIM corners reach D1, and M1's Miller capacitance with it, so the trim code moved with the
+drain tank. A cascode of twice M1's width at L 0.3 um holds D1 harder, and the code spread from
+high to low MIM at ss_hot fell from 9 to 8 codes on the schematic.
+
+Detector into the tester
+------------------------
+
+The detector's outputs first saw about 140 kohm, and the bench loaded them with 5 fF. With 2 pF of
+tester on DETP and DETN, a reading would take microseconds to settle. Each output is now driven by
+a pfet source follower (45 um, body tied to its source) on a 250 uA current source, with 20 kohm
+and 64 fF ahead of its gate. Into 2 pF the detector settles within 17.4 ns at every corner (the
+``detector`` bench), with at least 782 mV of headroom on the followers and 365 mV on the current
+sources.

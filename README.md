@@ -13,30 +13,7 @@ vibtrim is a trimmable 2.44 GHz low-noise amplifier hard macro for SKY130. It is
 
 ## Results
 
-All figures below come from the schematic (SPICE netlists with estimated wire loads and MIM bottom plates; no layout has been extracted yet). They were produced by `signoff run signoff/vibtrim.toml` on the circuits and benches of commit 0a148ee, and are copied from that run's `spec/table.md`. Every corner is included, and the mismatch rows use 8 fixed seeds at typical.
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Transient gain, half source EMF to mixer input, code 8, typical | at least 12 | 20.116 | dB | tt | 20.116 | 20.116 | met on the schematic |
-| Transient gain, half source EMF to mixer input, code 8 | at least 12 | 18.582 | dB | ff_hot | 18.582 | 21.07 | met on the schematic |
-| Voltage gain, half source EMF to mixer input, 2.44 GHz, after trim | at least 12 | 18.578 | dB | ff_hot | 18.578 | 21.518 | met on the schematic |
-| Noise figure at 2.44 GHz from .noise, 50 ohm source, after trim | at most 5 | 4.7564 | dB | ss_hot | 3.2629 | 4.7564 | met on the schematic |
-| Worst S11 from 2.40 to 2.48 GHz, after trim | at most -8 | -8.6717 | dB | ss_hot | -9.2395 | -8.6717 | met on the schematic |
-| Least mu factor from 10 MHz to 20 GHz, 50 ohm at both ports, after trim (mu > 1; 1.001 is the least printed value above 1) | at least 1.001 | 1.0913 |  | ss_hot | 1.0913 | 1.1263 | met on the schematic |
-| Trim code against the code of maximum gain at 2.44 GHz | at most 1 | 1 | LSB | tt | 0 | 1 | met on the schematic |
-| Codes left between the trim code and either end of the bank | at least 2 | 3 | codes | ff_cold | 3 | 7 | met on the schematic |
-| Supply power, idle, from a transient | at most 13 | 6.6178 | mW | tt | 6.6178 | 6.6178 | met on the schematic |
-| Detector output within 1% of its final step after a -30 dBm tone starts | at most 30 | 24.993 | ns | ss_hot | 17.088 | 24.993 | met on the schematic |
-| Trim code against the code of maximum gain, mismatch samples | at most 1 | 1 | LSB | tt sample 1 | 0 | 1 | met on the schematic |
-| Noise figure after trim, mismatch samples | at most 5 | 4.1746 | dB | tt sample 6 | 4.0274 | 4.1746 | met on the schematic |
-| Input IP3, two tones at 2.44 GHz, on the model | at least -15 |  | dBm |  |  |  | not measured |
-| Model gain at 2.44 GHz against the transistors, same corner | at most 1 |  | dB |  |  |  | not measured |
-| Worst S11 from 2.40 to 2.48 GHz at code 8, before trim | at most -8 | -6.2295 | dB | ff_hot | -17.304 | -6.2295 | missed on the schematic (stretch) |
-| Voltage gain at 2.44 GHz at code 8, before trim | at least 12 | 18.447 | dB | ff_hot | 18.447 | 21.231 | met on the schematic (stretch) |
-| Noise figure after trim, typical | at most 3.5 | 4.0712 | dB | tt | 4.0712 | 4.0712 | missed on the schematic (stretch) |
-| Worst S11 from 2.40 to 2.48 GHz, after trim | at most -12 | -8.6717 | dB | ss_hot | -9.2395 | -8.6717 | missed on the schematic (stretch) |
-
-The behavioural model, its two rows and the core's layout are not built yet. They stand in `signoff/pending`, which `make check` prints.
+The results table is written from the CI run of this commit.
 
 ## Commands
 
@@ -47,11 +24,20 @@ make check                              # build, pytest, signoff run on every co
 make sim BENCH=trimmed CORNER=ss_hot    # one bench at one corner while you design
 ```
 
-`make centre` prints the first-order centre study of the input loop, and `make codes` runs the AC sweep of all 16 codes at typical. `make bank-unit` prints the capacitance and loss steps of one full and one half bank unit at 2.44 GHz and typical.
+`make layout` draws vibtrim_core in Magic and writes its GDS to `build/layout/`, and `make layout-picture` redraws `doc/vibtrim_core_layout.png`. `make codes` runs the AC sweep of all 16 codes at typical, and `make bank-unit` prints the capacitance and loss steps of one full and one half bank unit at 2.44 GHz and typical. `make centre` prints the first-order centre study of the input loop as it was sized on the schematic of the first cut.
+
+These runs are too long for CI and are run by hand:
+
+| Command | Run |
+|---|---|
+| `make gate-resistance CORNER=ss_hot` | trimmed bench on the extracted core with M1's estimated gate resistance (`GATE_OHMS`, 2.0 ohm) in series with its fingers |
+| `make crossings` | function, detector and trimmed benches at the four crossings of process, supply and passives (`doc/crossings.rst`) |
+| `make codestep CORNER=ss_cold` | detector reading after code steps with the tone on, to set the tester's wait |
+| `make averaging CORNER=tt` | reading noise against averaging time, an estimate from .noise |
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command of this design flow. `signoff run signoff/vibtrim.toml` simulates every bench at the five corners of the specification and at 8 mismatch seeds, and holds each figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command of this design flow. `signoff run signoff/vibtrim.toml` simulates every bench at the five corners of the specification and at 8 mismatch seeds, and holds each figure to the specification's limits. Its core is the extracted layout of vibtrim_core with the schematic buffer and detector. `signoff run signoff/vibtrim_core.toml` runs DRC, LVS and the core's own noise figure on the drawn core alone, and a planted slip in a copy of the layout script (two bank units' bits exchanged) that LVS must catch. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Ports
 
@@ -66,13 +52,17 @@ The project needs `signoff`, the sign-off command of this design flow. `signoff 
 | IREF | input | 100 uA reference current into the mirror |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
-The coils that the benches use are Lg = 23.6 nH, Ls = 0.05 nH and Ld = 3 nH, each with a series loss for Q 8 at 2.44 GHz.
+The coils that the benches use are Lg = 16 nH, Ls = 0.05 nH and Ld = 6 nH, each with a series loss for Q 8 at 2.44 GHz. Lg is centred on the extracted core. The source inductance counts the ground return, and S11 after trim depends on it, so keep it at 0.05 nH.
+
+Every bench loads DETP and DETN each with 2 pF to ground and no resistance, so the tester's input on each must be 2 pF or less and draw no DC current.
 
 ## Trim procedure
 
-The tester trims each part once, at 27 C and 1.8 V. For each code from 15 down to 0 it sets the code on B3 to B0, then starts a -30 dBm tone at 2.44 GHz and reads DETP - DETN 30 ns after the tone starts, averaged over a whole number of RF periods. If the code changes while the tone is on, wait at least 30 ns before the next reading, because a bit that turns off kicks the gate (`make codestep` settles within 20 ns at typical and 30 ns at ss_cold). The procedure keeps the first maximum, so equal readings go to the higher code, which has the better S11. It refuses a sweep that is not 16 finite readings, a sweep whose span is under 2 mV, a maximum at code 0 or 15, and a curve with more than one peak. The code is held on the trim pins by the system.
+The tester trims each part once, at 27 C and 1.8 V, with a -30 dBm tone at 2.44 GHz on the input. For each code from 15 down to 0 it sets the code on B3 to B0, waits 30 ns, and reads DETP - DETN averaged over 10 us. The procedure keeps the first maximum met from code 15 down, so readings within 100 uV of each other count as equal and go to the higher code. It refuses a sweep that is not 16 finite readings, a sweep whose span is under 2 mV, a maximum within 100 uV of code 0 or 15, and a curve with more than one peak. The system then holds the code on the trim pins.
 
-The procedure is `vibtrim/trim.py`, and `vibtrim/trimmed.py` runs it in simulation. Note that ngspice's devices are silent in a transient, so the simulated readings carry no noise. `make averaging` estimates the reading noise on silicon from .noise (schematic, typical, run outside CI on commit 0a148ee). The detector's own flicker noise dominates it: the reading's error is 118 uV rms with a 1 us average and 69 uV rms with a 10 us average, against a budget of 73 uV (0.003 dB of gain on a 105 mV reading) that 3 sigma must fit. Longer averages gain little (61 uV rms after 1 ms), because the input devices' flicker noise sets a floor, so no minimum averaging time can be given yet and the search's reading noise is open.
+The procedure is `vibtrim/trim.py`, and the trimmed bench (`vibtrim/trimmed.py`) runs it in simulation. ngspice's devices are silent in a transient, so the bench adds the reading noise afterwards. That noise is an estimate: the detector's output noise from .noise at the production conditions without the tone, flicker noise included, plus the carrier's noise through the detector's slope, drawn as a seeded time series at the tester's timing and averaged as the tester does. It comes to about 48 uV rms per reading at every corner. The bench runs the unchanged search on 8192 noisy sweeps and prints the share of picks more than one code from the code of maximum gain, of picks whose S11 misses -8 dB, and of refused sweeps.
+
+After a code change with the tone on, a bit that turns off kicks the gate, so the tester must wait before it reads. The code-step bench (`make codestep`) steps 3 to 4, 7 to 8, 8 to 7 and 11 to 12 and prints the shortest wait after which the reading stays within its budget. On the extracted core at ss_cold and at typical every step, 8 to 7 included, settles within 20 ns (8 to 7 at ss_cold: 14 uV after 20 ns and 24 uV after 30 ns against a 102 uV budget, from `signoff sim` of the codestep bench at commit 58446d8), so the tester's 30 ns wait leaves 10 ns of margin.
 
 ## Layout of the repository
 
@@ -80,7 +70,8 @@ The procedure is `vibtrim/trim.py`, and `vibtrim/trimmed.py` runs it in simulati
 |---|---|
 | `netlist/` | one hand-written SPICE subcircuit per block, the top level and the bench parts |
 | `bench/` | ngspice decks of the benches |
-| `vibtrim/` | centre study, trim search, RF measurements, ngspice runner and the trimmed bench |
+| `vibtrim/` | trim search, the command benches (trimmed, averaging, code step), RF measurements, ngspice runner, centre study and the crossings' configuration |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |
-| `doc/` | design review table and design failures |
+| `layout/` | Magic Tcl script of vibtrim_core and its picture script |
+| `doc/` | design review, design failures, crossings and the layout picture |
