@@ -165,8 +165,9 @@ source and the loop's losses in series, so a smaller coil takes the peak further
 The bank and M1 were redrawn to cut the gate's capacitance (see the notes above), and the coil was
 centred again on the extracted core at 16 nH. S11 after trim is still short of -8 dB, from
 -6.92 dB at typical to -7.64 dB at ss_cold (trimmed bench, extracted core), and stays in
-``signoff/pending``. An emulated extraction with the gate's couplings cut to a quarter centred at
-18.5 to 20 nH and gave -8.2 to -9.0 dB, so about 60 fF less on the gate is needed. Most of what is
+``signoff/pending``. An emulated extraction, with the gate's couplings to D1 and SRC cut to about a quarter, to
+VSS by 40% and the switch nodes' to a quarter, centred at 18.5 to 20 nH and gave -8.0 to -9.0 dB at
+the gain peak (``codes`` bench), so about 60 fF less on the gate is needed. Most of what is
 left is the poly straps at M1's finger ends, the metal4 gate lines and the bank's off state.
 
 Fingers of 0.5 um
