@@ -182,16 +182,18 @@ Findings on the first cut
      - serious
      - A 6 nH drain coil at the same tank Q doubles the tank's impedance, and the buffer's share
        falls to about 3% with M5's tolerance kept.
-     - nf row at every corner on the extracted core: worst 3.90 dB at ss_hot (trimmed bench), and
-       4.04 dB at the worst crossing. Closed.
+     - nf row at every corner on the extracted core: worst 3.90 dB at ss_hot (trimmed bench),
+       4.04 dB at the worst crossing, and 3.85 to 4.00 dB at 8 mismatch seeds at ss_hot
+       (``signoff sim`` of the trimmed bench with 8 samples at ss_hot). Closed.
    * - D3
      - The code range does not survive extraction: the first drawing put every corner at code 0.
      - serious
      - Lg is re-centred to 16 nH on the extracted core. The bank plates grew to 2.4 um, which cuts
        the MIM corners' spread in codes, and the switch nodes were shortened.
      - trim_range row: 4 spare codes or more at every corner (trimmed bench) and 3 or more at the
-       crossings (``make crossings``). The seeds are judged by the trim_mismatch row in CI.
-       Closed on the extracted core.
+       crossings (``make crossings``). 8 mismatch seeds at ss_hot trim to codes 3 and 4 with 3
+       spare codes or more, and 8 at typical to codes 6 and 7 (trim_mismatch row). Closed on the
+       extracted core.
    * - D4
      - S11 fails one code below the trimmed code, which the trim row allows and a tester produces.
      - serious
