@@ -9,7 +9,8 @@ single-corner runs and a few what-if runs, which gave the cases D1 to D6. The ta
 finding with the test or run that now covers it. Figures name their run and say whether they come
 from the schematic or the extracted core. "Extracted" means ``signoff sim`` of the named bench on
 ``signoff/vibtrim.toml``, whose core is the extracted layout with the schematic buffer and detector,
-at commit 58446d8 with Lg of 16 nH.
+at commit 58446d8 with Lg of 16 nH. A figure in the first table that names no run comes from
+``signoff run signoff/vibtrim.toml`` on the schematic of commit 0a148ee, before the core was drawn.
 
 Findings on the plan
 --------------------
