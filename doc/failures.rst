@@ -196,3 +196,21 @@ a pfet source follower (45 um, body tied to its source) on a 250 uA current sour
 and 64 fF ahead of its gate. Into 2 pF the detector settles within 17.4 ns at every corner (the
 ``detector`` bench), with at least 782 mV of headroom on the followers and 365 mV on the current
 sources.
+
+Gate resistance estimate
+------------------------
+
+The first estimate beside XM1 was 0.9 ohm: finger poly and two rows of poly contacts. It left out
+the 0.075 um poly neck at each finger end, the strap between the diffusion and the contacts, and
+the metal and vias of the feed. Counted in full for the first drawing, it comes to about 2.3 ohm.
+The redrawn M1 moves its first contact row to 0.19 um from the diffusion and feeds each strap at
+both ends, and its full estimate is 2.0 ohm. The ``gate-resistance`` run carries that figure.
+
+R_B's noise on the extracted core
+---------------------------------
+
+The trimmed bench looked up R_B's noise under its schematic name, ``xrb``, so on the extracted core,
+whose devices Magic numbers, it stopped after the NF with a KeyError. It now finds R_B as the one
+res_high_po between VBN and the gate, under whatever name it has, and sums the kit's wrapper of
+res_high_po_0p35 one level down. Tests cover a schematic, an extracted netlist and a netlist with
+no such resistor or two.
