@@ -202,7 +202,7 @@ Gate resistance estimate
 
 The first estimate beside XM1 was 0.9 ohm: finger poly and two rows of poly contacts. It left out
 the 0.075 um poly neck at each finger end, the strap between the diffusion and the contacts, and
-the metal and vias of the feed. Counted in full for the first drawing, it comes to about 2.3 ohm.
+the metal and vias of the feed. Counted in full for the first drawing, it comes to 2.3 to 2.4 ohm.
 The redrawn M1 moves its first contact row to 0.19 um from the diffusion and feeds each strap at
 both ends, and its full estimate is 2.0 ohm. The ``gate-resistance`` run carries that figure.
 
