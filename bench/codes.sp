@@ -14,7 +14,7 @@ vb0 b0 0 {vdd*(code-2*floor(code/2))}
 * port 1: 2 V EMF through 50 ohm, so the incident wave is 1 V
 vs emf 0 dc 0 ac 2
 rs emf p1 50
-xlg p1 rfin coil l=16n
+xlg p1 rfin coil l=16.5n
 xls src 0 coil l=0.05n
 xld vdd drn coil l=6n
 

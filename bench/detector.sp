@@ -15,7 +15,7 @@ vb0 b0 0 0
 * -30 dBm available from 50 ohm, starting at 10 ns
 vs emf 0 sin(0 {emf} {freq} 10n)
 rs emf p1 50
-xlg p1 rfin coil l=16n
+xlg p1 rfin coil l=16.5n
 xls src 0 coil l=0.05n
 xld vdd drn coil l=6n
 

@@ -20,7 +20,7 @@ rb0 b0 0 1k
 * source: 50 ohm, tone starts 13 gate time constants (R_B with the DC block) after the ramp
 vs emf 0 sin(0 {emf} {freq} {tone})
 rs emf p1 50
-xlg p1 rfin coil l=16n
+xlg p1 rfin coil l=16.5n
 xls src 0 coil l=0.05n
 vld vdd ldtop 0
 xld ldtop drn coil l=6n

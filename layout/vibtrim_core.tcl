@@ -17,11 +17,11 @@ array set size {
     RQ     {w 2.85 l 5.25 nx 1}
     UNIT_CT {w 2.4 l 2.4}
     UNIT_SW {w 5.5 l 0.15 nf 1}
-    UNIT_RS {w 0.35 l 80 nx 7}
+    UNIT_RS {w 0.35 l 24 nx 3}
     HALF_CT {w 2.4 l 2.4}
-    HALF_CP {w 2.6 l 2.6}
+    HALF_CP {w 2.46 l 2.46}
     HALF_SW {w 11.02 l 0.15 nf 1}
-    HALF_RS {w 0.35 l 39.95 nx 4}
+    HALF_RS {w 0.35 l 11.56 nx 2}
 }
 
 # Bank array, top row first

@@ -5,8 +5,7 @@
 .subckt vibtrim_core RFIN SRC DRN B3 B2 B1 B0 IREF VBN VDD VSS
 
 * input device and cascode
-* Lg of 16 nH puts the gain peak of the extracted core near code 8 at typical. The drawn gate's
-* capacitance forces that coil, and S11 at the gain peak needs 20 nH or more, so it misses -8 dB.
+* Lg of 16.5 nH puts the extracted core's gain peak at codes 4 to 12 over the corners, 7 at typical.
 * 60 um carries 3 mA with Cgs and the Miller Cgd near 110 fF, which leaves the bank its range.
 * The model has no gate resistance. Hand estimate of the drawn gate, 2.0 ohm in all:
 * fingers contacted at both ends, 48.2 ohm/sq x 1 / 0.15 / 12 / 60 = 0.45 ohm. Each of the 120
@@ -62,28 +61,28 @@ XU3d GATE SRC B3 VSS vibtrim_bank_unit
 .ends vibtrim_core
 
 * bank unit
-* A 2.4 um plate switched to SRC gives an 8.67 fF step, two LSBs of 4.34 fF. Plates of 2 um
+* A 2.4 um plate switched to SRC gives an 8.96 fF step, two LSBs of 4.48 fF. Plates of 2 um
 * spread the code of maximum gain too far over the MIM corners for the bank's 16 codes.
 .subckt vibtrim_bank_unit GATE SRC BIT VSS
 XCT GATE SW sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
 * 5.5 um keeps Ron at 2.7% of the plate's reactance, where 5 um reads 3.0%
 XSW SW BIT SRC VSS sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
-* DC return, 75 kohm drains the node in under a nanosecond
-* It also makes an off unit lossier than an on unit, by 0.17 uS. The loss then falls as the code rises,
-* which moves the gain peak towards resonance, where S11 is better.
-XRS SW SRC VSS sky130_fd_pr__res_high_po w=0.35 l=80
+* DC return of 25 kohm. It drains the node in a fraction of a nanosecond, and it makes an off
+* unit lossier than an on unit by 14.2 uS at 2.44 GHz. The loss across the gate then falls as the
+* code rises, which moves the gain peak towards resonance, where S11 is better. With 81 kohm the
+* extracted core reached only -6.9 dB at its gain peak. Less than 25 kohm buys more S11 with NF
+* at typical, which stays under 3.5 dB here.
+XRS SW SRC VSS sky130_fd_pr__res_high_po w=0.35 l=24
 .ends vibtrim_bank_unit
 
 * bank half unit
 * A fixed plate across the switch halves the step, because the kit draws no plate small enough for one LSB.
 .subckt vibtrim_bank_half GATE SRC BIT VSS
 XCT GATE SW sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-* 2.6 um sets the capacitance step to half a full unit's
-XCP SW SRC sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-* 11.02 um and 39.95 um set the loss step to half a full unit's. The gain curve is flat enough
-* at its peak that an unweighted loss step shows as a false maximum at every odd code.
-* The loss step is the small difference of the on and off losses, so 0.01 um on the
-* switch moves it by almost 2%.
+* 2.46 um sets the capacitance step to half a full unit's
+XCP SW SRC sky130_fd_pr__cap_mim_m3_1 w=2.46 l=2.46
+* Twice a full unit's switch halves the on unit's loss, and 12.6 kohm (l 11.56 um) sets the
+* loss step to half a full unit's. An unweighted loss step shows as a false maximum at odd codes.
 XSW SW BIT SRC VSS sky130_fd_pr__nfet_01v8 w=11.02 l=0.15 nf=1 ad=3.1958 as=3.1958 pd=22.62 ps=22.62
-XRS SW SRC VSS sky130_fd_pr__res_high_po w=0.35 l=39.95
+XRS SW SRC VSS sky130_fd_pr__res_high_po w=0.35 l=11.56
 .ends vibtrim_bank_half

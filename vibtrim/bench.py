@@ -20,7 +20,7 @@ READ_PERIODS = 8
 # Gain error that a reading may carry, a third of the step between codes near the peak
 BUDGET_DB = 0.003
 
-COIL_GATE = 16e-9
+COIL_GATE = 16.5e-9
 COIL_SOURCE = 0.05e-9
 COIL_DRAIN = 6e-9
 
