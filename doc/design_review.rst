@@ -7,10 +7,11 @@ the cases R1 to R3. The first cut (every block as transistors, every row measure
 was then checked by reading its netlists, benches, measurement code and documents, with
 single-corner runs and a few what-if runs, which gave the cases D1 to D6. The tables keep each
 finding with the test or run that now covers it. Figures name their run and say whether they come
-from the schematic or the extracted core. "Extracted" means ``signoff sim`` of the named bench on
-``signoff/vibtrim.toml``, whose core is the extracted layout with the schematic buffer and detector,
-at commit 58446d8 with Lg of 16 nH. A figure in the first table that names no run comes from
-``signoff run signoff/vibtrim.toml`` on the schematic of commit 0a148ee, before the core was drawn.
+from the schematic or the extracted core. "Extracted" means ``signoff run signoff/vibtrim.toml``,
+or ``signoff sim`` of the named bench on it, whose core is the extracted layout with the schematic
+buffer and detector, at commit 395322a with Lg of 16.5 nH, unless another commit is named. A
+figure in the first table that names no run comes from ``signoff run signoff/vibtrim.toml`` on the
+schematic of commit 0a148ee, before the core was drawn.
 
 Findings on the plan
 --------------------
@@ -35,9 +36,10 @@ Findings on the plan
        ``doc/failures.rst``). The centre study puts the gain peak about 3.5 codes (9 fF) lower
        than the transistors do, so Lg was set from the transistor AC run of all codes.
      - ``vibtrim/centre.py`` and its tests; ``make codes`` prints S11 at the gain peak and its lower
-       neighbour. The case returned after extraction: the drawn gate holds Lg to 16 nH, and the
-       s11 row reads -6.92 dB at tt and -7.64 dB at best (ss_cold) on the extracted core (trimmed
-       bench, every corner). Open, listed in ``signoff/pending``.
+       neighbour. The case returned after extraction, where the drawn gate held Lg to 16 nH and the
+       s11 row read -6.92 to -7.64 dB (commit 2bc8fd3). The bank units' DC returns are now 25 kohm,
+       so the gate's loss falls faster with the code (see ``doc/failures.rst``), and the s11 row
+       reads -9.14 dB at worst (ss_hot) on the extracted core. Closed on the extracted core.
    * - S2
      - The Ls budget ignored the gate coil's loss, so Re(Zin) overshoots 50 ohm.
      - serious
@@ -62,8 +64,8 @@ Findings on the plan
      - A code change leaves charge on the bank's switch nodes, and the gate recovers through R_B
        in about 70 ns.
      - serious
-     - Every switch node returns to SRC through res_high_po (75 kohm in a full unit, 38 kohm in the
-       half unit). After a code change with the tone on, the tester waits 30 ns before it reads.
+     - Every switch node returns to SRC through res_high_po (25 kohm in a full unit, 12.6 kohm in
+       the half unit). After a code change with the tone on, the tester waits 30 ns before it reads.
      - ``make codestep`` at typical and at ss_cold (schematic, commit 0a148ee): steps 3 to 4,
        7 to 8 and 11 to 12 with 100 ps edges through 1 kohm on the trim pins read within the
        reading budget 20 ns after the step at typical and 30 ns after it at ss_cold, where the
@@ -72,11 +74,11 @@ Findings on the plan
      - The code range has no slack, and extraction moves the peak down by 2 to 4 codes.
      - serious
      - Midscale is code 8 at typical. Bottom plates are carried as estimates on their real nodes.
-     - trim_range row at every corner. With Lg at 16 nH the extracted core's code of maximum gain
-       is 4 at ss_cold, 3 at ss_hot, 6 at tt and 11 at ff_cold and ff_hot (trimmed bench), and the
-       schematic's lies above code 15 at every corner, with Im(Zin) at code 15 from -82 to -154 ohm
-       (``codes`` bench with ``--schematic``). Trim codes leave 4 spare codes or more. Closed on the
-       extracted core.
+     - trim_range row at every corner. With Lg at 16.5 nH the extracted core's code of maximum
+       gain is 4 at ss_cold and ss_hot, 7 at tt and 12 at ff_cold and ff_hot (trimmed bench), and
+       the schematic's lies above code 15 at every corner, with Im(Zin) at code 15 from -74 to
+       -147 ohm (``codes`` bench with ``--schematic``). Trim codes leave 3 spare codes or more.
+       Closed on the extracted core.
    * - S7
      - The search accepts a dead, flat or glitched sweep.
      - serious
@@ -88,8 +90,8 @@ Findings on the plan
      - minor
      - R_B is 26.8 kohm.
      - The trimmed bench prints R_B's share of the output noise from ngspice's noise summary and
-       refuses a summary in which a poly resistor is silent: 3.7% at typical, about 0.16 dB of NF.
-       Closed.
+       refuses a summary in which a poly resistor is silent: 2.2% at typical, about 0.1 dB of NF
+       (trimmed bench, extracted). Closed.
    * - M2
      - A replica cascode cannot copy M1's Vds while M2's gate sits at VDD.
      - minor
@@ -111,19 +113,20 @@ Findings on the plan
      - The untrimmed drain tank detunes by 5.3% over the MIM corners.
      - minor
      - The tank is de-Q'd to a Q near 2.6 by two 740 ohm res_high_po arms on a 6 nH coil.
-     - gain row at every corner (worst 21.95 dB at the crossing ss, 1.62 V, 85 C, low passives,
+     - gain row at every corner (worst 21.98 dB at the crossing ss, 1.62 V, 85 C, low passives,
        ``make crossings``, extracted). Closed.
    * - M6
      - The NF budget left out the tank, the follower and R_B.
      - minor
      - None. The gate coil alone adds about 2.5 dB at Q 8.
-     - nf_typical stretch row, printed: 3.24 dB at typical on the extracted core (trimmed bench),
+     - nf_typical stretch row, printed: 3.40 dB at typical on the extracted core (trimmed bench),
        met. Closed.
    * - M7
      - At 10 MHz, mu is about 1/abs(S22), so its margin is small there.
      - minor
      - None needed so far.
-     - mu row at every corner: least 1.09 at ss_hot, at 10 MHz. Closed on the schematic.
+     - mu row at every corner: least 1.09 at ss_hot, at 10 MHz (trimmed bench, extracted).
+       Closed on the extracted core.
    * - R1
      - Each row trimmed again at its own temperature and supply, so drift after trim was never
        measured.
@@ -140,9 +143,9 @@ Findings on the plan
        fixed 2.28 um plate across the switch halves the step. The LSB is 2.71 fF, 1.4% of the
        capacitance that the loop resonates. Its parasitics are in the netlist and in the centre
        study.
-     - ``make bank-unit`` at typical: the half unit's capacitance and loss steps are 0.4995 and
-       0.4993 of a full unit's. The plates are now 2.4 um (see ``doc/failures.rst``), the LSB
-       4.34 fF on the schematic and 4.12 fF on the extracted core. Closed.
+     - ``make bank-unit`` at typical: the half unit's capacitance and loss steps are 0.5002 and
+       0.5008 of a full unit's. The plates are now 2.4 um (see ``doc/failures.rst``) and the LSB
+       4.48 fF on the schematic. Closed.
    * - R3
      - The search needs readings finer than the detector's noise on silicon, and the procedure
        sets no minimum averaging time.
@@ -176,53 +179,56 @@ Findings on the first cut
        necks, straps and contacts, 0.6 ohm of metal and vias). 1 ohm would take 0.5 um fingers and
        twice the strap capacitance, which the gate node cannot afford (see S1).
      - ``make gate-resistance CORNER=ss_hot``: 2.0 ohm in series with M1's fingers in the extracted
-       core gives NF 3.92 dB at ss_hot, against 3.90 dB without it (trimmed bench). The failing
+       core gives NF 4.16 dB at ss_hot, against 4.13 dB without it (trimmed bench). The failing
        case is closed. The drawing's 1 ohm is not met, and the estimate stands beside the device.
    * - D2
      - The buffer stage is 8 to 10% of the output noise, and NF is 4.76 dB at ss_hot.
      - serious
      - A 6 nH drain coil at the same tank Q doubles the tank's impedance, and the buffer's share
        falls to about 3% with M5's tolerance kept.
-     - nf row at every corner on the extracted core: worst 3.90 dB at ss_hot (trimmed bench),
-       4.04 dB at the worst crossing, and 3.85 to 4.00 dB at 8 mismatch seeds at ss_hot
+     - nf row at every corner on the extracted core: worst 4.13 dB at ss_hot (trimmed bench),
+       4.11 dB at the worst crossing, and 4.09 to 4.23 dB at 8 mismatch seeds at ss_hot
        (``signoff sim`` of the trimmed bench with 8 samples at ss_hot). Closed.
    * - D3
      - The code range does not survive extraction: the first drawing put every corner at code 0.
      - serious
-     - Lg is re-centred to 16 nH on the extracted core. The bank plates grew to 2.4 um, which cuts
-       the MIM corners' spread in codes, and the switch nodes were shortened.
-     - trim_range row: 4 spare codes or more at every corner (trimmed bench) and 3 or more at the
-       crossings (``make crossings``). 8 mismatch seeds at ss_hot trim to codes 3 and 4 with 3
-       spare codes or more, and 8 at typical to codes 6 and 7 (trim_mismatch row). Closed on the
-       extracted core.
+     - Lg is re-centred to 16.5 nH on the extracted core. The bank plates grew to 2.4 um, which
+       cuts the MIM corners' spread in codes, and the switch nodes were shortened.
+     - trim_range row: 3 spare codes or more at every corner (trimmed bench) and at the crossings
+       (``make crossings``). 8 mismatch seeds at ss_hot all trim to code 4 with 4 spare codes and
+       S11 of -9.06 dB or less, and 8 at typical to code 7 (trim_mismatch row). Closed on the extracted
+       core.
    * - D4
      - S11 fails one code below the trimmed code, which the trim row allows and a tester produces.
      - serious
-     - No fix holds yet. S11 at the trimmed code itself misses -8 dB on the extracted core.
-     - s11 row and noisy_s11_miss row: S11 at the trimmed code is -6.92 to -7.64 dB at the corners
-       and -6.33 to -6.90 dB one code below (trimmed bench). Open, listed in ``signoff/pending``.
+     - The bank units' 25 kohm DC returns move the gain peak towards resonance (see S1), so the
+       code below the peak is also inside -8 dB.
+     - s11 row and noisy_s11_miss row: S11 at the trimmed code is -9.14 to -9.87 dB at the corners
+       and -8.13 to -9.23 dB one code below (trimmed bench); at the crossings -9.28 to -9.95 dB and
+       -8.23 to -9.28 dB. noisy_s11_miss is 0% at every corner and crossing. Closed on the
+       extracted core.
    * - D5
      - The trim has no figure under reading noise.
      - serious
      - The trimmed bench adds seeded noise with the detector's .noise spectrum, flicker included,
        as a time series at the tester's timing, and runs the unchanged ``trim.pick_code`` on 8192
        noisy sweeps. A 10 us average, a -30 dBm tone and a 100 uV tie set the procedure.
-     - noisy_code_error and noisy_refused rows: 0% at every corner and crossing (trimmed bench,
-       extracted). Closed. noisy_s11_miss follows the s11 row (D4).
+     - noisy_code_error and noisy_refused rows: 0% at every corner (trimmed bench, extracted), and
+       at most 0.012% at the crossings (``make crossings``). Closed. noisy_s11_miss: see D4.
    * - D6
      - The detector cannot drive its tester: 140 kohm into a 5 fF bench load.
      - serious
      - A pfet follower on each output, and every bench loads DETP and DETN with 2 pF.
-     - detector_settle row at every corner into 2 pF: 9.9 to 17.4 ns (``detector`` bench), with at
-       least 782 mV of headroom on the followers and 365 mV on their current sources. The code-step
-       bench steps 8 to 7 too: it settles within 20 ns at ss_cold and at typical, extracted,
-       against the tester's 30 ns wait. Closed.
+     - detector_settle row at every corner into 2 pF: 10.6 to 17.7 ns (``detector`` bench), with
+       at least 782 mV of headroom on the followers and 294 mV on their current sources; 9.9 to
+       19.2 ns at the crossings. The code-step bench steps 8 to 7 too: every step settles within 20 ns
+       at ss_cold and at typical, extracted, against the tester's 30 ns wait. Closed.
    * - m1
      - ``bench/codes.sp`` reads the band of the code below the peak with no guard for a peak at 0.
      - minor
      - The deck reads the lower neighbour only when the peak lies above code 0.
-     - ``codes`` bench at ss_cold with Lg of 17.5 nH, extracted, where the gain peaks at code 0:
-       the log says that there is no lower neighbour. Closed.
+     - ``codes`` bench at ss_cold with Lg of 17.5 nH, extracted at commit 58446d8, where the gain
+       peaks at code 0: the log says that there is no lower neighbour. Closed.
    * - m2
      - The trimmed bench broke a gain tie to the lower code, the search to the higher.
      - minor

@@ -163,12 +163,37 @@ peak came back near code 8 at typical, but S11 at the gain peak fell from about 
 -6.9 and -7.2 dB. The code of maximum gain lies where the loop's reactance is -R^2/(wL), R being the
 source and the loop's losses in series, so a smaller coil takes the peak further from the match.
 The bank and M1 were redrawn to cut the gate's capacitance (see the notes above), and the coil was
-centred again on the extracted core at 16 nH. S11 after trim is still short of -8 dB, from
--6.92 dB at typical to -7.64 dB at ss_cold (trimmed bench, extracted core), and stays in
-``signoff/pending``. An emulated extraction, with the gate's couplings to D1 and SRC cut to about a quarter, to
-VSS by 40% and the switch nodes' to a quarter, centred at 18.5 to 20 nH and gave -8.0 to -9.0 dB at
-the gain peak (``codes`` bench), so about 60 fF less on the gate is needed. Most of what is
-left is the poly straps at M1's finger ends, the metal4 gate lines and the bank's off state.
+centred again on the extracted core at 16 nH. S11 after trim was still short of -8 dB, from
+-6.92 dB at typical to -7.64 dB at ss_cold (trimmed bench, extracted core, commit 2bc8fd3). An
+emulated extraction, with the gate's couplings to D1 and SRC cut to about a quarter, to VSS by 40%
+and the switch nodes' to a quarter, centred at 18.5 to 20 nH and gave -8.0 to -9.0 dB at the gain
+peak (``codes`` bench), so about 60 fF less on the gate would be needed. The next note gives the fix.
+
+S11 at the gain peak of the extracted core
+------------------------------------------
+
+After the second redraw S11 after trim read -6.92 to -7.64 dB on the extracted core at 16 nH
+(see the note above). Two ways out were run on copies of the extracted netlist at commit 2bc8fd3,
+each with the ``codes`` bench over Lg and the trimmed bench at tt and ss_hot:
+
+- A narrower M1, which frees gate capacitance for a larger coil. 40 fingers centred near 19 nH
+  and 30 fingers (3 mA kept by a one-finger replica) near 21 nH. S11 at the gain peak reached only
+  -7.9 to -8.9 dB, because the band edge 40 MHz below adds reactance in proportion to the coil and
+  one LSB is a larger share of a smaller Ctot. With 30 fingers at 21 nH NF rose from 3.24 to
+  3.92 dB at typical and from 3.90 to 4.67 dB at ss_hot, and S11 read -7.91 dB at ss_hot.
+- A stronger fall of the gate's loss with the code. The bank units' DC returns were cut from
+  81 kohm to a half, a quarter and an eighth. The gain peak moved towards resonance, and S11 at
+  the peak at typical and 16.5 nH went from -6.9 dB to -8.4, -10.4 and -13.4 dB. NF at typical
+  rose to 3.42 dB (a quarter, 16.5 nH) and 3.65 dB (an eighth, 17 nH), and at ss_hot to 4.19 and
+  4.54 dB.
+
+The fix is the second: each full unit returns its switch node to SRC through 25 kohm, and the half
+unit's fixed plate (2.46 um) and return (12.6 kohm) keep its capacitance and loss steps at half a
+full unit's (``make bank-unit``: 0.5002 and 0.5008). An off unit is now lossier than an on unit by
+14.2 uS at 2.44 GHz. 21 kohm gave 1.1 dB more S11 at typical but NF 3.46 to 3.51 dB there, against
+the 3.5 dB stretch row. The coil is re-centred at 16.5 nH. S11 after trim is now -9.14 dB at worst
+(ss_hot) and -8.13 dB one code below it, with NF 4.13 dB at ss_hot and 3.40 dB at typical
+(``signoff run signoff/vibtrim.toml``, extracted core, commit 395322a).
 
 Fingers of 0.5 um
 -----------------
