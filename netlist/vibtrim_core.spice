@@ -70,8 +70,8 @@ XSW SW BIT SRC VSS sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=1 ad=1.595 as=1.595 p
 * DC return of 25 kohm. It drains the node in a fraction of a nanosecond, and it makes an off
 * unit lossier than an on unit by 14.2 uS at 2.44 GHz. The loss across the gate then falls as the
 * code rises, which moves the gain peak towards resonance, where S11 is better. With 81 kohm the
-* extracted core reached only -6.9 dB at its gain peak. Less than 25 kohm buys more S11 with NF
-* at typical, which stays under 3.5 dB here.
+* extracted core reached only -6.9 dB at its gain peak. A lower return buys more S11 and costs NF:
+* 25 kohm keeps NF at typical under 3.5 dB, where 21 kohm gave 3.46 to 3.51 dB.
 XRS SW SRC VSS sky130_fd_pr__res_high_po w=0.35 l=24
 .ends vibtrim_bank_unit
 

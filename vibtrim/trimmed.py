@@ -17,13 +17,15 @@ from vibtrim.bench import (CODES, FREQ, PRODUCTION_TEMP, PRODUCTION_VDD, READ_DE
                            SOURCE_OHMS, TONE_START, circuit, emf_amplitude, header, reading_budget,
                            readings_by_code, tagged)
 
-# Least span of a real sweep. On the extracted core a live sweep at -30 dBm
-# spans 8.7 mV or more at every corner.
+# Least span of a real sweep. On the extracted core (signoff run of commit
+# 395322a, make crossings) a live sweep at -30 dBm spans 9.8 mV or more at every
+# corner, 8.2 mV or more at the typical seeds and 7.7 mV at the crossings.
 SPAN_FLOOR = 2e-3
 # Readings within this step are taken as equal when the curve's shape is judged.
 # It sits above the 64 uV rms difference that noise leaves between neighbouring
 # 10 us readings. On the extracted core the steps beside the peak can be smaller
-# (0.04 mV at the fast corners), so a tie may pick the code next to the maximum.
+# (0.10 mV at the fast corners, 0.002 mV at the slow, low-passive crossing), so a
+# tie may pick the code next to the maximum.
 SHAPE_TIE = 100e-6
 
 # Tester's search settings, with the wait after a code change from the code-step bench
