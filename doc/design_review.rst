@@ -176,8 +176,9 @@ Findings on the first cut
      - serious
      - M1 is 60 fingers of 1 um, contacted at both ends, in three segments fed from metal4 at the
        strap ends. The hand estimate beside XM1 is 2.0 ohm (0.45 ohm of finger poly, 0.92 ohm of
-       necks, straps and contacts, 0.6 ohm of metal and vias). 1 ohm would take 0.5 um fingers and
-       twice the strap capacitance, which the gate node cannot afford (see S1).
+       necks, straps and contacts, 0.6 ohm of metal and vias). 1 ohm would take 0.5 um fingers, which
+       cost 0.1 dB of NF at ss_hot on the schematic and twice the strap capacitance (see
+       ``doc/failures.rst``), against the 0.03 dB that 2.0 ohm costs.
      - ``make gate-resistance CORNER=ss_hot``: 2.0 ohm in series with M1's fingers in the extracted
        core gives NF 4.16 dB at ss_hot, against 4.13 dB without it (trimmed bench). The failing
        case is closed. The drawing's 1 ohm is not met, and the estimate stands beside the device.
