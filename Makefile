@@ -8,16 +8,25 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: check build layout layout-picture test signoff pending centre sim codes averaging codestep bank-unit gate-resistance crossings lock
+MODEL := build/model/vibtrim.osdi
+
+.PHONY: check build model model-sweep layout layout-picture test signoff pending centre sim codes averaging codestep bank-unit gate-resistance crossings plots window lock
 
 # Build, test and sign off: the command that CI runs
 check: build layout test signoff pending
 
-# Compile the Python and write the centre study's report
-build:
+# Compile the Python and the model, and write the centre study's report
+build: model
 	$(PYTHON) -m compileall -q vibtrim tests
 	mkdir -p build
 	$(PYTHON) -m vibtrim.centre | tee build/centre.txt
+
+# Compile the behavioural model for ngspice
+model: $(MODEL)
+
+$(MODEL): model/vibtrim.va
+	mkdir -p build/model
+	openvaf model/vibtrim.va -o $@
 
 # Draw the core in Magic and write its GDS
 layout:
@@ -94,10 +103,26 @@ gate-resistance: layout
 		signoff/vibtrim.toml > build/gate_resistance/vibtrim.toml
 	$(SIGNOFF) sim build/gate_resistance/vibtrim.toml trimmed --corner $(CORNER) --samples 0 --out build/gate_resistance/run
 
+# Model's gain against the transistors' at every code, its compression and two-tone intercept
+# against tone level at every corner; outside CI
+model-sweep: model
+	$(SIGNOFF) sim signoff/vibtrim.toml model_sweep --samples 0 -j 5 --out build/model_sweep
+
 # Whole-circuit benches at the four crossings of process, supply and passives; outside CI
 crossings: layout
 	$(PYTHON) -m vibtrim.crossings signoff/vibtrim.limits.toml signoff/vibtrim.toml build/crossings
 	$(SIGNOFF) sim build/crossings/vibtrim.toml function detector trimmed --samples 0 --out build/crossings/run
+
+# Datasheet plots in doc/ from a sign-off run folder (the default is where `signoff run signoff/vibtrim.toml` writes)
+RUN ?= build/signoff/vibtrim
+plots:
+	$(PYTHON) -m vibtrim.plots $(RUN) doc
+
+# Trimmed bench at typical with the coils at Q 7 to 10 and with more ground return in series with
+# Ls (doc/window.rst); outside CI. It uses the GDS that make layout left in build/layout.
+window:
+	$(PYTHON) -m vibtrim.window signoff/vibtrim.limits.toml signoff/vibtrim.toml build/window
+	$(SIGNOFF) sim build/window/vibtrim.toml trimmed --samples 0 -j 4 --out build/window/run
 
 # Copy the locked limits; never run by CI
 lock:

@@ -23,6 +23,8 @@ BUDGET_DB = 0.003
 COIL_GATE = 16.5e-9
 COIL_SOURCE = 0.05e-9
 COIL_DRAIN = 6e-9
+# Quality factor of every coil at 2.44 GHz, the default of netlist/coil.spice
+COIL_Q = 8
 
 # Tester's input on each detector output, pad and probe
 TESTER_LOAD = 2e-12
@@ -48,9 +50,15 @@ def header(path, temp=None, vdd=None):
     return text
 
 
-def circuit(header_text, netlist, code, tone_dbm=TONE_DBM):
-    """Deck body shared by every analysis: same devices in the same order, so a mismatch draw repeats."""
+def circuit(header_text, netlist, code, tone_dbm=TONE_DBM, coil_q=COIL_Q, ground_return=0.0):
+    """Deck body shared by every analysis: same devices in the same order, so a mismatch draw repeats.
+
+    coil_q is the quality factor of all three coils, and ground_return the inductance of a ground
+    return in series with Ls, drawn as a larger source coil of the same Q.
+    """
     emf = emf_amplitude(tone_dbm)
+    if not coil_q > 0 or not ground_return >= 0:
+        raise ValueError(f"coil Q {coil_q} must be positive and ground return {ground_return} H not negative")
     return f"""vibtrim command bench
 {header_text}
 .include {netlist}
@@ -71,9 +79,9 @@ vb0 b0 0 {{vdd*(code-2*floor(code/2))}}
 
 vs emf 0 dc 0 ac 2 sin(0 {{tone_emf}} {FREQ} {TONE_START})
 rs emf p1 {SOURCE_OHMS}
-xlg p1 rfin coil l={COIL_GATE}
-xls src 0 coil l={COIL_SOURCE}
-xld vdd drn coil l={COIL_DRAIN}
+xlg p1 rfin coil l={COIL_GATE} q={coil_q:g}
+xls src 0 coil l={COIL_SOURCE + ground_return:.6g} q={coil_q:g}
+xld vdd drn coil l={COIL_DRAIN} q={coil_q:g}
 
 xdut rfin src drn out detp detn b3 b2 b1 b0 iref vdd 0 vibtrim
 xload out 0 mixer_load

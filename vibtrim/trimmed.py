@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from vibtrim import noisy, ngspice, rf, trim
-from vibtrim.bench import (CODES, FREQ, PRODUCTION_TEMP, PRODUCTION_VDD, READ_DELAY, READ_PERIODS,
+from vibtrim.bench import (CODES, COIL_Q, FREQ, PRODUCTION_TEMP, PRODUCTION_VDD, READ_DELAY, READ_PERIODS,
                            SOURCE_OHMS, TONE_START, circuit, emf_amplitude, header, reading_budget,
                            readings_by_code, tagged)
 
@@ -39,12 +39,12 @@ NOISE_SEED = 1
 SLOPE_STEP_DB = 1.0
 
 
-def search_deck(header_text, netlist, codes=tuple(reversed(CODES)), tmax_factor=1.0):
+def search_deck(header_text, netlist, codes=tuple(reversed(CODES)), tmax_factor=1.0, **coils):
     period = 1 / FREQ
     start = TONE_START + READ_DELAY
     stop = start + READ_PERIODS * period
     tmax = period / 64 * tmax_factor
-    lines = [circuit(header_text, netlist, codes[0], SEARCH_TONE_DBM), ".control", "save detp detn"]
+    lines = [circuit(header_text, netlist, codes[0], SEARCH_TONE_DBM, **coils), ".control", "save detp detn"]
     for code in codes:
         lines += [
             f"alterparam code={code}",
@@ -59,8 +59,8 @@ def search_deck(header_text, netlist, codes=tuple(reversed(CODES)), tmax_factor=
     return "\n".join(lines)
 
 
-def ac_deck(header_text, netlist, trim_code):
-    lines = [circuit(header_text, netlist, trim_code), ".control", "save p1 out"]
+def ac_deck(header_text, netlist, trim_code, **coils):
+    lines = [circuit(header_text, netlist, trim_code, **coils), ".control", "save p1 out"]
 
     # gain and S11 band of every code, for the picks of the noisy sweeps
     for code in CODES:
@@ -109,13 +109,13 @@ def ac_deck(header_text, netlist, trim_code):
     return "\n".join(lines)
 
 
-def noise_deck(header_text, netlist, code):
+def noise_deck(header_text, netlist, code, **coils):
     """Reading at a louder tone for the detector's slope, then the carrier's and the detector's noise."""
     period = 1 / FREQ
     start = TONE_START + READ_DELAY
     stop = start + READ_PERIODS * period
     tmax = period / 64
-    lines = [circuit(header_text, netlist, code, SEARCH_TONE_DBM + SLOPE_STEP_DB), ".control", "save detp detn out",
+    lines = [circuit(header_text, netlist, code, SEARCH_TONE_DBM + SLOPE_STEP_DB, **coils), ".control", "save detp detn out",
              f"tran {tmax:.6e} {stop:.6e} 0 {tmax:.6e}",
              "let det = v(detp) - v(detn)",
              f"meas tran reading avg det from={start:.6e} to={stop:.6e}",
@@ -163,10 +163,10 @@ def s11_band(path):
     return rf.worst_s11_db(freq, vectors["s11"])
 
 
-def check_repeat(header_text, netlist, folder, readings, code):
+def check_repeat(header_text, netlist, folder, readings, code, **coils):
     """Read the peak and its neighbours again with a 10% longer maximum step; they must agree within the budget."""
     codes = [code + 1, code, code - 1]
-    log = ngspice.run(search_deck(header_text, netlist, codes, tmax_factor=1.1), folder, "repeat", timeout=600)
+    log = ngspice.run(search_deck(header_text, netlist, codes, tmax_factor=1.1, **coils), folder, "repeat", timeout=600)
     again = readings_by_code(log, "reading", codes)
     error = max(abs(value - readings[one]) for one, value in zip(codes, again))
     budget = reading_budget(readings, code)
@@ -222,12 +222,23 @@ def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
     started = time.process_time()
 
+    # A corner may set the coils' Q and a ground return in series with Ls as its params
+    # coil_q and ground_return (henries); without them the coils are the design's.
+    coils = {}
+    if os.environ.get("SIGNOFF_COIL_Q"):
+        coils["coil_q"] = float(os.environ["SIGNOFF_COIL_Q"])
+    if os.environ.get("SIGNOFF_GROUND_RETURN"):
+        coils["ground_return"] = float(os.environ["SIGNOFF_GROUND_RETURN"])
+    if coils:
+        print(f"coils of Q {coils.get('coil_q', COIL_Q):g}, "
+              f"{coils.get('ground_return', 0.0) * 1e9:g} nH of ground return in series with Ls")
+
     # search at the production test's temperature and supply
     print(f"trim search at {PRODUCTION_TEMP} C and {PRODUCTION_VDD} V", flush=True)
     production = header(header_path, PRODUCTION_TEMP, PRODUCTION_VDD)
 
     def sweep(codes):
-        log = ngspice.run(search_deck(production, netlist, codes), folder, "search", timeout=1800)
+        log = ngspice.run(search_deck(production, netlist, codes, **coils), folder, "search", timeout=1800)
         values = readings_by_code(log, "reading", codes)
         for code, value in zip(codes, values):
             print(f"code {code:2d}: {value * 1e3:.4f} mV")
@@ -235,11 +246,11 @@ def main():
 
     code, readings = trim.trim(sweep, floor=SPAN_FLOOR, tie=SHAPE_TIE)
     print(f"code = {code}")
-    check_repeat(production, netlist, folder, readings, code)
+    check_repeat(production, netlist, folder, readings, code, **coils)
 
     # measure the trimmed part at the corner's own temperature and supply
     print("AC, noise and two-port runs at the corner", flush=True)
-    log = ngspice.run(ac_deck(header(header_path), netlist, code), folder, "measure", timeout=1800)
+    log = ngspice.run(ac_deck(header(header_path), netlist, code, **coils), folder, "measure", timeout=1800)
     gains = readings_by_code(log, "gain")
     best = trim.first_maximum(gains)
     print("gain by code: " + " ".join(f"{value:.3f}" for value in gains))
@@ -277,7 +288,7 @@ def main():
     # reading noise at the production conditions
     print("reading noise at the production conditions, an estimate from .noise without the tone "
           "because ngspice has no periodic noise analysis", flush=True)
-    log = ngspice.run(noise_deck(production, netlist, code), folder, "reading_noise", timeout=1800)
+    log = ngspice.run(noise_deck(production, netlist, code, **coils), folder, "reading_noise", timeout=1800)
     freq, density = reading_noise(folder, log, readings[code])
 
     # sweeps of the search on readings with that noise, back to back at the tester's timing

@@ -1,0 +1,171 @@
+# Model fit and two-tone reduction tests
+import math
+
+import numpy as np
+import pytest
+
+from vibtrim import fit, model, twotone
+
+FREQ = 2.44e9
+OMEGA = 2 * math.pi * FREQ
+
+
+def test_input_loop_recovers_known_parts():
+    ctot = np.array([220e-15, 240e-15, 260e-15])
+    r_gs = np.array([12.0, 9.0, 6.0])
+    c_block = 2.9e-12
+    r_rest = 1.5
+    ls = 0.05e-9
+    zgs = r_gs + 1 / (1j * OMEGA * ctot)
+    zin = zgs + r_rest + 1j * OMEGA * ls + 1 / (1j * OMEGA * c_block)
+    found_ctot, found_r_gs, found_block, found_rest = fit.input_loop(FREQ, zin, zgs, ls)
+    print("ctot (fF): " + " ".join(f"{value * 1e15:.3f}" for value in found_ctot))
+    assert found_ctot == pytest.approx(ctot, rel=1e-12)
+    assert found_r_gs == pytest.approx(r_gs, rel=1e-12)
+    assert found_block == pytest.approx([c_block] * 3, rel=1e-12)
+    assert found_rest == pytest.approx([r_rest] * 3, rel=1e-12)
+
+
+def test_input_loop_refuses_an_inductive_gate_and_garbled_input():
+    zgs = np.array([10 - 300j, 10 + 5j])
+    with pytest.raises(ValueError):
+        fit.input_loop(FREQ, zgs - 50j, zgs, 0.05e-9)
+    with pytest.raises(ValueError):
+        fit.input_loop(FREQ, [10 - 300j, complex("nan")], [10 - 250j, 10 - 250j], 0.05e-9)
+    with pytest.raises(ValueError):
+        fit.input_loop(FREQ, [10 - 300j], [10 - 250j, 10 - 250j], 0.05e-9)
+    print("inductive gate, NaN and short input refused")
+
+
+def test_polynomial_gm_recovers_known_cubic_with_even_and_fifth_terms():
+    time = np.linspace(0, 2e-8, 800, endpoint=False)
+    swing = 0.05 * np.sin(2 * math.pi * 1e8 * time)
+    vgs = 0.7 + swing
+    g1, g2, g3, g5 = 18e-3, 0.05, -0.044, 3.0
+    drain = 3e-3 + g1 * swing + g2 * swing**2 + g3 * swing**3 + g5 * swing**5
+    found_g1, found_g3 = fit.polynomial_gm(vgs, drain)
+    print(f"g1 {found_g1 * 1e3:.6f} mS, g3 {found_g3:.6f} A/V^3")
+    assert found_g1 == pytest.approx(g1, rel=1e-9)
+    assert found_g3 == pytest.approx(g3, rel=1e-6)
+    # A factor of 2 in the swing's scale would show in either term
+    assert found_g3 != pytest.approx(g3 / 2, rel=0.1)
+
+
+def test_polynomial_gm_refuses_a_still_gate_and_unequal_records():
+    with pytest.raises(ValueError):
+        fit.polynomial_gm(np.full(100, 0.7), np.linspace(0, 1, 100))
+    with pytest.raises(ValueError):
+        fit.polynomial_gm(np.linspace(0, 1, 100), np.linspace(0, 1, 99))
+    with pytest.raises(ValueError):
+        fit.polynomial_gm(np.linspace(0, 1, 10), np.linspace(0, 1, 10))
+    print("still gate, unequal records and too few samples refused")
+
+
+def test_shunt_and_tank_recover_known_node():
+    freq = np.linspace(2.2e9, 2.7e9, 11)
+    conductance, capacitance = 2.7e-3, 604e-15
+    node = conductance + 2j * math.pi * freq * capacitance
+    coil = fit.coil_admittance(freq, 6e-9, 8, FREQ)
+    drain = 1 / (node + coil)
+    found_g, found_c, residual = fit.shunt(freq, 1 / drain - coil)
+    print(f"G {found_g * 1e3:.5f} mS, C {found_c * 1e15:.4f} fF, residual {residual:.2e}")
+    assert found_g == pytest.approx(conductance, rel=1e-9)
+    assert found_c == pytest.approx(capacitance, rel=1e-9)
+    assert residual < 1e-9
+    # the coil's loss is set at 2.44 GHz and held over the sweep
+    assert coil[5] == pytest.approx(1 / (2j * math.pi * freq[5] * 6e-9 + OMEGA * 6e-9 / 8), rel=1e-12)
+
+
+def test_transconductance_is_drain_current_per_volt():
+    assert fit.transconductance(0.9e-3 - 0.1e-3j, 0.05j) == pytest.approx(abs(0.9e-3 - 0.1e-3j) / 0.05)
+    with pytest.raises(ValueError):
+        fit.transconductance(1e-3, 0)
+
+
+def two_tone_record(amplitude_low, amplitude_high, a1, a3, tones=model.TONES, samples=4096):
+    time = np.arange(samples) * (model.WINDOW / samples)
+    drive = (amplitude_low * np.cos(2 * math.pi * tones[0] * time)
+             + amplitude_high * np.cos(2 * math.pi * tones[1] * time))
+    return time, a1 * drive + a3 * drive**3
+
+
+def test_products_of_a_known_cubic_with_unequal_tones():
+    a1, a3, low, high = 10.0, -2.0, 0.01, 0.02
+    time, output = two_tone_record(low, high, a1, a3)
+    found = twotone.products(time, output, *model.TONES)
+    print(", ".join(f"{name} {value:.6e}" for name, value in found.items()))
+    # 2 f_low - f_high carries the lower tone squared, 2 f_high - f_low the higher one
+    assert found["im3_low"] == pytest.approx(0.75 * abs(a3) * low**2 * high, rel=1e-6)
+    assert found["im3_high"] == pytest.approx(0.75 * abs(a3) * low * high**2, rel=1e-6)
+    assert found["low"] == pytest.approx(a1 * low + a3 * (0.75 * low**3 + 1.5 * low * high**2), rel=1e-6)
+    with pytest.raises(ValueError):
+        twotone.products(time, output, model.TONES[1], model.TONES[0])
+
+
+def test_iip3_of_a_known_cubic():
+    a1, a3 = 10.0, -2.0
+    levels = np.array([-40.0, -35.0, -30.0])
+    fundamental, im3 = [], []
+    for level in levels:
+        amplitude = math.sqrt(2 * 50 * 1e-3 * 10 ** (level / 10))
+        time, output = two_tone_record(amplitude, amplitude, a1, a3)
+        found = twotone.products(time, output, *model.TONES)
+        fundamental.append((found["low"] + found["high"]) / 2)
+        im3.append((found["im3_low"] + found["im3_high"]) / 2)
+    # Intercept amplitude sqrt(4/3 a1/|a3|) across 50 ohm
+    expected = 10 * math.log10((4 / 3 * a1 / abs(a3)) / (2 * 50) / 1e-3)
+    intercept, spread, slope_fundamental, slope_im3 = twotone.iip3_dbm(levels, fundamental, im3)
+    print(f"IIP3 {intercept:.4f} dBm against {expected:.4f} dBm, slopes {slope_fundamental:.4f} {slope_im3:.4f}")
+    assert intercept == pytest.approx(expected, abs=0.02)
+    assert slope_im3 == pytest.approx(3, abs=1e-3)
+    # A factor of 2 in the products, or the tones read as products, must not pass
+    assert twotone.iip3_dbm(levels, fundamental, np.array(im3) * 2)[0] == pytest.approx(expected - 3.01, abs=0.02)
+    with pytest.raises(ValueError):
+        twotone.iip3_dbm(levels, im3, fundamental)
+
+
+def test_tone_refuses_a_window_of_broken_periods_and_uneven_samples():
+    time, output = two_tone_record(0.01, 0.01, 10, -2)
+    with pytest.raises(ValueError):
+        twotone.tone(time[:-100], output[:-100], model.TONES[0])
+    uneven = time.copy()
+    uneven[10] += 0.3 * (time[1] - time[0])
+    with pytest.raises(ValueError):
+        twotone.tone(uneven, output, model.TONES[0])
+    with pytest.raises(ValueError):
+        twotone.tone(time, np.where(time > 1e-7, np.nan, output), model.TONES[0])
+    print("broken periods, uneven samples and NaN refused")
+
+
+def test_slope_check_refuses_a_floor_and_early_compression():
+    levels = [-40.0, -35.0, -30.0]
+    with pytest.raises(ValueError):
+        twotone.iip3_dbm(levels, [0.1, 0.178, 0.316], [1e-7, 1e-7, 1e-7])
+    with pytest.raises(ValueError):
+        twotone.iip3_dbm(levels, [0.1, 0.15, 0.2], [1e-5, 3.16e-4, 1e-2])
+    print("a flat product and a compressed tone refused")
+
+
+def test_highest_intercept_steps_down_past_compression():
+    levels = [-50.0, -45.0, -40.0, -35.0, -30.0]
+    fundamental = [10 ** ((level + 15) / 20) for level in levels]
+    im3 = [10 ** ((3 * level + 15) / 20) for level in levels]
+    fundamental[-1] *= 0.8
+    intercept, chosen, *_ = twotone.highest_intercept(levels, fundamental, im3, 3)
+    print(f"IIP3 {intercept:.3f} dBm from {chosen}")
+    assert chosen == (-45.0, -40.0, -35.0)
+    assert intercept == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(ValueError):
+        twotone.highest_intercept(levels, fundamental, [1e-9] * 5, 3)
+
+
+def test_complex_readings_need_both_parts_for_every_code():
+    log = "zin_re 0 12.5\nzin_im 0 -300.25\nzin_re 1 11.5\nzin_im 1 -290\n"
+    assert model.complex_tagged(log, "zin") == {0: 12.5 - 300.25j, 1: 11.5 - 290j}
+    with pytest.raises(ValueError):
+        model.complex_tagged("zin_re 0 12.5\nzin_im 1 -300\n", "zin")
+    with pytest.raises(ValueError):
+        model.complex_tagged("zin_re 0 12.5\n", "zin")
+    with pytest.raises(ValueError):
+        model.complex_tagged("", "zin")
+    print("mismatched, half and missing readings refused")

@@ -1,0 +1,81 @@
+# Model parameter fit
+
+import math
+
+import numpy as np
+
+
+def _finite(values, name, kind=float, length=None):
+    array = np.asarray(values, dtype=kind)
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError(f"{name} must be a non-empty one-dimensional array")
+    if length is not None and array.size != length:
+        raise ValueError(f"{name} has {array.size} values, expected {length}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds a non-finite value")
+    return array
+
+
+def input_loop(freq, zin, zgs, source_inductance):
+    """The core's input loop of each code, from its impedance at RFIN and across gate and source.
+
+    The gate-source impedance Zgs = vgs / i gives Ctot = -1 / (w Im Zgs) and its
+    loss Re Zgs. What remains of Zin after Zgs and j w Ls is the DC block in series
+    with the rest of the loop's real part. Returns ctot, r_gs, c_block and r_rest.
+    """
+    if not (math.isfinite(freq) and freq > 0):
+        raise ValueError(f"frequency must be positive, got {freq}")
+    zin = _finite(zin, "zin", complex)
+    zgs = _finite(zgs, "zgs", complex, zin.size)
+    omega = 2 * math.pi * freq
+    if np.any(zgs.imag >= 0):
+        raise ValueError("the gate is not capacitive at every code")
+    rest = zin - zgs - 1j * omega * source_inductance
+    if np.any(rest.imag >= 0):
+        raise ValueError("the series remainder of the loop is not capacitive at every code")
+    return -1 / (omega * zgs.imag), zgs.real.copy(), -1 / (omega * rest.imag), rest.real.copy()
+
+
+def transconductance(drain_current, vgs):
+    """Drain current per volt of gate-source swing, from one AC point."""
+    if vgs == 0:
+        raise ValueError("the gate did not move")
+    return abs(drain_current / vgs)
+
+
+def polynomial_gm(vgs, drain, degree=5):
+    """First and third derivative terms of the drain current against the gate's swing.
+
+    The swing is taken about its mean, and the fit is a polynomial of `degree`
+    so that the fifth-order term does not leak into the cubic one. Returns
+    (g1, g3) of i = i0 + g1 v + g2 v^2 + g3 v^3 + ...
+    """
+    vgs = _finite(vgs, "vgs")
+    drain = _finite(drain, "drain current", length=vgs.size)
+    swing = vgs - vgs.mean()
+    if vgs.size < 4 * (degree + 1):
+        raise ValueError(f"{vgs.size} samples are too few for a degree {degree} fit")
+    if np.ptp(swing) <= 0:
+        raise ValueError("the gate did not move")
+    scale = np.max(np.abs(swing))
+    coefficients = np.polynomial.polynomial.polyfit(swing / scale, drain, degree)
+    return coefficients[1] / scale, coefficients[3] / scale**3
+
+
+def shunt(freq, admittance):
+    """Conductance and capacitance of Y = G + j w C, least squares over a sweep."""
+    freq = _finite(freq, "frequency")
+    admittance = _finite(admittance, "admittance", complex, freq.size)
+    if freq.size < 2 or np.any(freq <= 0):
+        raise ValueError("a shunt fit needs two or more positive frequencies")
+    omega = 2 * math.pi * freq
+    capacitance = float(np.dot(omega, admittance.imag) / np.dot(omega, omega))
+    conductance = float(admittance.real.mean())
+    residual = np.abs(admittance - (conductance + 1j * omega * capacitance)).max() / np.abs(admittance).max()
+    return conductance, capacitance, float(residual)
+
+
+def coil_admittance(freq, inductance, q, f0):
+    """Admittance of the bench's coil: L with the series loss of quality factor q at f0."""
+    omega = 2 * math.pi * np.asarray(freq, dtype=float)
+    return 1 / (1j * omega * inductance + 2 * math.pi * f0 * inductance / q)

@@ -1,0 +1,115 @@
+# Model sweep
+
+# Runs too long for CI: the model's two-tone intercept and its compression against
+# tone level, and its gain against the transistors' at every code.
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from vibtrim import model, ngspice, twotone
+from vibtrim.bench import CODES, FREQ, SOURCE_OHMS, emf_amplitude, header, readings_by_code
+
+SWEEP_DBM = tuple(float(level) for level in range(-60, 1, 4))
+WINDOW = 100e-9
+SAMPLES = 16384
+ERROR_LIMIT_DB = 1.0
+
+
+def one_tone_deck(parameters, levels_dbm=SWEEP_DBM):
+    step = WINDOW / SAMPLES
+    lines = ["vibtrim model: one tone", model.model_card("lna", parameters)]
+    for index, level in enumerate(levels_dbm):
+        lines += [f"vs{index} emf{index} 0 dc 0 sin(0 {emf_amplitude(level):.9e} {FREQ})",
+                  f"rs{index} emf{index} p{index} {SOURCE_OHMS}",
+                  f"n{index} p{index} out{index} lna"]
+    outputs = " ".join(f"v(out{index})" for index in range(len(levels_dbm)))
+    lines += [".options reltol=1e-6 abstol=1e-15 vntol=1e-9 method=gear",
+              ".control", model.load_model(),
+              f"tran {step:.9e} {model.SETTLE + WINDOW:.9e} {model.SETTLE:.9e} {step:.9e}",
+              "linearize", f"wrdata one_tone.txt {outputs}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def compression_point(levels_dbm, gains_db, drop_db=1.0):
+    """Input level where the gain has moved `drop_db` from its value at the lowest level, interpolated."""
+    levels = np.asarray(levels_dbm, dtype=float)
+    change = np.asarray(gains_db, dtype=float) - gains_db[0]
+    beyond = np.nonzero(np.abs(change) >= drop_db)[0]
+    if beyond.size == 0:
+        return None, float(change[-1])
+    index = beyond[0]
+    if index == 0:
+        raise ValueError("the gain moved by the limit at the lowest level")
+    fraction = (drop_db - abs(change[index - 1])) / (abs(change[index]) - abs(change[index - 1]))
+    return float(levels[index - 1] + fraction * (levels[index] - levels[index - 1])), float(change[index])
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    header_text = header(os.environ["SIGNOFF_HEADER"])
+    corner = os.environ.get("SIGNOFF_CORNER", "corner")
+    misses = []
+
+    # transistors and model at every code
+    print("whole circuit at every code", flush=True)
+    log = ngspice.run(model.whole_deck(header_text, netlist), folder, "transistors", timeout=1800)
+    gains = readings_by_code(log, "gain")
+    code = int(np.argmax(gains))
+    by_code = model.fit_parameters(folder, header_text, netlist, code)
+    log = ngspice.run(model.model_gain_deck(by_code), folder, "model_gain", timeout=600)
+    model_gains = readings_by_code(log, "model_gain")
+    print(f"{corner}: code, transistors (dB), model (dB), error (dB)")
+    for one in CODES:
+        error = model_gains[one] - gains[one]
+        flag = "" if abs(error) <= ERROR_LIMIT_DB else "  over 1 dB"
+        if flag:
+            misses.append(f"code {one} gain error {error:+.3f} dB")
+        print(f"gain code {one:2d}: {gains[one]:8.3f} {model_gains[one]:8.3f} {error:+7.3f}{flag}")
+    print(f"worst_code_error_db = {max(abs(a - b) for a, b in zip(model_gains, gains)):.4f}")
+    print(f"code_max_gain = {code}")
+    print(f"model_code_max_gain = {int(np.argmax(model_gains))}")
+
+    # one tone: gain against level
+    trimmed = by_code[code]
+    print("one tone on the model from " + f"{SWEEP_DBM[0]:.0f} to {SWEEP_DBM[-1]:.0f} dBm", flush=True)
+    ngspice.run(one_tone_deck(trimmed), folder, "one_tone", timeout=3600)
+    names = [f"v(out{index})" for index in range(len(SWEEP_DBM))]
+    time, vectors = ngspice.read_wrdata(folder / "one_tone.txt", names)
+    keep = slice(-SAMPLES, None)
+    tone_gain = []
+    for level, name in zip(SWEEP_DBM, names):
+        amplitude = abs(twotone.tone(time[keep], vectors[name][keep], FREQ))
+        tone_gain.append(20 * math.log10(amplitude / (emf_amplitude(level) / 2)))
+        print(f"one tone {level:6.1f} dBm: gain {tone_gain[-1]:.3f} dB")
+    point, change = compression_point(SWEEP_DBM, tone_gain)
+    if point is None:
+        print(f"gain moved {change:+.3f} dB up to {SWEEP_DBM[-1]:.0f} dBm, no 1 dB point in the sweep")
+    else:
+        print(f"p1db_dbm = {point:.3f}")
+        print(f"the gain {'rises' if change > 0 else 'falls'} by 1 dB at {point:.2f} dBm")
+
+    # two tones: intercept against level
+    print("two tones on the model from " + f"{SWEEP_DBM[0]:.0f} to {SWEEP_DBM[-1]:.0f} dBm each", flush=True)
+    ngspice.run(model.two_tone_deck(trimmed, SWEEP_DBM), folder, "two_tone", timeout=3600)
+    time, vectors = ngspice.read_wrdata(folder / "two_tone.txt", names)
+    keep = slice(-model.SAMPLES, None)
+    for level, name in zip(SWEEP_DBM, names):
+        found = twotone.products(time[keep], vectors[name][keep], *model.TONES)
+        fundamental = (found["low"] + found["high"]) / 2
+        im3 = (found["im3_low"] + found["im3_high"]) / 2
+        print(f"two tones {level:6.1f} dBm: tone {20 * math.log10(fundamental):8.2f} dBV, "
+              f"product {20 * math.log10(im3):8.2f} dBV, intercept {level + 10 * math.log10(fundamental / im3):7.2f} dBm")
+
+    if misses:
+        print("misses: " + "; ".join(misses))
+    else:
+        print("misses: none")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

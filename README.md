@@ -64,7 +64,7 @@ make check                              # build, pytest, signoff run on every co
 make sim BENCH=trimmed CORNER=ss_hot    # one bench at one corner while you design
 ```
 
-`make layout` draws vibtrim_core in Magic and writes its GDS to `build/layout/`, and `make layout-picture` redraws `doc/vibtrim_core_layout.png`. `make codes` runs the AC sweep of all 16 codes at typical, and `make bank-unit` prints the capacitance and loss steps of one full and one half bank unit at 2.44 GHz and typical. `make centre` prints the first-order centre study of the input loop as it was sized on the schematic of the first cut.
+`make layout` draws vibtrim_core in Magic and writes its GDS to `build/layout/`, and `make layout-picture` redraws `doc/vibtrim_core_layout.png`. `make codes` runs the AC sweep of all 16 codes at typical, and `make bank-unit` prints the capacitance and loss steps of one full and one half bank unit at 2.44 GHz and typical. `make centre` prints the first-order centre study of the input loop as it was sized on the schematic of the first cut. `make plots` draws the datasheet plots `doc/s11_trimmed.png`, `doc/gain_by_code.png`, `doc/nf_by_corner.png` and `doc/detector_step.png` from the run folder of `signoff run signoff/vibtrim.toml` (`RUN=build/signoff/vibtrim` by default); it runs no simulation.
 
 These runs are too long for CI and are run by hand:
 
@@ -72,6 +72,7 @@ These runs are too long for CI and are run by hand:
 |---|---|
 | `make gate-resistance CORNER=ss_hot` | trimmed bench on the extracted core with M1's estimated gate resistance (`GATE_OHMS`, 2.0 ohm) in series with its fingers |
 | `make crossings` | function, detector and trimmed benches at the four crossings of process, supply and passives (`doc/crossings.rst`) |
+| `make window` | trimmed bench at typical with the coils at Q 7 to 10 and with 0.1 and 0.2 nH of ground return in series with Ls (`doc/window.rst`) |
 | `make codestep CORNER=ss_cold` | detector reading after code steps with the tone on, to set the tester's wait |
 | `make averaging CORNER=tt` | reading noise against averaging time, an estimate from .noise |
 
@@ -110,8 +111,8 @@ After a code change with the tone on, a bit that turns off kicks the gate, so th
 |---|---|
 | `netlist/` | one hand-written SPICE subcircuit per block, the top level and the bench parts |
 | `bench/` | ngspice decks of the benches |
-| `vibtrim/` | trim search, the command benches (trimmed, averaging, code step), RF measurements, ngspice runner, centre study and the crossings' configuration |
+| `vibtrim/` | trim search, the command benches (trimmed, averaging, code step), RF measurements, ngspice runner, centre study, the crossings' configuration and the datasheet plots |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |
 | `layout/` | Magic Tcl script of vibtrim_core and its picture script |
-| `doc/` | design review, design failures, crossings and the layout picture |
+| `doc/` | design review, design failures, crossings, the layout picture and the datasheet plots |
