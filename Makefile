@@ -10,7 +10,7 @@ CORNER ?= tt
 
 MODEL := build/model/vibtrim.osdi
 
-.PHONY: check build model model-sweep layout layout-picture test signoff pending centre sim codes averaging codestep bank-unit gate-resistance crossings plots window lock
+.PHONY: check build model model-sweep detector-load layout layout-picture test signoff pending centre sim codes averaging codestep bank-unit gate-resistance crossings plots window lock
 
 # Build, test and sign off: the command that CI runs
 check: build layout test signoff pending
@@ -107,6 +107,25 @@ gate-resistance: layout
 # against tone level at every corner; outside CI
 model-sweep: model
 	$(SIGNOFF) sim signoff/vibtrim.toml model_sweep --samples 0 -j 5 --out build/model_sweep
+
+# Detector bench at every corner with heavier tester loads on DETP and DETN; outside CI.
+# Every load is run, and the target fails at the end if any missed the settling row.
+DETECTOR_LOADS ?= 3p 5p 10p
+detector-load:
+	@for load in $(DETECTOR_LOADS); do \
+		mkdir -p build/detector_load/$$load; \
+		sed -e "s/^cdetp detp 0 2p$$/cdetp detp 0 $$load/" -e "s/^cdetn detn 0 2p$$/cdetn detn 0 $$load/" \
+			bench/detector.sp > build/detector_load/$$load/detector.sp; \
+		test "$$(grep -c "^cdet[pn] det[pn] 0 $$load$$" build/detector_load/$$load/detector.sp)" -eq 2 || exit 1; \
+		sed -e "s#^deck = \"bench/detector.sp\"#deck = \"build/detector_load/$$load/detector.sp\"#" \
+			signoff/vibtrim.toml > build/detector_load/$$load/vibtrim.toml; \
+		grep -q "^deck = \"build/detector_load/$$load/detector.sp\"" build/detector_load/$$load/vibtrim.toml || exit 1; \
+	done
+	@status=0; for load in $(DETECTOR_LOADS); do \
+		echo "detector into $$load"; \
+		$(SIGNOFF) sim build/detector_load/$$load/vibtrim.toml detector --samples 0 -j 5 --out build/detector_load/$$load/run \
+			|| { echo "detector into $$load: missed a row or failed, see above"; status=1; }; \
+	done; exit $$status
 
 # Whole-circuit benches at the four crossings of process, supply and passives; outside CI
 crossings: layout

@@ -245,3 +245,14 @@ Findings on the first cut
      - minor
      - It says what was read and run.
      - This document. Closed.
+   * - AW
+     - The datasheet must state the source inductance, ground return included, and the coil Q over
+       which S11 and NF hold after trim. On the first cut, 0.1 nH more in series with Ls gave
+       -7.83 dB at the trimmed code and coils of Q 6 gave -7.87 dB, at typical.
+     - serious
+     - The bank units' 25 kohm DC returns (see S1) and Lg of 16.5 nH, re-centred on the extracted
+       core.
+     - ``make window`` at typical on the extracted core: S11 after trim -8.93 to -9.47 dB and NF
+       3.00 to 3.69 dB for coils of Q 7 to 10 and for 0.1 and 0.2 nH of ground return
+       (``doc/window.rst``). The datasheet states that window. No run covers coils under Q 7.
+       Closed.

@@ -239,3 +239,37 @@ whose devices Magic numbers, it stopped after the NF with a KeyError. It now fin
 res_high_po between VBN and the gate, under whatever name it has, and sums the kit's wrapper of
 res_high_po_0p35 one level down. Tests cover a schematic, an extracted netlist and a netlist with
 no such resistor or two.
+
+Model's gain against the code
+-----------------------------
+
+The first model lumped the DC block with the gate's capacitance into one Ctot per code, with gm
+written per volt across it. Its gain at the transistors' code of maximum gain agreed within
+0.03 dB, but its own peak lay at codes 9, 5, 5, 15 and 14 against the transistors' 7, 4, 4, 12
+and 12 (tt, ss_cold, ss_hot, ff_cold, ff_hot), because the DC block's share of the loop's
+voltage changes with the code. The model now keeps the DC block as a series capacitor and Ctot as
+Cgs plus the bank, each with its own loss, and drives the drain current from the voltage across
+Ctot, which is vgs. gm then comes straight from the low-level run (18.08 mS at tt, against
+17.92 mS from the AC run), and the model's peak lies at codes 8, 5, 4, 13 and 13.
+
+A starved device refused by the two-tone bench
+----------------------------------------------
+
+The two-tone bench first took its intercept at -40, -35 and -30 dBm only. With the planted
+replica slip, M1 runs near weak inversion, its gain expands, and the tone's slope read 1.068, so
+the bench stopped instead of printing a figure, which signoff counts as no catch. The bench now
+runs the tones from -70 to -30 dBm and takes the intercept on the three highest levels in a row
+whose slopes are 1 and 3. The design's own corners still use -40 to -30 dBm.
+
+Planted slips that no model row caught
+--------------------------------------
+
+The model's rows have room: IIP3 is -8.85 dBm or better against -15 dBm, and the model follows a
+changed block because it is fitted from the blocks at every run. These slips were tried on the
+schematic with the ``model`` bench, and none failed a model row: the mirror resistor XRT a
+decade low (IIP3 -11.7 dBm at worst, gain error 0.13 dB), the replica ten times wider, which runs
+M1 at a tenth of its current (IIP3 -11.3 dBm at typical, with the gain at 9 dB), the buffer's sink with 1 um fingers (0.03 dB),
+and the buffer's sink biased from IREF instead of VBN (0.14 dB). The planted model slip is the
+replica drawn as wide as M1, which starves M1 and takes IIP3 to -17.0 to -19.2 dBm on the
+extracted core. Drawn at that width, the replica at its own place shorted VBN to the substrate,
+so the slip also moves it 14.5 um up.

@@ -5,7 +5,7 @@ The coils are parts outside the macro, so the trimmed bench was run at the typic
 1.8 V, 27 C, typical passives) with all three coils (Lg, Ls, Ld) at Q 7 to 10, and at Q 8 with
 0.1 nH and 0.2 nH of ground return in series with Ls, drawn as a larger source coil of the same Q.
 The figures come from ``make window`` on the extracted core with the schematic buffer and detector,
-at commit de68681 with the coil arguments of the trimmed bench added; Q 8 is the design and
+with the design and benches of commit 8d6ee8e. Q 8 is the design and
 repeats the typical row of the README.
 
 .. list-table::

@@ -1,33 +1,12 @@
 # Crossing configuration
 
+from pathlib import Path
+
 import pytest
 
 from vibtrim import crossings
 
-LIMITS = '''kind = "models"
-kit = "sky130"
-
-[[corner]]
-name = "tt"
-process = "tt"
-
-[[corner]]
-name = "ss_hot"
-process = "ss"
-
-[[spec]]
-name = "power"
-figure = "function.power_mw"
-max = 13
-corners = ["tt"]
-reason = "typical only"
-about = "Supply power"
-
-[[spec]]
-name = "nf"
-figure = "trimmed.nf_db"
-max = 5
-'''
+LIMITS = (Path(__file__).parent / "cases" / "limits_two_corners.toml").read_text()
 
 
 def test_corners_replaced(tmp_path):

@@ -1,35 +1,13 @@
 # Application window configuration
 
 import tomllib
+from pathlib import Path
 
 import pytest
 
 from vibtrim import bench, window
 
-LIMITS = '''kind = "models"
-kit = "sky130"
-
-[[corner]]
-name = "tt"
-process = "tt"
-
-[[corner]]
-name = "ss_hot"
-process = "ss"
-
-[[spec]]
-name = "power"
-figure = "function.power_mw"
-max = 13
-corners = ["tt"]
-reason = "typical only"
-about = "Supply power"
-
-[[spec]]
-name = "nf"
-figure = "trimmed.nf_db"
-max = 5
-'''
+LIMITS = (Path(__file__).parent / "cases" / "limits_two_corners.toml").read_text()
 
 
 def test_corners_are_typical_variants(tmp_path):

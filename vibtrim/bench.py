@@ -50,6 +50,16 @@ def header(path, temp=None, vdd=None):
     return text
 
 
+def supplies():
+    """Supply, reference current and the trim pins, driven from the parameter code."""
+    return """vdd vdd 0 {vdd}
+iref vdd iref 100u
+vb3 b3 0 {vdd*floor(code/8)}
+vb2 b2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vb1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vb0 b0 0 {vdd*(code-2*floor(code/2))}"""
+
+
 def circuit(header_text, netlist, code, tone_dbm=TONE_DBM, coil_q=COIL_Q, ground_return=0.0):
     """Deck body shared by every analysis: same devices in the same order, so a mismatch draw repeats.
 
@@ -70,12 +80,7 @@ def circuit(header_text, netlist, code, tone_dbm=TONE_DBM, coil_q=COIL_Q, ground
 .param tone_emf={emf}
 .param port2_ohms=1e12
 
-vdd vdd 0 {{vdd}}
-iref vdd iref 100u
-vb3 b3 0 {{vdd*floor(code/8)}}
-vb2 b2 0 {{vdd*(floor(code/4)-2*floor(code/8))}}
-vb1 b1 0 {{vdd*(floor(code/2)-2*floor(code/4))}}
-vb0 b0 0 {{vdd*(code-2*floor(code/2))}}
+{supplies()}
 
 vs emf 0 dc 0 ac 2 sin(0 {{tone_emf}} {FREQ} {TONE_START})
 rs emf p1 {SOURCE_OHMS}

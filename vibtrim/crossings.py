@@ -35,25 +35,29 @@ def corner_tables():
     return "\n".join(lines)
 
 
-def write(limits, config, folder):
+def write_with_corners(limits, config, folder, corners, label):
+    """A copy of the limits with `corners` (TOML tables) in place of its own, and a configuration including it."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
-    # Limits with the crossings in place of the corners
+    # Limits with the new corners
     text = without_corners(Path(limits).read_text())
-    crossed_limits = folder / "vibtrim.limits.toml"
-    crossed_limits.write_text(text.rstrip("\n") + "\n\n" + corner_tables())
+    new_limits = folder / "vibtrim.limits.toml"
+    new_limits.write_text(text.rstrip("\n") + "\n\n" + corners)
 
     # Configuration that includes them
     source = Path(config).read_text()
     pattern = re.compile(r'(?m)^include = ".*"$')
     if not pattern.search(source):
         raise ValueError(f"{config} has no include line")
-    crossed_config = folder / "vibtrim.toml"
-    crossed_config.write_text(pattern.sub(f'include = "{crossed_limits}"', source))
-    print(f"crossings: wrote {crossed_config} with {len(CROSSINGS)} corners")
-    return crossed_config
+    new_config = folder / "vibtrim.toml"
+    new_config.write_text(pattern.sub(f'include = "{new_limits}"', source))
+    print(f"{label}: wrote {new_config} with {corners.count('[[corner]]')} corners")
+    return new_config
 
+
+def write(limits, config, folder):
+    return write_with_corners(limits, config, folder, corner_tables(), "crossings")
 
 if __name__ == "__main__":
     if len(sys.argv) != 4:

@@ -12,7 +12,7 @@ import numpy as np
 
 from vibtrim import fit, ngspice, twotone
 from vibtrim.bench import (CODES, COIL_DRAIN, COIL_GATE, COIL_SOURCE, FREQ, ROOT, SOURCE_OHMS, TESTER_LOAD,
-                           circuit, emf_amplitude, header, readings_by_code, tagged)
+                           circuit, emf_amplitude, header, readings_by_code, supplies, tagged)
 
 COIL_Q = 8.0
 MODEL_NAME = "vibtrim_lna"
@@ -37,17 +37,6 @@ LEVELS_DBM = (-70.0, -65.0, -60.0, -55.0, -50.0, -45.0, -40.0, -35.0, -30.0)
 WINDOW_LEVELS = 3
 
 
-def trim_pins(code):
-    return f""".param code={code}
-vdd vdd 0 {{vdd}}
-iref vdd iref 100u
-vb3 b3 0 {{vdd*floor(code/8)}}
-vb2 b2 0 {{vdd*(floor(code/4)-2*floor(code/8))}}
-vb1 b1 0 {{vdd*(floor(code/2)-2*floor(code/4))}}
-vb0 b0 0 {{vdd*(code-2*floor(code/2))}}
-"""
-
-
 def block(title, header_text, netlist, code):
     return f"""vibtrim model bench: {title}
 {header_text}
@@ -55,7 +44,8 @@ def block(title, header_text, netlist, code):
 .include {ROOT}/netlist/coil.spice
 .include {ROOT}/netlist/mixer_load.spice
 .options reltol=1e-5 abstol=1e-13 vntol=1e-8 method=gear
-{trim_pins(code)}"""
+.param code={code}
+{supplies()}"""
 
 
 def echo_complex(tag, vector, key=None):
@@ -321,7 +311,7 @@ def main():
               f"products {20 * math.log10(found['im3_low']):.2f} {20 * math.log10(found['im3_high']):.2f} dBV")
     intercept, levels, spread, slope_fundamental, slope_im3 = twotone.highest_intercept(
         LEVELS_DBM, fundamental, im3, WINDOW_LEVELS)
-    print(f"iip3_levels = {', '.join(f'{level:.0f}' for level in levels)} dBm")
+    print("intercept taken at " + ", ".join(f"{level:.0f}" for level in levels) + " dBm")
     print(f"slope_fundamental = {slope_fundamental:.4f}")
     print(f"slope_im3 = {slope_im3:.4f}")
     print(f"intercept_spread_db = {spread:.4f}")

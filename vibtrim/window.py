@@ -7,11 +7,9 @@
 # ground_return (henries). As in vibtrim.crossings, this writes a copy of the locked limits with
 # the corners replaced, and a copy of the configuration that includes it.
 
-import re
 import sys
-from pathlib import Path
 
-from vibtrim.crossings import without_corners
+from vibtrim.crossings import write_with_corners
 
 # name, coil Q, ground return in series with Ls (H); q8 is the design, run again so the table is one run's
 VARIANTS = (
@@ -34,24 +32,7 @@ def corner_tables():
 
 
 def write(limits, config, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-
-    # Limits with the variants in place of the corners
-    text = without_corners(Path(limits).read_text())
-    window_limits = folder / "vibtrim.limits.toml"
-    window_limits.write_text(text.rstrip("\n") + "\n\n" + corner_tables())
-
-    # Configuration that includes them
-    source = Path(config).read_text()
-    pattern = re.compile(r'(?m)^include = ".*"$')
-    if not pattern.search(source):
-        raise ValueError(f"{config} has no include line")
-    window_config = folder / "vibtrim.toml"
-    window_config.write_text(pattern.sub(f'include = "{window_limits}"', source))
-    print(f"window: wrote {window_config} with {len(VARIANTS)} corners")
-    return window_config
-
+    return write_with_corners(limits, config, folder, corner_tables(), "window")
 
 if __name__ == "__main__":
     if len(sys.argv) != 4:

@@ -1,0 +1,207 @@
+Behavioural model
+=================
+
+``model/vibtrim.va`` is a small-signal model of the whole macro with its coils, from the outer end
+of the gate coil to the mixer input. It holds the series input loop, the input device as a
+transconductance with a cubic term, the drain tank and the follower, and one white noise source
+at the input. It uses only ``ddt`` and ``white_noise``, so OpenVAF compiles it for ngspice
+(``make model`` writes ``build/model/vibtrim.osdi``). Its node voltages are signal swings about
+the bias point, so it has no supply and no DC operating point of its own.
+
+Equations
+---------
+
+The loop current i flows from the source through the gate and source coils, the DC block and the
+gate-source capacitance of the trim code:
+
+.. code-block:: text
+
+   v(rf) = (w0 (Lg + Ls) / Q + gm Ls / Ctot + r_block) i + (Lg + Ls) di/dt + v_block + vgs
+   i = C_block dv_block/dt
+   vgs = r_gs i + v_c,    i = Ctot dv_c/dt
+   i_d = gm vgs + gm3 vgs^3
+   i_d + G_tank v_d + C_tank dv_d/dt + i_Ld = 0,    v_d = (w0 Ld / Q) i_Ld + Ld di_Ld/dt
+   v(out) = a_f v_d
+
+The coil losses are those of coils of quality factor Q at w0 = 2 pi 2.44 GHz. A white noise
+voltage of density ``noise_psd`` sits in series with the loop.
+
+Parameters
+----------
+
+The ``model`` bench takes every parameter from runs of the blocks at the same corner, on the same
+netlists that signoff simulates (the extracted core with the schematic buffer and detector).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Parameter
+     - Meaning
+     - Taken from
+   * - ``ctot``, ``r_gs``
+     - Cgs plus the bank of the code, and its loss
+     - AC at 2.44 GHz of the core with its gate and source coils and its drain held at VDD:
+       vgs over the loop current, at every code
+   * - ``c_block``, ``r_block``
+     - DC block and the rest of the loop's real part, after gm Ls / Ctot and the source coil
+     - the same run: Zin at RFIN less vgs over the loop current and j w Ls
+   * - ``gm``, ``gm3``
+     - drain current against vgs, linear and cubic terms
+     - a 100 MHz tone of 50 mV on RFIN with the drain held, i_d against vgs fitted with a
+       polynomial of degree 5
+   * - ``c_tank``, ``g_tank``
+     - DRN's capacitance and conductance besides Ld, de-Q resistors included
+     - AC current into DRN of the core with its coils (2.2 to 2.7 GHz), plus the buffer's
+       input admittance
+   * - ``a_follower``
+     - follower's gain into the mixer load, the detector and the tester's 2 pF
+     - AC at 2.44 GHz of the buffer driven at its input at DRN's DC level, with the core beside it
+       for its bias
+   * - ``noise_psd``
+     - input-referred noise of the core with its coils, source excluded
+     - .noise of the core at the code of maximum gain, output at DRN
+
+The buffer's noise is not in ``noise_psd``, so the model's NF reads 0.10 to 0.22 dB under the
+trimmed bench's. No row judges the model's NF.
+
+Figures
+-------
+
+The ``model`` bench prints two figures at each corner. ``model.gain_error_db`` is the difference
+between the model's gain at 2.44 GHz and the whole transistor circuit's, both at the transistors'
+code of maximum gain. ``model.iip3_dbm`` comes from two tones at 2.435 and 2.445 GHz, equal in
+available power, on the model at that code. The products at 2.425 and 2.455 GHz and the tones are
+read over 200 ns (a whole number of periods of each) after 20 ns of settling. The tones run from
+-70 to -30 dBm in 5 dB steps, and the intercept is taken on the three highest levels in a row at
+which the tone's slope lies within 0.95 to 1.05 dB/dB, the product's within 2.85 to 3.15 dB/dB,
+and the three intercepts within 0.3 dB of each other. The bench fails if no three levels do.
+
+The table comes from ``signoff run signoff/vibtrim.toml`` at commit 8d6ee8e.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code of maximum gain
+     - Transistors (dB)
+     - Model (dB)
+     - Gain error (dB)
+     - IIP3 (dBm)
+     - Levels used (dBm)
+   * - tt
+     - 7
+     - 24.67
+     - 24.71
+     - 0.046
+     - -7.05
+     - -40, -35, -30
+   * - ss_cold
+     - 4
+     - 25.73
+     - 25.77
+     - 0.034
+     - -7.27
+     - -40, -35, -30
+   * - ss_hot
+     - 4
+     - 23.69
+     - 23.78
+     - 0.091
+     - -5.40
+     - -40, -35, -30
+   * - ff_cold
+     - 12
+     - 25.22
+     - 25.22
+     - 0.006
+     - -8.85
+     - -40, -35, -30
+   * - ff_hot
+     - 12
+     - 23.63
+     - 23.68
+     - 0.050
+     - -8.10
+     - -40, -35, -30
+
+Sweep
+-----
+
+``make model-sweep`` runs ``vibtrim/model_sweep.py`` at every corner. It prints the model's gain
+against the transistors' at all 16 codes, the model's gain for one tone from -60 to 0 dBm in 4 dB
+steps, and the two-tone intercept at each of those levels. It takes about 30 s of one core per
+corner and is run by hand, because no row judges its records. The figures below come from ``make model-sweep`` with
+the design and benches of commit 8d6ee8e.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst gain error over the codes (dB)
+     - Code of maximum gain, transistors and model
+     - 1 dB point, one tone (dBm)
+     - Intercept at -48 dBm (dBm)
+     - at -40 dBm
+     - at -20 dBm
+     - at -16 dBm
+   * - tt
+     - 0.146
+     - 7, 8
+     - -16.96
+     - -6.99
+     - -7.02
+     - -7.73
+     - -9.09
+   * - ss_cold
+     - 0.173
+     - 4, 5
+     - -17.26
+     - -7.54
+     - -7.27
+     - -8.00
+     - -9.46
+   * - ss_hot
+     - 0.209
+     - 4, 4
+     - -15.38
+     - -6.51
+     - -5.44
+     - -5.87
+     - -6.70
+   * - ff_cold
+     - 0.090
+     - 12, 13
+     - -18.91
+     - -9.28
+     - -8.76
+     - -9.92
+     - -12.48
+   * - ff_hot
+     - 0.079
+     - 12, 13
+     - -18.21
+     - -8.65
+     - -8.01
+     - -8.99
+     - -10.92
+
+No code at any corner misses the 1 dB agreement. The gain falls at every corner, so the cubic term
+compresses. From -44 to -20 dBm the intercept falls by 0.2 to 1.1 dB as the tones compress. At
+ss_hot the product at -48 dBm already sits near the simulator's floor, so the intercept reads
+1.1 dB off there.
+
+Limits of the model
+-------------------
+
+- The cubic term holds to about the 1 dB point. Above about -12 dBm per tone the cubic term
+  overtakes the linear one, the model's gain passes through zero and rises again, and its
+  intercept wanders. The sweep prints those levels as they come.
+- Below about -50 dBm per tone the third-order product sinks into the simulator's floor, near
+  -130 to -150 dBV at OUT, and the intercept reads low there. The bench's slope check refuses
+  such levels.
+- The model's code of maximum gain lies up to one code above the transistors' (the gain curve is
+  flat to 0.01 dB over two codes near its peak). Its gain error grows away from the peak to at
+  most 0.21 dB at code 15.
+- gm is taken at 100 MHz. When M1 is starved of current its fT falls towards 2.44 GHz and the
+  model's gain reads high (the planted fault ``replica_as_wide_as_m1`` gives 4 to 8 dB).

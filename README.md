@@ -13,7 +13,7 @@ vibtrim is a trimmable 2.44 GHz low-noise amplifier hard macro for SKY130. It is
 
 ## Results
 
-The figures below come from `signoff run signoff/vibtrim.toml` and `signoff run signoff/vibtrim_core.toml` at commit 395322a, copied from the `spec/table.md` of each run. In `signoff/vibtrim.toml` the core is the extracted layout of vibtrim_core (capacitance only, Magic) with the schematic buffer and detector, so signoff marks every row "on the schematic". Every corner is included, and the mismatch rows use 8 fixed seeds at typical. Lg is 16.5 nH.
+The figures below come from `signoff run signoff/vibtrim.toml` and `signoff run signoff/vibtrim_core.toml` at commit 8d6ee8e, copied from the `spec/table.md` of each run. Both runs end in SIGNOFF PASS. In `signoff/vibtrim.toml` the core is the extracted layout of vibtrim_core (capacitance only, Magic) with the schematic buffer and detector, so signoff marks every row "on the schematic". Every corner is included, and the mismatch rows use 8 fixed seeds at typical. Lg is 16.5 nH. The rows on IIP3 and the model's gain come from the behavioural model (`doc/model.rst`), fitted in the same run from the extracted core and the schematic buffer. `doc/datasheet.rst` gives the same figures with their margins.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -29,8 +29,8 @@ The figures below come from `signoff run signoff/vibtrim.toml` and `signoff run 
 | Detector output within 1% of its final step after a -30 dBm tone starts | at most 30 | 17.686 | ns | ss_hot | 10.587 | 17.686 | met on the schematic |
 | Trim code against the code of maximum gain, mismatch samples | at most 1 | 0 | LSB | tt sample 1 | 0 | 0 | met on the schematic |
 | Noise figure after trim, mismatch samples | at most 5 | 3.4816 | dB | tt sample 6 | 3.3668 | 3.4816 | met on the schematic |
-| Input IP3, two tones at 2.44 GHz, on the model | at least -15 |  | dBm |  |  |  | not measured |
-| Model gain at 2.44 GHz against the transistors, same corner | at most 1 |  | dB |  |  |  | not measured |
+| Input IP3, two tones at 2.44 GHz, on the model | at least -15 | -8.8471 | dBm | ff_cold | -8.8471 | -5.4048 | met on the schematic |
+| Model gain at 2.44 GHz against the transistors, same corner | at most 1 | 0.0907 | dB | ss_hot | 0.0057 | 0.0907 | met on the schematic |
 | Worst S11 from 2.40 to 2.48 GHz at code 8, before trim | at most -8 | -7.3897 | dB | ff_hot | -15.577 | -7.3897 | missed on the schematic (stretch) |
 | Voltage gain at 2.44 GHz at code 8, before trim | at least 12 | 23.487 | dB | ss_hot | 23.487 | 25.546 | met on the schematic (stretch) |
 | Noise figure after trim, typical | at most 3.5 | 3.4026 | dB | tt | 3.4026 | 3.4026 | met on the schematic (stretch) |
@@ -39,7 +39,7 @@ The figures below come from `signoff run signoff/vibtrim.toml` and `signoff run 
 | Seeded sweeps of the tester's search on readings with the detector's estimated noise, worst S11 from 2.40 to 2.48 GHz above -8 dB at the trim code | at most 0.1 | 0 | % | tt | 0 | 0 | met on the schematic |
 | Seeded sweeps of the tester's search on readings with the detector's estimated noise, refused by the search | at most 0.1 | 0 | % | tt | 0 | 0 | met on the schematic |
 
-Every binding row that is built is met. The behavioural model and its two rows (iip3, model_gain) are not built yet and stand in `signoff/pending`.
+Every binding row is met, and `signoff/pending` is empty. Two stretch rows, which gate nothing, are missed: S11 after trim reaches -9.14 dB against -12 dB, and S11 at code 8 before trim -7.39 dB at ff_hot against -8 dB.
 
 The drawn core alone, from `signoff run signoff/vibtrim_core.toml` (DRC clean, LVS matched, the planted layout slip caught):
 
@@ -57,14 +57,14 @@ The drawn core alone, from `signoff run signoff/vibtrim_core.toml` (DRC clean, L
 
 ## Commands
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45, Python 3 with the packages in `requirements.txt`, and `signoff`.
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45, OpenVAF, Python 3 with the packages in `requirements.txt`, and `signoff`. matplotlib, which the specification does not name, draws the datasheet plots.
 
 ```
 make check                              # build, pytest, signoff run on every configuration, open items
 make sim BENCH=trimmed CORNER=ss_hot    # one bench at one corner while you design
 ```
 
-`make layout` draws vibtrim_core in Magic and writes its GDS to `build/layout/`, and `make layout-picture` redraws `doc/vibtrim_core_layout.png`. `make codes` runs the AC sweep of all 16 codes at typical, and `make bank-unit` prints the capacitance and loss steps of one full and one half bank unit at 2.44 GHz and typical. `make centre` prints the first-order centre study of the input loop as it was sized on the schematic of the first cut. `make plots` draws the datasheet plots `doc/s11_trimmed.png`, `doc/gain_by_code.png`, `doc/nf_by_corner.png` and `doc/detector_step.png` from the run folder of `signoff run signoff/vibtrim.toml` (`RUN=build/signoff/vibtrim` by default); it runs no simulation.
+`make model` compiles the behavioural model `model/vibtrim.va` with OpenVAF into `build/model/vibtrim.osdi`; `make check` does so first. `make layout` draws vibtrim_core in Magic and writes its GDS to `build/layout/`, and `make layout-picture` redraws `doc/vibtrim_core_layout.png`. `make codes` runs the AC sweep of all 16 codes at typical, and `make bank-unit` prints the capacitance and loss steps of one full and one half bank unit at 2.44 GHz and typical. `make centre` prints the first-order centre study of the input loop as it was sized on the schematic of the first cut. `make plots` draws the datasheet plots `doc/s11_trimmed.png`, `doc/gain_by_code.png`, `doc/nf_by_corner.png` and `doc/detector_step.png` from the run folder of `signoff run signoff/vibtrim.toml` (`RUN=build/signoff/vibtrim` by default); it runs no simulation.
 
 These runs are too long for CI and are run by hand:
 
@@ -73,12 +73,14 @@ These runs are too long for CI and are run by hand:
 | `make gate-resistance CORNER=ss_hot` | trimmed bench on the extracted core with M1's estimated gate resistance (`GATE_OHMS`, 2.0 ohm) in series with its fingers |
 | `make crossings` | function, detector and trimmed benches at the four crossings of process, supply and passives (`doc/crossings.rst`) |
 | `make window` | trimmed bench at typical with the coils at Q 7 to 10 and with 0.1 and 0.2 nH of ground return in series with Ls (`doc/window.rst`) |
+| `make model-sweep` | the model's gain against the transistors' at every code, its compression and its two-tone intercept against tone level, at every corner (`doc/model.rst`) |
+| `make detector-load` | detector bench at every corner with 3, 5 and 10 pF on each output (`doc/datasheet.rst`) |
 | `make codestep CORNER=ss_cold` | detector reading after code steps with the tone on, to set the tester's wait |
 | `make averaging CORNER=tt` | reading noise against averaging time, an estimate from .noise |
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command of this design flow. `signoff run signoff/vibtrim.toml` simulates every bench at the five corners of the specification and at 8 mismatch seeds, and holds each figure to the specification's limits. Its core is the extracted layout of vibtrim_core with the schematic buffer and detector. `signoff run signoff/vibtrim_core.toml` runs DRC, LVS and the core's own noise figure on the drawn core alone, and a planted slip in a copy of the layout script (two bank units' bits exchanged) that LVS must catch. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command of this design flow. `signoff run signoff/vibtrim.toml` simulates every bench at the five corners of the specification and at 8 mismatch seeds, and holds each figure to the specification's limits. Its core is the extracted layout of vibtrim_core with the schematic buffer and detector. `signoff run signoff/vibtrim_core.toml` runs DRC, LVS and the core's own noise figure on the drawn core alone, and a planted slip in a copy of the layout script (two bank units' bits exchanged) that LVS must catch. `signoff/vibtrim.toml` plants two circuit slips, each in a copy: the bias mirror's replica drawn as wide as M1 in both the netlist and the layout, which the model's IIP3 row must catch, and a detector filter resistor typed a decade long, which the detector's settling row must catch. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Ports
 
@@ -111,8 +113,9 @@ After a code change with the tone on, a bit that turns off kicks the gate, so th
 |---|---|
 | `netlist/` | one hand-written SPICE subcircuit per block, the top level and the bench parts |
 | `bench/` | ngspice decks of the benches |
-| `vibtrim/` | trim search, the command benches (trimmed, averaging, code step), RF measurements, ngspice runner, centre study, the crossings' configuration and the datasheet plots |
+| `vibtrim/` | trim search, the command benches (trimmed, model, model sweep, averaging, code step), the model's parameter fit and two-tone reduction, RF measurements, ngspice runner, centre study, the crossings' and the application window's configurations, and the datasheet plots |
+| `model/` | Verilog-A behavioural model |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `tests/` | pytest tests, with their inputs in `tests/cases/` |
+| `tests/` | pytest tests, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `layout/` | Magic Tcl script of vibtrim_core and its picture script |
-| `doc/` | design review, design failures, crossings, the layout picture and the datasheet plots |
+| `doc/` | datasheet, model, application window, design review, design failures, crossings, the layout picture and the datasheet plots |
