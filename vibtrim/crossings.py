@@ -59,6 +59,7 @@ def write_with_corners(limits, config, folder, corners, label):
 def write(limits, config, folder):
     return write_with_corners(limits, config, folder, corner_tables(), "crossings")
 
+
 if __name__ == "__main__":
     if len(sys.argv) != 4:
         sys.exit("usage: python3 -m vibtrim.crossings LIMITS CONFIG FOLDER")

@@ -10,11 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
-from vibtrim import fit, ngspice, twotone
-from vibtrim.bench import (CODES, COIL_DRAIN, COIL_GATE, COIL_SOURCE, FREQ, ROOT, SOURCE_OHMS, TESTER_LOAD,
-                           circuit, emf_amplitude, header, readings_by_code, supplies, tagged)
+from vibtrim import fit, ngspice, rf, twotone
+from vibtrim.bench import (CODES, COIL_DRAIN, COIL_GATE, COIL_Q, COIL_SOURCE, FREQ, ROOT, SOURCE_OHMS,
+                           TESTER_LOAD, circuit, emf_amplitude, header, readings_by_code, supplies, tagged)
 
-COIL_Q = 8.0
 MODEL_NAME = "vibtrim_lna"
 MODEL_PATH = ROOT / "build" / "model" / "vibtrim.osdi"
 
@@ -25,6 +24,7 @@ LOW_PERIODS = 3
 
 # Sweep for the shunt fits of the drain node and the follower's input
 SHUNT_FREQS = np.linspace(2.2e9, 2.7e9, 11)
+SHUNT_SWEEP = f"ac lin {len(SHUNT_FREQS)} {SHUNT_FREQS[0]:.6e} {SHUNT_FREQS[-1]:.6e}"
 
 # Two tones about 2.44 GHz, each a whole number of periods in the window
 TONES = (2.435e9, 2.445e9)
@@ -49,9 +49,9 @@ def block(title, header_text, netlist, code):
 
 
 def echo_complex(tag, vector, key=None):
-    label = tag if key is None else f"{tag} {key}"
+    key = "" if key is None else f" {key}"
     return [f"let {tag}_re = real({vector})", f"let {tag}_im = imag({vector})",
-            f'echo "{tag}_re{label[len(tag):]} $&{tag}_re"', f'echo "{tag}_im{label[len(tag):]} $&{tag}_im"']
+            f'echo "{tag}_re{key} $&{tag}_re"', f'echo "{tag}_im{key} $&{tag}_im"']
 
 
 def complex_tagged(log, tag):
@@ -111,7 +111,6 @@ def low_level_deck(header_text, netlist, code):
 
 def tank_deck(header_text, netlist, code):
     """Admittance at DRN of the core with its coils, and the core's input-referred noise."""
-    sweep = f"ac lin {len(SHUNT_FREQS)} {SHUNT_FREQS[0]:.6e} {SHUNT_FREQS[-1]:.6e}"
     lines = [block("drain tank", header_text, netlist, code),
              "vs emf 0 dc 0 ac 0",
              f"rs emf p1 {SOURCE_OHMS} noisy=0",
@@ -122,7 +121,7 @@ def tank_deck(header_text, netlist, code):
              "xcore rfin src drn b3 b2 b1 b0 iref vbn vdd 0 vibtrim_core",
              ".control", "save drn",
              "op", "let drain_dc = v(drn)", 'echo "drain_dc $&drain_dc"', "destroy all",
-             sweep, "wrdata drain_node.txt v(drn)", "destroy all",
+             SHUNT_SWEEP, "wrdata drain_node.txt v(drn)", "destroy all",
              # reset, because the sweep's save list would leave .noise nothing to save
              "reset", "alter iinj acmag=0", "alter vs acmag=1",
              f"noise v(drn) vs lin 1 {FREQ} {FREQ}",
@@ -133,7 +132,6 @@ def tank_deck(header_text, netlist, code):
 
 def follower_deck(header_text, netlist, code, drain_dc):
     """Buffer driven at its input with its real loads, the core present for its bias."""
-    sweep = f"ac lin {len(SHUNT_FREQS)} {SHUNT_FREQS[0]:.6e} {SHUNT_FREQS[-1]:.6e}"
     lines = [block("follower", header_text, netlist, code),
              "vs emf 0 dc 0 ac 0",
              f"rs emf p1 {SOURCE_OHMS}",
@@ -149,7 +147,7 @@ def follower_deck(header_text, netlist, code, drain_dc):
              f"cdetn detn 0 {TESTER_LOAD}",
              ".control", "save out vfollow#branch",
              f"ac lin 1 {FREQ} {FREQ}", "let gain = mag(v(out))", 'echo "follower_gain $&gain"', "destroy all",
-             sweep, "let input = -i(vfollow)", "wrdata follower_input.txt input",
+             SHUNT_SWEEP, "let input = -i(vfollow)", "wrdata follower_input.txt input",
              ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -204,6 +202,18 @@ def two_tone_deck(parameters, levels_dbm=LEVELS_DBM):
               ".control", load_model(), f"tran {step:.9e} {stop:.9e} {SETTLE:.9e} {step / 4:.9e}",
               "linearize", f"wrdata two_tone.txt {outputs}", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def two_tones(folder, parameters, levels_dbm, timeout):
+    """The tones and products at each level, with the mean tone and the mean product."""
+    ngspice.run(two_tone_deck(parameters, levels_dbm), folder, "two_tone", timeout=timeout)
+    names = [f"v(out{index})" for index in range(len(levels_dbm))]
+    time, vectors = ngspice.read_wrdata(folder / "two_tone.txt", names)
+    keep = slice(-SAMPLES, None)
+    found = [twotone.products(time[keep], vectors[name][keep], *TONES) for name in names]
+    fundamental = [(one["low"] + one["high"]) / 2 for one in found]
+    im3 = [(one["im3_low"] + one["im3_high"]) / 2 for one in found]
+    return found, fundamental, im3
 
 
 def fit_parameters(folder, header_text, netlist, code):
@@ -265,12 +275,8 @@ def fit_parameters(folder, header_text, netlist, code):
             for one in CODES]
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    header_text = header(os.environ["SIGNOFF_HEADER"])
-
-    # transistors' gain at every code
+def fitted(folder, header_text, netlist):
+    """The transistors' gain at every code, the model fitted at their code of maximum gain, and its gain."""
     print("whole circuit at every code", flush=True)
     log = ngspice.run(whole_deck(header_text, netlist), folder, "transistors", timeout=1800)
     gains = readings_by_code(log, "gain")
@@ -280,12 +286,20 @@ def main():
 
     by_code = fit_parameters(folder, header_text, netlist, code)
 
-    # model against the transistors
     print("compiled model at every code", flush=True)
     log = ngspice.run(model_gain_deck(by_code), folder, "model_gain", timeout=600)
     model_gains = readings_by_code(log, "model_gain")
     print("model gain by code: " + " ".join(f"{value:.3f}" for value in model_gains))
     print(f"model_code_max_gain = {int(np.argmax(model_gains))}")
+    return gains, code, by_code, model_gains
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    header_text = header(os.environ["SIGNOFF_HEADER"])
+
+    gains, code, by_code, model_gains = fitted(folder, header_text, netlist)
     print(f"transistor_gain_db = {gains[code]:.4f}")
     print(f"model_gain_db = {model_gains[code]:.4f}")
     print(f"gain_error_db = {abs(model_gains[code] - gains[code]):.4f}")
@@ -294,21 +308,14 @@ def main():
     trimmed = by_code[code]
     log = ngspice.run(model_noise_deck(trimmed), folder, "model_noise", timeout=600)
     density = tagged(log, "model_input_noise")[None]
-    print(f"model_nf_db = {10 * math.log10(1 + density**2 / (4 * 1.380649e-23 * 290 * SOURCE_OHMS)):.4f}")
+    print(f"model_nf_db = {10 * math.log10(1 + density**2 / (4 * rf.BOLTZMANN * rf.T0 * SOURCE_OHMS)):.4f}")
 
     # two tones on the model
     print("two tones on the model from " + f"{LEVELS_DBM[0]:.0f} to {LEVELS_DBM[-1]:.0f} dBm each", flush=True)
-    ngspice.run(two_tone_deck(trimmed), folder, "two_tone", timeout=1800)
-    names = [f"v(out{index})" for index in range(len(LEVELS_DBM))]
-    time, vectors = ngspice.read_wrdata(folder / "two_tone.txt", names)
-    window = time >= SETTLE - 1e-15
-    fundamental, im3 = [], []
-    for level, name in zip(LEVELS_DBM, names):
-        found = twotone.products(time[window][-SAMPLES:], vectors[name][window][-SAMPLES:], *TONES)
-        fundamental.append((found["low"] + found["high"]) / 2)
-        im3.append((found["im3_low"] + found["im3_high"]) / 2)
-        print(f"{level:.0f} dBm: tones {20 * math.log10(found['low']):.2f} {20 * math.log10(found['high']):.2f} dBV, "
-              f"products {20 * math.log10(found['im3_low']):.2f} {20 * math.log10(found['im3_high']):.2f} dBV")
+    found, fundamental, im3 = two_tones(folder, trimmed, LEVELS_DBM, timeout=1800)
+    for level, one in zip(LEVELS_DBM, found):
+        print(f"{level:.0f} dBm: tones {20 * math.log10(one['low']):.2f} {20 * math.log10(one['high']):.2f} dBV, "
+              f"products {20 * math.log10(one['im3_low']):.2f} {20 * math.log10(one['im3_high']):.2f} dBV")
     intercept, levels, spread, slope_fundamental, slope_im3 = twotone.highest_intercept(
         LEVELS_DBM, fundamental, im3, WINDOW_LEVELS)
     print("intercept taken at " + ", ".join(f"{level:.0f}" for level in levels) + " dBm")
@@ -316,6 +323,7 @@ def main():
     print(f"slope_im3 = {slope_im3:.4f}")
     print(f"intercept_spread_db = {spread:.4f}")
     print(f"iip3_dbm = {intercept:.4f}")
+
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from vibtrim import model, ngspice, twotone
-from vibtrim.bench import CODES, FREQ, SOURCE_OHMS, emf_amplitude, header, readings_by_code
+from vibtrim.bench import CODES, FREQ, SOURCE_OHMS, emf_amplitude, header
 
 SWEEP_DBM = tuple(float(level) for level in range(-60, 1, 4))
 WINDOW = 100e-9
@@ -56,13 +56,7 @@ def main():
     misses = []
 
     # transistors and model at every code
-    print("whole circuit at every code", flush=True)
-    log = ngspice.run(model.whole_deck(header_text, netlist), folder, "transistors", timeout=1800)
-    gains = readings_by_code(log, "gain")
-    code = int(np.argmax(gains))
-    by_code = model.fit_parameters(folder, header_text, netlist, code)
-    log = ngspice.run(model.model_gain_deck(by_code), folder, "model_gain", timeout=600)
-    model_gains = readings_by_code(log, "model_gain")
+    gains, code, by_code, model_gains = model.fitted(folder, header_text, netlist)
     print(f"{corner}: code, transistors (dB), model (dB), error (dB)")
     for one in CODES:
         error = model_gains[one] - gains[one]
@@ -71,8 +65,6 @@ def main():
             misses.append(f"code {one} gain error {error:+.3f} dB")
         print(f"gain code {one:2d}: {gains[one]:8.3f} {model_gains[one]:8.3f} {error:+7.3f}{flag}")
     print(f"worst_code_error_db = {max(abs(a - b) for a, b in zip(model_gains, gains)):.4f}")
-    print(f"code_max_gain = {code}")
-    print(f"model_code_max_gain = {int(np.argmax(model_gains))}")
 
     # one tone: gain against level
     trimmed = by_code[code]
@@ -95,15 +87,11 @@ def main():
 
     # two tones: intercept against level
     print("two tones on the model from " + f"{SWEEP_DBM[0]:.0f} to {SWEEP_DBM[-1]:.0f} dBm each", flush=True)
-    ngspice.run(model.two_tone_deck(trimmed, SWEEP_DBM), folder, "two_tone", timeout=3600)
-    time, vectors = ngspice.read_wrdata(folder / "two_tone.txt", names)
-    keep = slice(-model.SAMPLES, None)
-    for level, name in zip(SWEEP_DBM, names):
-        found = twotone.products(time[keep], vectors[name][keep], *model.TONES)
-        fundamental = (found["low"] + found["high"]) / 2
-        im3 = (found["im3_low"] + found["im3_high"]) / 2
-        print(f"two tones {level:6.1f} dBm: tone {20 * math.log10(fundamental):8.2f} dBV, "
-              f"product {20 * math.log10(im3):8.2f} dBV, intercept {level + 10 * math.log10(fundamental / im3):7.2f} dBm")
+    _, fundamental, im3 = model.two_tones(folder, trimmed, SWEEP_DBM, timeout=3600)
+    for level, tone, product in zip(SWEEP_DBM, fundamental, im3):
+        intercept = level + 10 * math.log10(tone / product)
+        print(f"two tones {level:6.1f} dBm: tone {20 * math.log10(tone):8.2f} dBV, "
+              f"product {20 * math.log10(product):8.2f} dBV, intercept {intercept:7.2f} dBm")
 
     if misses:
         print("misses: " + "; ".join(misses))

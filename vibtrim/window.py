@@ -34,6 +34,7 @@ def corner_tables():
 def write(limits, config, folder):
     return write_with_corners(limits, config, folder, corner_tables(), "window")
 
+
 if __name__ == "__main__":
     if len(sys.argv) != 4:
         sys.exit("usage: python3 -m vibtrim.window LIMITS CONFIG FOLDER")
