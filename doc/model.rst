@@ -204,4 +204,6 @@ Limits of the model
   flat to 0.01 dB over two codes near its peak). Its gain error grows away from the peak to at
   most 0.21 dB at code 15.
 - gm is taken at 100 MHz. When M1 is starved of current its fT falls towards 2.44 GHz and the
-  model's gain reads high (the planted fault ``replica_as_wide_as_m1`` gives 4 to 8 dB).
+  model's gain reads high. With the planted fault ``replica_as_wide_as_m1`` it reads 4.1 to
+  8.2 dB high at the five corners, from a ``signoff sim`` of the ``model`` bench by hand on a
+  patched copy of the design and benches of commit 8d6ee8e (extracted core).
