@@ -11,6 +11,7 @@ vb3 b3 0 {vdd}
 vb2 b2 0 0
 vb1 b1 0 0
 vb0 b0 0 0
+vdeten deten 0 {vdd}
 
 * -30 dBm available from 50 ohm, starting at 10 ns
 vs emf 0 sin(0 {emf} {freq} 10n)
@@ -19,7 +20,7 @@ xlg p1 rfin coil l=16.5n
 xls src 0 coil l=0.05n
 xld vdd drn coil l=6n
 
-xdut rfin src drn out detp detn b3 b2 b1 b0 iref vdd 0 vibtrim
+xdut rfin src drn out detp detn b3 b2 b1 b0 iref deten vdd 0 vibtrim
 xload out 0 mixer_load
 
 * load each output with the tester's input

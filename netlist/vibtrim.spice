@@ -1,6 +1,6 @@
 * vibtrim: top level
-.subckt vibtrim RFIN SRC DRN OUT DETP DETN B3 B2 B1 B0 IREF VDD VSS
+.subckt vibtrim RFIN SRC DRN OUT DETP DETN B3 B2 B1 B0 IREF DETEN VDD VSS
 XCORE RFIN SRC DRN B3 B2 B1 B0 IREF VBN VDD VSS vibtrim_core
 XBUF DRN OUT VBN VDD VSS vibtrim_buffer
-XDET OUT DETP DETN VDD VSS vibtrim_detector
+XDET OUT DETP DETN DETEN VDD VSS vibtrim_detector
 .ends vibtrim

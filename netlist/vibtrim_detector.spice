@@ -1,5 +1,5 @@
 * vibtrim_detector: RF peak detector with matched reference
-.subckt vibtrim_detector OUT DETP DETN VDD VSS
+.subckt vibtrim_detector OUT DETP DETN DETEN VDD VSS
 
 * Junction geometry of every MOSFET: ad = as = 0.29 um x finger width x (nf/2 + 1),
 * pd = ps = 2 x (finger width + 0.29 um) x (nf/2 + 1), with nf/2 rounded down.

@@ -56,7 +56,7 @@ def decks(header_text, netlist):
     start = bench.TONE_START + bench.READ_DELAY
     stop = start + bench.READ_PERIODS * period
     tmax = period / 64
-    body = bench.circuit(header_text, netlist, CODE)
+    body = bench.circuit(header_text, netlist, CODE, detector=True)
     lines = [body, ".control", "save detp detn out"]
 
     # reading at two tone levels for the detector's slope

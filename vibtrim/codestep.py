@@ -30,7 +30,7 @@ def bits(code):
 
 def step_circuit(header_text, netlist, start, end):
     """The bench circuit with pin drivers that move the code from `start` to `end` at STEP_AT."""
-    text = bench.circuit(header_text, netlist, start)
+    text = bench.circuit(header_text, netlist, start, detector=True)
     drivers = []
     for name, before, after in zip(("b3", "b2", "b1", "b0"), bits(start), bits(end)):
         drivers += [

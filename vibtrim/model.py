@@ -45,6 +45,7 @@ def block(title, header_text, netlist, code):
 .include {ROOT}/netlist/mixer_load.spice
 .options reltol=1e-5 abstol=1e-13 vntol=1e-8 method=gear
 .param code={code}
+.param deten=0
 {supplies()}"""
 
 
@@ -141,7 +142,7 @@ def follower_deck(header_text, netlist, code, drain_dc):
              "xcore rfin src drn b3 b2 b1 b0 iref vbn vdd 0 vibtrim_core",
              f"vfollow follow 0 dc {drain_dc:.6f} ac 1",
              "xbuf follow out vbn vdd 0 vibtrim_buffer",
-             "xdet out detp detn vdd 0 vibtrim_detector",
+             "xdet out detp detn deten vdd 0 vibtrim_detector",
              "xload out 0 mixer_load",
              f"cdetp detp 0 {TESTER_LOAD}",
              f"cdetn detn 0 {TESTER_LOAD}",

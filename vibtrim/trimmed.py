@@ -44,7 +44,7 @@ def search_deck(header_text, netlist, codes=tuple(reversed(CODES)), tmax_factor=
     start = TONE_START + READ_DELAY
     stop = start + READ_PERIODS * period
     tmax = period / 64 * tmax_factor
-    lines = [circuit(header_text, netlist, codes[0], SEARCH_TONE_DBM, **coils), ".control", "save detp detn"]
+    lines = [circuit(header_text, netlist, codes[0], SEARCH_TONE_DBM, detector=True, **coils), ".control", "save detp detn"]
     for code in codes:
         lines += [
             f"alterparam code={code}",
@@ -115,7 +115,7 @@ def noise_deck(header_text, netlist, code, **coils):
     start = TONE_START + READ_DELAY
     stop = start + READ_PERIODS * period
     tmax = period / 64
-    lines = [circuit(header_text, netlist, code, SEARCH_TONE_DBM + SLOPE_STEP_DB, **coils), ".control", "save detp detn out",
+    lines = [circuit(header_text, netlist, code, SEARCH_TONE_DBM + SLOPE_STEP_DB, detector=True, **coils), ".control", "save detp detn out",
              f"tran {tmax:.6e} {stop:.6e} 0 {tmax:.6e}",
              "let det = v(detp) - v(detn)",
              f"meas tran reading avg det from={start:.6e} to={stop:.6e}",
