@@ -4,6 +4,8 @@ import math
 import re
 from pathlib import Path
 
+from vibtrim import ngspice, trim
+
 ROOT = Path(__file__).resolve().parent.parent
 FREQ = 2.44e9
 TONE_DBM = -30.0
@@ -97,6 +99,30 @@ cdetn detn 0 {TESTER_LOAD}
 vp2 emf2 0 dc 0 ac 0
 rp2 emf2 out {{port2_ohms}}
 """
+
+
+def gain_deck(header_text, netlist):
+    """AC gain at 2.44 GHz of every code, the whole circuit as the trimmed bench has it."""
+    lines = [circuit(header_text, netlist, 8), ".control", "save out"]
+    for code in CODES:
+        lines += [f"alterparam code={code}", "reset", f"ac lin 1 {FREQ} {FREQ}",
+                  "let gain = db(v(out))", f'echo "gain {code} $&gain"', "destroy all"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def held_code(folder, header_path, netlist):
+    """The code that the trim search holds, taken here from AC gain at the production test's conditions.
+
+    The search keeps the first maximum of the detector's reading from code 15 down, and the
+    reading goes with the square of OUT's amplitude, so the first maximum of AC gain at the same
+    temperature and supply is that code without the search's sixteen transients.
+    """
+    production = header(header_path, PRODUCTION_TEMP, PRODUCTION_VDD)
+    log = ngspice.run(gain_deck(production, netlist), folder, "held_code", timeout=600)
+    gains = readings_by_code(log, "gain")
+    code = trim.first_maximum(gains)
+    print(f"held_code = {code}")
+    return code
 
 
 def tagged(log, tag):

@@ -12,7 +12,7 @@ import numpy as np
 
 from vibtrim import fit, ngspice, rf, twotone
 from vibtrim.bench import (CODES, COIL_DRAIN, COIL_GATE, COIL_Q, COIL_SOURCE, FREQ, ROOT, SOURCE_OHMS,
-                           TESTER_LOAD, circuit, emf_amplitude, header, readings_by_code, supplies, tagged)
+                           TESTER_LOAD, emf_amplitude, gain_deck, header, readings_by_code, supplies, tagged)
 
 MODEL_NAME = "vibtrim_lna"
 MODEL_PATH = ROOT / "build" / "model" / "vibtrim.osdi"
@@ -60,15 +60,6 @@ def complex_tagged(log, tag):
     if real.keys() != imaginary.keys():
         raise ValueError(f"{tag}: real and imaginary parts were printed for different codes")
     return {key: complex(real[key], imaginary[key]) for key in real}
-
-
-def whole_deck(header_text, netlist):
-    """The transistors' gain at every code, the whole circuit as the trimmed bench has it."""
-    lines = [circuit(header_text, netlist, 8), ".control", "save out"]
-    for code in CODES:
-        lines += [f"alterparam code={code}", "reset", f"ac lin 1 {FREQ} {FREQ}",
-                  "let gain = db(v(out))", f'echo "gain {code} $&gain"', "destroy all"]
-    return "\n".join(lines + [".endc", ".end", ""])
 
 
 def core_deck(header_text, netlist):
@@ -279,7 +270,7 @@ def fit_parameters(folder, header_text, netlist, code):
 def fitted(folder, header_text, netlist):
     """The transistors' gain at every code, the model fitted at their code of maximum gain, and its gain."""
     print("whole circuit at every code", flush=True)
-    log = ngspice.run(whole_deck(header_text, netlist), folder, "transistors", timeout=1800)
+    log = ngspice.run(gain_deck(header_text, netlist), folder, "transistors", timeout=1800)
     gains = readings_by_code(log, "gain")
     code = int(np.argmax(gains))
     print("gain by code: " + " ".join(f"{value:.3f}" for value in gains))
