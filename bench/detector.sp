@@ -11,7 +11,10 @@ vb3 b3 0 {vdd}
 vb2 b2 0 0
 vb1 b1 0 0
 vb0 b0 0 0
-vdeten deten 0 {vdd}
+
+* detector on, through 1 kohm as from a tester's pin driver
+vdeten detenp 0 {vdd}
+rdeten detenp deten 1k
 
 * -30 dBm available from 50 ohm, starting at 10 ns
 vs emf 0 sin(0 {emf} {freq} 10n)

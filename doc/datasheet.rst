@@ -48,6 +48,10 @@ Ports
    * - IREF
      - input
      - 100 uA reference current into the bias mirror
+   * - DETEN
+     - input
+     - detector enable at CMOS levels, high for on; low in the mission, so the detector draws
+       no current
    * - VDD, VSS
      - supply
      - 1.62 to 1.98 V
@@ -285,13 +289,15 @@ Trim procedure
 Trim each part once, at 27 C and 1.8 V, with the coils and loads of the application in place:
 
 1. Apply a -30 dBm tone at 2.44 GHz from a 50 ohm source.
-2. For each code from 15 down to 0, set the code on B3 to B0, wait 30 ns, and read DETP - DETN
+2. Raise DETEN and wait 1 us for the detector to wake.
+3. For each code from 15 down to 0, set the code on B3 to B0, wait 30 ns, and read DETP - DETN
    averaged over 10 us.
-3. Keep the first maximum met from code 15 down. Readings within 100 uV of each other count as
+4. Lower DETEN, whether or not the sweep is accepted.
+5. Keep the first maximum met from code 15 down. Readings within 100 uV of each other count as
    equal and go to the higher code.
-4. Refuse the part if the sweep is not 16 finite readings, if it spans less than 2 mV, if its
+6. Refuse the part if the sweep is not 16 finite readings, if it spans less than 2 mV, if its
    maximum lies within 100 uV of code 0 or 15, or if its curve has more than one peak.
-5. Hold the emitted code on B3 to B0.
+7. Hold the emitted code on B3 to B0.
 
 The procedure is ``vibtrim/trim.py``. The 30 ns wait covers the kick that a bit turning off gives
 the gate: on the extracted core every step (3 to 4, 7 to 8, 8 to 7, 11 to 12) settles within

@@ -273,3 +273,42 @@ and the buffer's sink biased from IREF instead of VBN (0.14 dB). The planted mod
 replica drawn as wide as M1, which starves M1 and takes IIP3 to -17.0 to -19.2 dBm on the
 extracted core. Drawn at that width, the replica at its own place shorted VBN to the substrate,
 so the slip also moves it 14.5 um up.
+
+Products read high with the trimmed bench's time step
+-----------------------------------------------------
+
+The first two-tone runs on the transistors used the trimmed bench's settings, gear with steps of
+at most 1/64 of a period. The third-order products at -40 dBm per tone then read up to 1 dB high
+against gear at 1/512 of a period, because gear's damping error at the tones leaks into the
+product bins. Trapezoidal steps of 1/128 of a period agree with gear at 1/512 within 0.05 dB on
+the extracted core at typical, and every linearity run now uses them.
+
+The model's cubic terms fitted at the trim tone
+-----------------------------------------------
+
+The drain node's and the follower's cubic terms were first taken from strong-signal block runs at
+DRN's swing with -30 dBm at the input. The model then read IIP3 0.84 dB and the 1 dB point 1.84 dB
+above the transistors at typical (extracted core, ``signoff sim`` of the ``model`` bench). Both
+stages compress harder as the swing grows, so fits at -36 and -40 dBm made it worse (IIP3 1.12 and
+1.22 dB high). Fitted at -24 dBm, the strongest input the datasheet names, the model reads 0.25 and
+0.75 dB above at typical. At -21 dBm it read the 1 dB point within 0.52 dB but IIP3 1.50 dB low.
+
+The model bench stopped on the starved-device fault
+---------------------------------------------------
+
+With the planted replica slip, M1 is starved and the whole circuit's gain expands by 11 to 13 dB
+from -16 to -9 dBm at typical, so the model bench's search for the transistors' 1 dB point found
+none and raised. signoff then voided every figure of the bench, the model's IIP3 among them, and
+the fault's row was not measured (``signoff sim`` of the ``model`` bench on a patched copy). The
+bench now prints a line and leaves out the two 1 dB figures when either run holds no 1 dB point,
+and the model's IIP3 of -17.54 dBm fails its row as before.
+
+The buffer's sink sized by accident
+-----------------------------------
+
+The sink's comment said 1.0 mA while it drew 1.39 mA at typical, because the replica that its
+mirror copies went from 2.4 um to 1 um fingers when M1 was redrawn. With the follower's drain
+current metered, one tone of -24 dBm on the trimmed circuit at ss_cold (extracted core) took it
+down to 0.06 mA, so the follower was at the edge of cut-off at the strongest input the datasheet
+names. The sink now has 2.5 um fingers, for 1.45 mA at typical and 1.41 mA at ss_cold, where the
+follower's current dips to 0.09 mA. A ninth finger would take the mission power over 8.5 mW.

@@ -3,8 +3,8 @@ Behavioural model
 
 ``model/vibtrim.va`` is a small-signal model of the whole macro with its coils, from the outer end
 of the gate coil to the mixer input. It holds the series input loop, the input device as a
-transconductance with a cubic term, the drain tank and the follower, and one white noise source
-at the input. It uses only ``ddt`` and ``white_noise``, so OpenVAF compiles it for ngspice
+transconductance with a cubic term, the drain tank with a cubic conductance, the follower with a
+cubic term, and one white noise source at the input. It uses only ``ddt`` and ``white_noise``, so OpenVAF compiles it for ngspice
 (``make model`` writes ``build/model/vibtrim.osdi``). Its node voltages are signal swings about
 the bias point, so it has no supply and no DC operating point of its own.
 
@@ -20,10 +20,13 @@ gate-source capacitance of the trim code:
    i = C_block dv_block/dt
    vgs = r_gs i + v_c,    i = Ctot dv_c/dt
    i_d = gm vgs + gm3 vgs^3
-   i_d + G_tank v_d + C_tank dv_d/dt + i_Ld = 0,    v_d = (w0 Ld / Q) i_Ld + Ld di_Ld/dt
-   v(out) = a_f v_d
+   i_d + G_tank v_d + G3_tank v_d^3 + C_tank dv_d/dt + i_Ld = 0,    v_d = (w0 Ld / Q) i_Ld + Ld di_Ld/dt
+   v(out) = a_f v_d + a3_f v_d^3
 
-The coil losses are those of coils of quality factor Q at w0 = 2 pi 2.44 GHz. A white noise
+The three cubic terms stand for the three stages that compress: M1 behind its loop (gm3), the
+drain node with the follower's input and the cascode (G3_tank, in A/V^3), and the follower into
+the mixer load and the detector (a3_f, in 1/V^2). A positive G3_tank and negative gm3 and a3_f
+compress. The coil losses are those of coils of quality factor Q at w0 = 2 pi 2.44 GHz. A white noise
 voltage of density ``noise_psd`` sits in series with the loop.
 
 Parameters
@@ -58,6 +61,16 @@ netlists that signoff simulates (the extracted core with the schematic buffer an
      - follower's gain into the mixer load, the detector and the tester's 2 pF
      - AC at 2.44 GHz of the buffer driven at its input at DRN's DC level, with the core beside it
        for its bias
+   * - ``g3_tank``
+     - DRN's cubic conductance
+     - a 2.44 GHz current into DRN of the core with its coils and the buffer with its loads, sized
+       for DRN's swing at -24 dBm at the input. With the fundamental I = Y0 V + (3/4) G3 abs(V)^2 V,
+       G3 is the in-phase part of (I / V - Y0) / ((3/4) abs(V)^2), Y0 from AC at DRN in the same run
+   * - ``a3_follower``
+     - follower's cubic term
+     - the buffer driven at its input by a 2.44 GHz tone of the same swing about DRN's DC level, into
+       its loads. a3_f is a_f times the in-phase part of (4/3)(G_large / G_small - 1) / A^2, where
+       G_large is the tone's gain, G_small the AC gain and A the swing
    * - ``noise_psd``
      - input-referred noise of the core with its coils, source excluded
      - .noise of the core at the code of maximum gain, output at DRN

@@ -22,6 +22,8 @@ array set size {
     HALF_CP {w 2.46 l 2.46}
     HALF_SW {w 11.02 l 0.15 nf 1}
     HALF_RS {w 0.35 l 11.56 nx 2}
+    RL     {w 0.35 l 2.4 nx 2}
+    PD     {w 0.42 l 8 nf 1}
 }
 
 # Bank array, top row first
@@ -599,15 +601,77 @@ set src_x2 31.4
 set gate_x1 24.8
 set gate_x2 26.8
 
+# Bit-line resistors in the right dummy column and pulldowns in the left one,
+# as bit, x and side (1 above the tracks, -1 below)
+set left_column [expr {$array_x - ($columns - 1) / 2.0 * $plate_pitch_x}]
+set right_column [expr {$array_x + ($columns - 1) / 2.0 * $plate_pitch_x}]
+set line_plan [list \
+    1 [expr {$right_column - 3.0}] 1  3 $right_column 1 \
+    2 [expr {$right_column - 3.0}] -1  0 $right_column -1]
+set pulldown_plan [list \
+    1 [expr {$left_column - 1.15}] 1  3 [expr {$left_column + 1.75}] 1 \
+    2 [expr {$left_column - 1.15}] -1  0 [expr {$left_column + 1.75}] -1]
+set line_head [expr {([dict get $size(RL) nx] - 1) * 0.83 / 2.0}]
+foreach {bit x side} $line_plan {
+    set line_x($bit) $x
+}
+
 puts "vibtrim_core: placing the bank"
-# bit tracks
+# bit tracks, split at their resistors
 set index 0
 foreach bit $track_order {
     set high [expr {$track_top - $index * $track_pitch}]
     set track($bit) [expr {$high - 0.2}]
-    rect m3 $bank_left [expr {$high - 0.4}] $core_right $high
+    set cut_left [expr {$line_x($bit) - $line_head + 0.19}]
+    set cut_right [expr {$line_x($bit) + $line_head - 0.19}]
+    rect m3 $bank_left [expr {$high - 0.4}] $cut_left $high
+    rect m3 $cut_right [expr {$high - 0.4}] $core_right $high
     pin B$bit m3 [expr {$core_right - 1.0}] [expr {$high - 0.4}] $core_right $high
     incr index
+}
+
+puts "vibtrim_core: drawing the bit lines"
+# bit-line resistors, both heads towards the tracks
+foreach {bit x side} $line_plan {
+    if {$side > 0} {
+        set base [expr {$track_top + $track_margin}]
+    } else {
+        set base [expr {$track_bottom - $track_margin}]
+    }
+    lassign [unit_res XRL$bit $size(RL) $x $base $side 0] track_head pin_head near far
+    foreach head [list $track_head $pin_head] {
+        set head_d [head_contact $head $base $side $near]
+        unit_stack $head $base $side $head_d m2
+        set a [band $base $side $head_d]
+        set b $track($bit)
+        rect m2 [expr {$head - 0.13}] [expr {min($a, $b)}] [expr {$head + 0.13}] [expr {max($a, $b)}]
+        via23 [expr {$head - 0.14}] [expr {$b - 0.14}] [expr {$head + 0.14}] [expr {$b + 0.14}]
+    }
+}
+
+# Pulldowns upright, drain and gate joined at the end facing the tracks.
+# The sources run on metal1 to the SRC line, because the bank has no VSS
+# metal and a source fed only through the substrate is open to LVS.
+set pulldown_d 4.9
+foreach {bit x side} $pulldown_plan {
+    if {$side > 0} {
+        set base [expr {$track_top + $track_margin}]
+    } else {
+        set base [expr {$track_bottom - $track_margin}]
+    }
+    device XPD$bit sky130_fd_pr__nfet_01v8 [concat $size(PD) {guard 1}] $x [band $base $side $pulldown_d] 90
+
+    # join gate and drain, then drop to the track
+    brect m1 [expr {$x - 0.6}] [expr {$x + 0.6}] $base $side [expr {$pulldown_d - 4.26}] [expr {$pulldown_d - 3.9}]
+    set drain_d [expr {$pulldown_d - 4.08}]
+    unit_stack $x $base $side $drain_d m2
+    set a [band $base $side $drain_d]
+    set b $track($bit)
+    rect m2 [expr {$x - 0.13}] [expr {min($a, $b)}] [expr {$x + 0.13}] [expr {max($a, $b)}]
+    via23 [expr {$x - 0.14}] [expr {$b - 0.14}] [expr {$x + 0.14}] [expr {$b + 0.14}]
+
+    # run the source to the SRC line
+    brect m1 [expr {$src_x2 - 0.5}] [expr {$x + 0.21}] $base $side [expr {$pulldown_d + 4.12}] [expr {$pulldown_d + 4.42}]
 }
 
 # plates and units

@@ -29,12 +29,14 @@ module vibtrim_lna(rf, out);
     parameter real gm = 18e-3 from (0:inf);
     parameter real gm3 = 0;
 
-    // drain node: its capacitance and the de-Q conductance, with Ld
+    // drain node: its capacitance and the de-Q conductance, with Ld, and a cubic conductance in A/V^3
     parameter real c_tank = 0.7e-12 from (0:inf);
     parameter real g_tank = 3e-3 from [0:inf);
+    parameter real g3_tank = 0;
 
-    // follower's gain into the mixer load and the detector
+    // follower's gain into the mixer load and the detector, and its cubic term in 1/V^2
     parameter real a_follower = 0.76;
+    parameter real a3_follower = 0;
 
     // white input noise in series with the source, V^2/Hz
     parameter real noise_psd = 0 from [0:inf);
@@ -57,10 +59,10 @@ module vibtrim_lna(rf, out);
         I(drn) <+ gm * vgs + gm3 * vgs * vgs * vgs;
 
         // drain tank
-        I(drn) <+ g_tank * V(drn) + c_tank * ddt(V(drn));
+        I(drn) <+ g_tank * V(drn) + g3_tank * V(drn) * V(drn) * V(drn) + c_tank * ddt(V(drn));
         V(drain_coil) <+ w0 * ld / coil_q * I(drain_coil) + ld * ddt(I(drain_coil));
 
         // follower
-        V(out) <+ a_follower * V(drn);
+        V(out) <+ a_follower * V(drn) + a3_follower * V(drn) * V(drn) * V(drn);
     end
 endmodule

@@ -50,14 +50,30 @@ XRQ1 DRN VDD VSS sky130_fd_pr__res_high_po w=2.85 l=5.25
 XRQ2 DRN VDD VSS sky130_fd_pr__res_high_po w=2.85 l=5.25
 
 * trim bank, binary weighted
-XU0 GATE SRC B0 VSS vibtrim_bank_half
-XU1 GATE SRC B1 VSS vibtrim_bank_unit
-XU2a GATE SRC B2 VSS vibtrim_bank_unit
-XU2b GATE SRC B2 VSS vibtrim_bank_unit
-XU3a GATE SRC B3 VSS vibtrim_bank_unit
-XU3b GATE SRC B3 VSS vibtrim_bank_unit
-XU3c GATE SRC B3 VSS vibtrim_bank_unit
-XU3d GATE SRC B3 VSS vibtrim_bank_unit
+XU0 GATE SRC BIT0 VSS vibtrim_bank_half
+XU1 GATE SRC BIT1 VSS vibtrim_bank_unit
+XU2a GATE SRC BIT2 VSS vibtrim_bank_unit
+XU2b GATE SRC BIT2 VSS vibtrim_bank_unit
+XU3a GATE SRC BIT3 VSS vibtrim_bank_unit
+XU3b GATE SRC BIT3 VSS vibtrim_bank_unit
+XU3c GATE SRC BIT3 VSS vibtrim_bank_unit
+XU3d GATE SRC BIT3 VSS vibtrim_bank_unit
+
+* bit lines
+* An on switch with its gate at a 1.98 V pin peaked 3 to 4 mV over 1.98 V from gate to drain,
+* because SW swings below ground with the plate current through Ron (voltages bench, ff_cold and
+* ff_hot, extracted core). Each pin therefore feeds its units through about 3 kohm, and a
+* diode-connected pulldown of L 8 um draws 8 to 13 uA through it, which holds the gates 25 to 38 mV
+* under the pin (operating point of one line alone at ff_hot and ff_cold). The pulldowns return to
+* SRC, which sits at ground for DC, because the bank has no VSS metal.
+XRL3 B3 BIT3 VSS sky130_fd_pr__res_high_po w=0.35 l=2.4
+XRL2 B2 BIT2 VSS sky130_fd_pr__res_high_po w=0.35 l=2.4
+XRL1 B1 BIT1 VSS sky130_fd_pr__res_high_po w=0.35 l=2.4
+XRL0 B0 BIT0 VSS sky130_fd_pr__res_high_po w=0.35 l=2.4
+XPD3 BIT3 BIT3 SRC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPD2 BIT2 BIT2 SRC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPD1 BIT1 BIT1 SRC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPD0 BIT0 BIT0 SRC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends vibtrim_core
 
 * bank unit

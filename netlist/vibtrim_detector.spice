@@ -7,9 +7,15 @@
 * bias
 * Make the replica eight times the input device. Its noise reaches both gates alike, so it
 * cancels without a tone but scales the reading when the tone is on.
-XR1 bias VSS VSS sky130_fd_pr__res_high_po w=0.35 l=26.25 $ 27 kohm, about 33 uA through XM1
+XR1 bias bias_tail VSS sky130_fd_pr__res_high_po w=0.35 l=26.25 $ 27 kohm, about 33 uA through XM1
 XM1 bias bias VDD VDD sky130_fd_pr__pfet_01v8 w=44 l=0.25 nf=16 ad=7.178 as=7.178 pd=54.72 ps=54.72 $ eight copies of XM2, about 5 uA in each branch
 XC1 bias VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF holds the bias node at RF
+
+* power-down
+* DETEN low opens the bias branch and pulls the bias node to VDD, which turns off every pfet
+* that mirrors XM1, the output drivers included.
+XM8 bias_tail DETEN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, 13 mV against XR1's 0.89 V in the currents bench at tt, schematic
+XM9 bias DETEN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up, sees only leakage once the branch is open, so small
 
 * gate feed
 * Leave gate_common without a decoupling capacitor. Only XR3 and XR4 then add noise between
@@ -49,6 +55,7 @@ Cbottom_signal gate_signal VSS 2.67f $ estimate, bottom plate of XC2, 90 um2 and
 Cbottom_reference gate_reference VSS 2.67f $ estimate, bottom plate of XC3
 Cout OUT VSS 3f $ estimate, wire
 Cbias bias VSS 5f $ estimate, wire to XM5 and XM7
+Cbias_tail bias_tail VSS 1f $ estimate, wire
 Cgate_common gate_common VSS 2f $ estimate, wire
 Cgate_signal gate_signal VSS 2f $ estimate, wire
 Cgate_reference gate_reference VSS 2f $ estimate, wire

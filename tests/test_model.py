@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from vibtrim import fit, model, twotone
+from vibtrim import fit, linearity, model, twotone
 
 FREQ = 2.44e9
 OMEGA = 2 * math.pi * FREQ
@@ -82,8 +82,8 @@ def test_transconductance_is_drain_current_per_volt():
         fit.transconductance(1e-3, 0)
 
 
-def two_tone_record(amplitude_low, amplitude_high, a1, a3, tones=model.TONES, samples=4096):
-    time = np.arange(samples) * (model.WINDOW / samples)
+def two_tone_record(amplitude_low, amplitude_high, a1, a3, tones=linearity.TONES, samples=4096):
+    time = np.arange(samples) * (linearity.TWO_TONE_WINDOW / samples)
     drive = (amplitude_low * np.cos(2 * math.pi * tones[0] * time)
              + amplitude_high * np.cos(2 * math.pi * tones[1] * time))
     return time, a1 * drive + a3 * drive**3
@@ -92,14 +92,14 @@ def two_tone_record(amplitude_low, amplitude_high, a1, a3, tones=model.TONES, sa
 def test_products_of_a_known_cubic_with_unequal_tones():
     a1, a3, low, high = 10.0, -2.0, 0.01, 0.02
     time, output = two_tone_record(low, high, a1, a3)
-    found = twotone.products(time, output, *model.TONES)
+    found = twotone.products(time, output, *linearity.TONES)
     print(", ".join(f"{name} {value:.6e}" for name, value in found.items()))
     # 2 f_low - f_high carries the lower tone squared, 2 f_high - f_low the higher one
     assert found["im3_low"] == pytest.approx(0.75 * abs(a3) * low**2 * high, rel=1e-6)
     assert found["im3_high"] == pytest.approx(0.75 * abs(a3) * low * high**2, rel=1e-6)
     assert found["low"] == pytest.approx(a1 * low + a3 * (0.75 * low**3 + 1.5 * low * high**2), rel=1e-6)
     with pytest.raises(ValueError):
-        twotone.products(time, output, model.TONES[1], model.TONES[0])
+        twotone.products(time, output, linearity.TONES[1], linearity.TONES[0])
 
 
 def test_iip3_of_a_known_cubic():
@@ -109,7 +109,7 @@ def test_iip3_of_a_known_cubic():
     for level in levels:
         amplitude = math.sqrt(2 * 50 * 1e-3 * 10 ** (level / 10))
         time, output = two_tone_record(amplitude, amplitude, a1, a3)
-        found = twotone.products(time, output, *model.TONES)
+        found = twotone.products(time, output, *linearity.TONES)
         fundamental.append((found["low"] + found["high"]) / 2)
         im3.append((found["im3_low"] + found["im3_high"]) / 2)
     # Intercept amplitude sqrt(4/3 a1/|a3|) across 50 ohm
@@ -127,13 +127,13 @@ def test_iip3_of_a_known_cubic():
 def test_tone_refuses_a_window_of_broken_periods_and_uneven_samples():
     time, output = two_tone_record(0.01, 0.01, 10, -2)
     with pytest.raises(ValueError):
-        twotone.tone(time[:-100], output[:-100], model.TONES[0])
+        twotone.tone(time[:-100], output[:-100], linearity.TONES[0])
     uneven = time.copy()
     uneven[10] += 0.3 * (time[1] - time[0])
     with pytest.raises(ValueError):
-        twotone.tone(uneven, output, model.TONES[0])
+        twotone.tone(uneven, output, linearity.TONES[0])
     with pytest.raises(ValueError):
-        twotone.tone(time, np.where(time > 1e-7, np.nan, output), model.TONES[0])
+        twotone.tone(time, np.where(time > 0.5 * linearity.TWO_TONE_WINDOW, np.nan, output), linearity.TONES[0])
     print("broken periods, uneven samples and NaN refused")
 
 
@@ -169,3 +169,36 @@ def test_complex_readings_need_both_parts_for_every_code():
     with pytest.raises(ValueError):
         model.complex_tagged("", "zin")
     print("mismatched, half and missing readings refused")
+
+
+def test_drain_cubic_recovers_a_known_node():
+    # node of 2.7 mS and 600 fF with a cubic conductance, driven at 2.44 GHz
+    impedance = 1 / (2.7e-3 + 2j * math.pi * 2.44e9 * 600e-15)
+    g3 = 2e-5
+    voltage = 0.2 * np.exp(0.3j)
+    current = voltage / impedance + 0.75 * g3 * abs(voltage) ** 2 * voltage
+    found = fit.drain_cubic(current, voltage, impedance)
+    print(f"g3 {found:.6e} against {g3:.6e}")
+    assert found == pytest.approx(g3, rel=1e-9)
+    with pytest.raises(ValueError):
+        fit.drain_cubic(current, 0, impedance)
+
+
+def test_follower_cubic_recovers_a_known_follower():
+    linear, a3, amplitude = 0.76, -0.12, 0.25
+    small = linear * np.exp(-0.2j)
+    large = small * (1 + 0.75 * a3 / linear * amplitude**2)
+    found = fit.follower_cubic(small, large, amplitude, linear)
+    print(f"a3 {found:.6f} against {a3:.6f}")
+    assert found == pytest.approx(a3, rel=1e-9)
+    with pytest.raises(ValueError):
+        fit.follower_cubic(0, large, amplitude, linear)
+    with pytest.raises(ValueError):
+        fit.follower_cubic(small, large, 0, linear)
+
+
+def test_model_compares_at_a_level_it_runs():
+    print(f"compared at {model.COMPARE_DBM} dBm, levels {model.LEVELS_DBM}")
+    assert model.COMPARE_DBM in model.LEVELS_DBM
+    steps = np.diff(model.P1DB_LEVELS_DBM)
+    assert np.all(steps > 0) and steps.max() <= 2.0

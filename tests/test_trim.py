@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from vibtrim.trim import SPAN_FLOOR, SweepError, first_maximum, pick_code, trim
+from vibtrim.trim import ENABLE_WAIT, SPAN_FLOOR, SweepError, first_maximum, pick_code, trim
 
 CASES = Path(__file__).parent / "cases"
 
@@ -103,3 +103,71 @@ def test_exact_tie_goes_to_the_higher_code_in_both_orders():
         assert len(tied) == 2
         assert first_maximum(curve) == expect
         assert pick_code(curve, floor=1e-3, tie=0) == expect
+
+
+def stand_ins(curve, events, count=16):
+    """Sweep, DETEN and pause stand-ins that log what the tester does, in order."""
+    def sweep(codes):
+        events.append("sweep")
+        return [curve[code] for code in codes][:count]
+
+    def enable(state):
+        events.append("deten high" if state else "deten low")
+
+    def pause(seconds):
+        events.append(f"wait {seconds:g}")
+
+    return sweep, enable, pause
+
+
+def test_trim_raises_deten_waits_sweeps_and_lowers_it():
+    events = []
+    curve = [10.0 - (code - 6) ** 2 for code in range(16)]
+    sweep, enable, pause = stand_ins(curve, events)
+    code, readings = trim(sweep, enable=enable, pause=pause)
+    print(f"trim with DETEN: {events}, code {code}")
+    assert events == ["deten high", f"wait {ENABLE_WAIT:g}", "sweep", "deten low"]
+    assert ENABLE_WAIT == 1e-6
+    assert code == 6
+    assert readings == curve
+
+
+def test_trim_passes_its_own_wait():
+    events = []
+    sweep, enable, pause = stand_ins([10.0 - (code - 6) ** 2 for code in range(16)], events)
+    trim(sweep, enable=enable, wait=250e-9, pause=pause)
+    print(f"trim with a 250 ns wait: {events}")
+    assert events[1] == "wait 2.5e-07"
+
+
+def test_trim_lowers_deten_after_a_refused_sweep():
+    for count, curve in ((16, [1.0] * 16), (15, [10.0 - (code - 6) ** 2 for code in range(16)])):
+        events = []
+        sweep, enable, pause = stand_ins(curve, events, count)
+        with pytest.raises(SweepError):
+            trim(sweep, enable=enable, pause=pause)
+        print(f"refused sweep of {count} readings: {events}")
+        assert events[-1] == "deten low"
+
+
+def test_trim_lowers_deten_when_the_sweep_breaks():
+    events = []
+
+    def sweep(codes):
+        raise RuntimeError("tester lost the tone")
+
+    _, enable, pause = stand_ins([], events)
+    with pytest.raises(RuntimeError):
+        trim(sweep, enable=enable, pause=pause)
+    print(f"broken sweep: {events}")
+    assert events == ["deten high", f"wait {ENABLE_WAIT:g}", "deten low"]
+
+
+@pytest.mark.parametrize("wait", [-1e-9, math.nan, math.inf])
+def test_trim_refuses_a_bad_wait_before_touching_deten(wait):
+    events = []
+    sweep, enable, pause = stand_ins([10.0 - (code - 6) ** 2 for code in range(16)], events)
+    with pytest.raises(ValueError):
+        trim(sweep, enable=enable, wait=wait, pause=pause)
+    print(f"wait {wait}: refused, events {events}")
+    assert events == []

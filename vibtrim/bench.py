@@ -63,7 +63,8 @@ vb0 b0 0 {vdd*(code-2*floor(code/2))}
 vdeten deten 0 {vdd*deten}"""
 
 
-def circuit(header_text, netlist, code, tone_dbm=TONE_DBM, coil_q=COIL_Q, ground_return=0.0, detector=False):
+def circuit(header_text, netlist, code, tone_dbm=TONE_DBM, coil_q=COIL_Q, ground_return=0.0, detector=False,
+            method="gear"):
     """Deck body shared by every analysis: same devices in the same order, so a mismatch draw repeats.
 
     coil_q is the quality factor of all three coils, and ground_return the inductance of a ground
@@ -78,7 +79,7 @@ def circuit(header_text, netlist, code, tone_dbm=TONE_DBM, coil_q=COIL_Q, ground
 .include {ROOT}/netlist/vibtrim.spice
 .include {ROOT}/netlist/coil.spice
 .include {ROOT}/netlist/mixer_load.spice
-.options reltol=1e-5 abstol=1e-13 vntol=1e-8 chgtol=1e-18 method=gear
+.options reltol=1e-5 abstol=1e-13 vntol=1e-8 chgtol=1e-18 method={method}
 .param code={code}
 .param deten={int(detector)}
 .param tone_emf={emf}

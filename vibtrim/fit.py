@@ -1,5 +1,6 @@
 # Model parameter fit
 
+import cmath
 import math
 
 import numpy as np
@@ -79,3 +80,24 @@ def coil_admittance(freq, inductance, q, f0):
     """Admittance of the bench's coil: L with the series loss of quality factor q at f0."""
     omega = 2 * math.pi * np.asarray(freq, dtype=float)
     return 1 / (1j * omega * inductance + 2 * math.pi * f0 * inductance / q)
+
+
+def drain_cubic(current, voltage, impedance):
+    """Cubic conductance of a node, from a strong one-tone current into it and its small-signal impedance.
+
+    With I = Y0 V + (3/4) g3 |V|^2 V at the fundamental, g3 is the in-phase part of
+    (I / V - 1 / Z0) / (3/4 |V|^2). Phasors are complex peak amplitudes.
+    """
+    current, voltage, impedance = complex(current), complex(voltage), complex(impedance)
+    if voltage == 0 or impedance == 0 or not all(map(cmath.isfinite, (current, voltage, impedance))):
+        raise ValueError("the node's voltage and impedance must be finite and non-zero")
+    return ((current / voltage - 1 / impedance) / (0.75 * abs(voltage) ** 2)).real
+
+
+def follower_cubic(gain_small, gain_large, amplitude, linear):
+    """Cubic term of v_out = linear v + a3 v^3, from the gain at a strong tone of peak `amplitude` against the
+    small-signal gain: gain_large / gain_small = 1 + (3/4) (a3 / linear) A^2, in-phase part."""
+    gain_small, gain_large = complex(gain_small), complex(gain_large)
+    if gain_small == 0 or not amplitude > 0 or not all(map(cmath.isfinite, (gain_small, gain_large))):
+        raise ValueError("the small-signal gain must be non-zero and the amplitude positive")
+    return linear * (4 / 3 * (gain_large / gain_small - 1) / amplitude**2).real

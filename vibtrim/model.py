@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from vibtrim import fit, ngspice, rf, twotone
+from vibtrim import fit, linearity, ngspice, rf, twotone
 from vibtrim.bench import (CODES, COIL_DRAIN, COIL_GATE, COIL_Q, COIL_SOURCE, FREQ, ROOT, SOURCE_OHMS,
                            TESTER_LOAD, emf_amplitude, gain_deck, header, readings_by_code, supplies, tagged)
 
@@ -26,15 +26,22 @@ LOW_PERIODS = 3
 SHUNT_FREQS = np.linspace(2.2e9, 2.7e9, 11)
 SHUNT_SWEEP = f"ac lin {len(SHUNT_FREQS)} {SHUNT_FREQS[0]:.6e} {SHUNT_FREQS[-1]:.6e}"
 
-# Two tones about 2.44 GHz, each a whole number of periods in the window
-TONES = (2.435e9, 2.445e9)
-WINDOW = 200e-9
-SETTLE = 20e-9
-SAMPLES = 32768
+# Strong-signal runs of the drain node and the follower, each at the swing that DRN has with this
+# input level, for their cubic terms. Both stages compress harder as the swing grows, so a cubic
+# taken at the strongest input the datasheet names holds the 1 dB point. Fitted at -30 dBm, the
+# model read IIP3 0.84 dB and the 1 dB point 1.84 dB above the transistors (typical, extracted
+# core), and at -24 dBm 0.25 and 0.75 dB.
+FIT_DBM = -24.0
 # Tone levels per tone. The intercept is taken on the three highest levels in a row at which
 # the slopes are 1 and 3, so a part that compresses or expands early is read lower down.
 LEVELS_DBM = (-70.0, -65.0, -60.0, -55.0, -50.0, -45.0, -40.0, -35.0, -30.0)
 WINDOW_LEVELS = 3
+COMPARE_DBM = -40.0
+
+# The model's one-tone levels, and the transistors' steps about the model's 1 dB point
+P1DB_LEVELS_DBM = tuple(-40.0 + 0.5 * index for index in range(61))
+P1DB_STEP_DB = 1.0
+P1DB_RUNS = 8
 
 
 def block(title, header_text, netlist, code):
@@ -144,6 +151,54 @@ def follower_deck(header_text, netlist, code, drain_dc):
     return "\n".join(lines)
 
 
+def drain_tone_deck(header_text, netlist, code, current):
+    """A 2.44 GHz current of peak `current` into DRN of the core with its coils and the buffer with its loads,
+    then the small-signal impedance at DRN."""
+    lines = [block("drain node, strong signal", header_text, netlist, code).replace("method=gear", "method=trap"),
+             "vs emf 0 dc 0 ac 0",
+             f"rs emf p1 {SOURCE_OHMS}",
+             f"xlg p1 rfin coil l={COIL_GATE}",
+             f"xls src 0 coil l={COIL_SOURCE}",
+             f"xld vdd drn coil l={COIL_DRAIN}",
+             "iinj 0 drn dc 0 ac 1",
+             f"binj 0 drn i={linearity.wave(current, (FREQ,))}",
+             "xcore rfin src drn b3 b2 b1 b0 iref vbn vdd 0 vibtrim_core",
+             "xbuf drn out vbn vdd 0 vibtrim_buffer",
+             "xdet out detp detn deten vdd 0 vibtrim_detector",
+             "xload out 0 mixer_load",
+             f"cdetp detp 0 {TESTER_LOAD}",
+             f"cdetn detn 0 {TESTER_LOAD}",
+             ".control", "save drn",
+             linearity.tran(linearity.ONE_TONE_WINDOW), "wrdata drain_tone.txt drn",
+             "reset", f"ac lin 1 {FREQ} {FREQ}"]
+    lines += echo_complex("drain_impedance", "v(drn)")
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def follower_tone_deck(header_text, netlist, code, drain_dc, amplitude):
+    """The buffer driven at its input with a 2.44 GHz tone of peak `amplitude` about DRN's DC level, into its
+    real loads, then its small-signal gain."""
+    lines = [block("follower, strong signal", header_text, netlist, code).replace("method=gear", "method=trap"),
+             "vs emf 0 dc 0 ac 0",
+             f"rs emf p1 {SOURCE_OHMS}",
+             f"xlg p1 rfin coil l={COIL_GATE}",
+             f"xls src 0 coil l={COIL_SOURCE}",
+             f"xld vdd drn coil l={COIL_DRAIN}",
+             "xcore rfin src drn b3 b2 b1 b0 iref vbn vdd 0 vibtrim_core",
+             "vfollow follow swing dc 0 ac 1",
+             f"bfollow swing 0 v={drain_dc:.6f}+{linearity.wave(amplitude, (FREQ,))}",
+             "xbuf follow out vbn vdd 0 vibtrim_buffer",
+             "xdet out detp detn deten vdd 0 vibtrim_detector",
+             "xload out 0 mixer_load",
+             f"cdetp detp 0 {TESTER_LOAD}",
+             f"cdetn detn 0 {TESTER_LOAD}",
+             ".control", "save follow out",
+             linearity.tran(linearity.ONE_TONE_WINDOW), "wrdata follower_tone.txt follow out",
+             "reset", f"ac lin 1 {FREQ} {FREQ}"]
+    lines += echo_complex("follower_small", "v(out)/v(follow)")
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
 def load_model():
     """Control line that loads the compiled model before the netlist is read."""
     if not MODEL_PATH.is_file():
@@ -178,38 +233,55 @@ def model_noise_deck(parameters):
     return "\n".join(lines)
 
 
-def two_tone_deck(parameters, levels_dbm=LEVELS_DBM):
-    """Two equal tones at each level, a copy of the model for each level."""
-    step = WINDOW / SAMPLES
-    stop = SETTLE + WINDOW
-    lines = ["vibtrim model: two tones", model_card("lna", parameters)]
+def tone_deck(parameters, levels_dbm, tones, window, name):
+    """A copy of the model for each level, driven by `tones` of that available power each."""
+    lines = [f"vibtrim model: {name}", model_card("lna", parameters)]
     for index, level in enumerate(levels_dbm):
-        emf = emf_amplitude(level)
-        lines += [f"va{index} emf{index} mid{index} dc 0 sin(0 {emf:.9e} {TONES[0]})",
-                  f"vb{index} mid{index} 0 dc 0 sin(0 {emf:.9e} {TONES[1]})",
+        lines += [f"b{index} emf{index} 0 v={linearity.wave(emf_amplitude(level), tones)}",
                   f"rs{index} emf{index} p{index} {SOURCE_OHMS}",
                   f"n{index} p{index} out{index} lna"]
     outputs = " ".join(f"v(out{index})" for index in range(len(levels_dbm)))
-    lines += [".options reltol=1e-6 abstol=1e-15 vntol=1e-9 method=gear",
-              ".control", load_model(), f"tran {step:.9e} {stop:.9e} {SETTLE:.9e} {step / 4:.9e}",
-              "linearize", f"wrdata two_tone.txt {outputs}", ".endc", ".end", ""]
+    lines += [".options reltol=1e-6 abstol=1e-15 vntol=1e-9 method=trap",
+              ".control", load_model(),
+              linearity.tran(window), f"wrdata {name}.txt {outputs}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def two_tones(folder, parameters, levels_dbm, timeout):
-    """The tones and products at each level, with the mean tone and the mean product."""
-    ngspice.run(two_tone_deck(parameters, levels_dbm), folder, "two_tone", timeout=timeout)
+def model_tones(folder, parameters, levels_dbm, tones, window, name, timeout=1800):
+    """Complex amplitudes at OUT of each level's run, at the tones and, for two tones, at the products."""
+    ngspice.run(tone_deck(parameters, levels_dbm, tones, window, name), folder, name, timeout=timeout)
     names = [f"v(out{index})" for index in range(len(levels_dbm))]
-    time, vectors = ngspice.read_wrdata(folder / "two_tone.txt", names)
-    keep = slice(-SAMPLES, None)
-    found = [twotone.products(time[keep], vectors[name][keep], *TONES) for name in names]
+    time, vectors = ngspice.read_wrdata(folder / f"{name}.txt", names)
+    found = []
+    for one in names:
+        grid, values = linearity.resample(time, vectors[one], *linearity.span(window))
+        if len(tones) == 2:
+            found.append(twotone.products(grid, values, *tones))
+        else:
+            found.append(abs(twotone.tone(grid, values, tones[0])))
+    return found
+
+
+def two_tones(folder, parameters, levels_dbm, timeout=1800):
+    """The tones and products at each level, with the mean tone and the mean product."""
+    found = model_tones(folder, parameters, levels_dbm, linearity.TONES, linearity.TWO_TONE_WINDOW,
+                        "two_tone", timeout)
     fundamental = [(one["low"] + one["high"]) / 2 for one in found]
     im3 = [(one["im3_low"] + one["im3_high"]) / 2 for one in found]
     return found, fundamental, im3
 
 
-def fit_parameters(folder, header_text, netlist, code):
-    """Every model parameter from the blocks at this corner, the input loop's by code."""
+def one_tone_gains(folder, parameters, levels_dbm, timeout=1800):
+    """Gain from half the EMF to OUT at each level of one tone at 2.44 GHz."""
+    found = model_tones(folder, parameters, levels_dbm, (FREQ,), linearity.ONE_TONE_WINDOW, "one_tone", timeout)
+    return [20 * math.log10(amplitude / (emf_amplitude(level) / 2)) for level, amplitude in zip(levels_dbm, found)]
+
+
+def fit_parameters(folder, header_text, netlist, code, gain_db):
+    """Every model parameter from the blocks at this corner, the input loop's by code.
+
+    gain_db is the transistors' gain at the code, which sets DRN's swing in the strong-signal runs.
+    """
     print("low-level run of the input device at 100 MHz", flush=True)
     ngspice.run(low_level_deck(header_text, netlist, code), folder, "low_level", timeout=1800)
     _, vectors = ngspice.read_wrdata(folder / "low_level.txt", ["vgs", "drain"])
@@ -260,9 +332,30 @@ def fit_parameters(folder, header_text, netlist, code):
     print(f"follower_gain = {a_follower:.4f}")
     print(f"noise_nv = {math.sqrt(noise_psd) * 1e9:.4f}")
 
+    # drain node and follower at DRN's swing with FIT_DBM at the input
+    swing = 10 ** (gain_db / 20) / a_follower * emf_amplitude(FIT_DBM) / 2
+    tank = g_core + g_buffer + 2j * math.pi * FREQ * (c_core + c_buffer) + fit.coil_admittance(FREQ, COIL_DRAIN, COIL_Q, FREQ)
+    current = swing * abs(tank)
+    print(f"drain node and follower at {swing * 1e3:.1f} mV on DRN, as with {FIT_DBM:.0f} dBm at the input", flush=True)
+    log = ngspice.run(drain_tone_deck(header_text, netlist, code, current), folder, "drain_tone", timeout=1800)
+    time, vectors = ngspice.read_wrdata(folder / "drain_tone.txt", ["drn"])
+    voltage, = linearity.phasors(time, vectors["drn"], linearity.ONE_TONE_WINDOW, (FREQ,))
+    # a sine of peak I is the phasor -jI
+    g3_tank = fit.drain_cubic(-1j * current, voltage, complex_tagged(log, "drain_impedance")[None])
+    log = ngspice.run(follower_tone_deck(header_text, netlist, code, drain_dc, swing), folder, "follower_tone",
+                      timeout=1800)
+    time, vectors = ngspice.read_wrdata(folder / "follower_tone.txt", ["follow", "out"])
+    follow, = linearity.phasors(time, vectors["follow"], linearity.ONE_TONE_WINDOW, (FREQ,))
+    out, = linearity.phasors(time, vectors["out"], linearity.ONE_TONE_WINDOW, (FREQ,))
+    a3_follower = fit.follower_cubic(complex_tagged(log, "follower_small")[None], out / follow, abs(follow),
+                                     a_follower)
+    print(f"drain_swing_mv = {abs(voltage) * 1e3:.2f}")
+    print(f"g3_tank = {g3_tank:.5g}")
+    print(f"a3_follower = {a3_follower:.5g}")
+
     fixed = {"f0": FREQ, "coil_q": COIL_Q, "lg": COIL_GATE, "ls": COIL_SOURCE, "ld": COIL_DRAIN,
              "gm": gm, "gm3": gm3, "c_tank": c_core + c_buffer, "g_tank": g_core + g_buffer,
-             "a_follower": a_follower, "noise_psd": noise_psd}
+             "g3_tank": g3_tank, "a_follower": a_follower, "a3_follower": a3_follower, "noise_psd": noise_psd}
     return [dict(fixed, c_block=c_block[one], r_block=r_block[one], ctot=ctot[one], r_gs=r_gs[one])
             for one in CODES]
 
@@ -276,7 +369,7 @@ def fitted(folder, header_text, netlist):
     print("gain by code: " + " ".join(f"{value:.3f}" for value in gains))
     print(f"code_max_gain = {code}")
 
-    by_code = fit_parameters(folder, header_text, netlist, code)
+    by_code = fit_parameters(folder, header_text, netlist, code, gains[code])
 
     print("compiled model at every code", flush=True)
     log = ngspice.run(model_gain_deck(by_code), folder, "model_gain", timeout=600)
@@ -315,6 +408,62 @@ def main():
     print(f"slope_im3 = {slope_im3:.4f}")
     print(f"intercept_spread_db = {spread:.4f}")
     print(f"iip3_dbm = {intercept:.4f}")
+    model_iip3 = linearity.intercept_dbm(COMPARE_DBM, found[LEVELS_DBM.index(COMPARE_DBM)])
+    print(f"iip3_40_dbm = {model_iip3:.4f}")
+
+    # two tones on the transistors at the same code and level
+    print(f"two tones on the transistors at {COMPARE_DBM:.0f} dBm each, code {code}", flush=True)
+    products = linearity.two_tone(folder, header_text, netlist, code, COMPARE_DBM)["out"]
+    transistor_iip3 = linearity.intercept_dbm(COMPARE_DBM, products)
+    print(f"transistor_iip3_40_dbm = {transistor_iip3:.4f}")
+    print(f"iip3_error_db = {abs(model_iip3 - transistor_iip3):.4f}")
+
+    # one tone on the model, against its own small-signal gain
+    print("one tone on the model from " + f"{P1DB_LEVELS_DBM[0]:.0f} to {P1DB_LEVELS_DBM[-1]:.0f} dBm", flush=True)
+    model_gain = one_tone_gains(folder, trimmed, P1DB_LEVELS_DBM)
+    model_p1db = linearity.compression_point(P1DB_LEVELS_DBM, model_gain, model_gains[code])
+    if model_p1db is None:
+        print(f"no 1 dB point: the model's gain has not fallen 1 dB at {P1DB_LEVELS_DBM[-1]:.0f} dBm, "
+              "so the bench prints no 1 dB figures")
+        return
+    print(f"model_p1db_dbm = {model_p1db:.4f}")
+
+    # one tone on the transistors, 1 dB steps about the model's point
+    transistor_p1db = transistor_compression(folder, header_text, netlist, code, model_p1db)
+    if transistor_p1db is None:
+        print(f"no 1 dB point: the transistors' gain has not fallen 1 dB within {P1DB_RUNS} levels of "
+              f"{model_p1db:.1f} dBm, so the bench prints no 1 dB error")
+        return
+    print(f"transistor_p1db_dbm = {transistor_p1db:.4f}")
+    print(f"p1db_error_db = {abs(model_p1db - transistor_p1db):.4f}")
+
+def transistor_compression(folder, header_text, netlist, code, guess_dbm):
+    """Input 1 dB point of the transistors from levels 1 dB apart, stepped from `guess_dbm` to the first pair
+    that brackets it, or None if P1DB_RUNS levels hold none.
+
+    A starved input device expands instead of compressing, and the other figures of the bench
+    must still be printed for it, so no 1 dB point is not an error here.
+    """
+    measured = {}
+
+    def fall(level):
+        gain, small_signal = linearity.one_tone_gain(folder, header_text, netlist, code, level,
+                                                     name=f"transistor_one_tone_{-level:.0f}")
+        measured[level] = (gain, small_signal)
+        print(f"transistors at {level:.0f} dBm: {small_signal - gain:.3f} dB below small signal", flush=True)
+        return small_signal - gain
+
+    level = float(round(guess_dbm))
+    direction = 1.0 if fall(level) < 1.0 else -1.0
+    for _ in range(P1DB_RUNS - 1):
+        level += direction * P1DB_STEP_DB
+        if (fall(level) >= 1.0) == (direction > 0):
+            break
+    else:
+        return None
+    levels = sorted(measured)
+    reference = measured[levels[0]][1]
+    return linearity.compression_point(levels, [measured[one][0] for one in levels], reference)
 
 
 if __name__ == "__main__":

@@ -10,28 +10,11 @@ from pathlib import Path
 
 import numpy as np
 
-from vibtrim import model, ngspice, twotone
-from vibtrim.bench import CODES, FREQ, SOURCE_OHMS, emf_amplitude, header
+from vibtrim import model
+from vibtrim.bench import CODES, header
 
 SWEEP_DBM = tuple(float(level) for level in range(-60, 1, 4))
-WINDOW = 100e-9
-SAMPLES = 16384
 ERROR_LIMIT_DB = 1.0
-
-
-def one_tone_deck(parameters, levels_dbm=SWEEP_DBM):
-    step = WINDOW / SAMPLES
-    lines = ["vibtrim model: one tone", model.model_card("lna", parameters)]
-    for index, level in enumerate(levels_dbm):
-        lines += [f"vs{index} emf{index} 0 dc 0 sin(0 {emf_amplitude(level):.9e} {FREQ})",
-                  f"rs{index} emf{index} p{index} {SOURCE_OHMS}",
-                  f"n{index} p{index} out{index} lna"]
-    outputs = " ".join(f"v(out{index})" for index in range(len(levels_dbm)))
-    lines += [".options reltol=1e-6 abstol=1e-15 vntol=1e-9 method=gear",
-              ".control", model.load_model(),
-              f"tran {step:.9e} {model.SETTLE + WINDOW:.9e} {model.SETTLE:.9e} {step:.9e}",
-              "linearize", f"wrdata one_tone.txt {outputs}", ".endc", ".end", ""]
-    return "\n".join(lines)
 
 
 def compression_point(levels_dbm, gains_db, drop_db=1.0):
@@ -69,15 +52,9 @@ def main():
     # one tone: gain against level
     trimmed = by_code[code]
     print("one tone on the model from " + f"{SWEEP_DBM[0]:.0f} to {SWEEP_DBM[-1]:.0f} dBm", flush=True)
-    ngspice.run(one_tone_deck(trimmed), folder, "one_tone", timeout=3600)
-    names = [f"v(out{index})" for index in range(len(SWEEP_DBM))]
-    time, vectors = ngspice.read_wrdata(folder / "one_tone.txt", names)
-    keep = slice(-SAMPLES, None)
-    tone_gain = []
-    for level, name in zip(SWEEP_DBM, names):
-        amplitude = abs(twotone.tone(time[keep], vectors[name][keep], FREQ))
-        tone_gain.append(20 * math.log10(amplitude / (emf_amplitude(level) / 2)))
-        print(f"one tone {level:6.1f} dBm: gain {tone_gain[-1]:.3f} dB")
+    tone_gain = model.one_tone_gains(folder, trimmed, SWEEP_DBM, timeout=3600)
+    for level, gain in zip(SWEEP_DBM, tone_gain):
+        print(f"one tone {level:6.1f} dBm: gain {gain:.3f} dB")
     point, change = compression_point(SWEEP_DBM, tone_gain)
     if point is None:
         print(f"gain moved {change:+.3f} dB up to {SWEEP_DBM[-1]:.0f} dBm, no 1 dB point in the sweep")

@@ -1,8 +1,13 @@
 # Production trim search
 
 import math
+import time
 
 CODES = 16
+
+# Wait (s) after DETEN rises before the first reading, the specification's limit on the
+# detector's enable time.
+ENABLE_WAIT = 1e-6
 
 # Least detector span (V) across the 16 codes that is taken as a real sweep.
 # The trim bench sets it from the detector's response to the test tone.
@@ -82,14 +87,29 @@ def pick_code(readings, floor=SPAN_FLOOR, tie=TIE):
     return best
 
 
-def trim(sweep, floor=SPAN_FLOOR, tie=TIE):
+def trim(sweep, floor=SPAN_FLOOR, tie=TIE, enable=None, wait=ENABLE_WAIT, pause=time.sleep):
     """Run the tester's sequence and return the code with the readings by code.
 
     `sweep` takes the codes in the order the tester steps them (15 down to 0)
-    and returns one reading for each, in that order.
+    and returns one reading for each, in that order. With `enable` given, the
+    tester raises DETEN with enable(True), lets `pause` run out `wait` seconds,
+    sweeps, and lowers DETEN with enable(False) even when the sweep fails.
     """
     order = list(range(CODES - 1, -1, -1))
-    values = list(sweep(order))
+    if enable is None:
+        values = list(sweep(order))
+    else:
+        if not (math.isfinite(wait) and wait >= 0):
+            raise ValueError(f"the wait after DETEN rises must be a finite time, got {wait}")
+
+        # Power the detector up, sweep, power it down
+        enable(True)
+        try:
+            pause(wait)
+            values = list(sweep(order))
+        finally:
+            enable(False)
+
     if len(values) != CODES:
         raise SweepError(f"the sweep returned {len(values)} readings for {CODES} codes")
     readings = [None] * CODES

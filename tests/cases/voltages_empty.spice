@@ -1,0 +1,1 @@
+* netlist with no subcircuit

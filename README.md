@@ -93,6 +93,7 @@ The project needs `signoff`, the sign-off command of this design flow. `signoff 
 | DETP, DETN | output | detector and reference levels; the tester reads DETP - DETN |
 | B3 to B0 | input | trim code at CMOS levels, B3 is the MSB |
 | IREF | input | 100 uA reference current into the mirror |
+| DETEN | input | detector enable at CMOS levels, high for on; hold it low outside trim |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
 The coils that the benches use are Lg = 16.5 nH, Ls = 0.05 nH and Ld = 6 nH, each with a series loss for Q 8 at 2.44 GHz. Lg is centred on the extracted core. The source inductance counts the ground return, and S11 after trim depends on it, so keep it at 0.05 nH.
@@ -101,7 +102,7 @@ Every bench loads DETP and DETN each with 2 pF to ground and no resistance, so t
 
 ## Trim procedure
 
-The tester trims each part once, at 27 C and 1.8 V, with a -30 dBm tone at 2.44 GHz on the input. For each code from 15 down to 0 it sets the code on B3 to B0, waits 30 ns, and reads DETP - DETN averaged over 10 us. The procedure keeps the first maximum met from code 15 down, so readings within 100 uV of each other count as equal and go to the higher code. It refuses a sweep that is not 16 finite readings, a sweep whose span is under 2 mV, a maximum within 100 uV of code 0 or 15, and a curve with more than one peak. The system then holds the code on the trim pins.
+The tester trims each part once, at 27 C and 1.8 V, with a -30 dBm tone at 2.44 GHz on the input. It raises DETEN and waits 1 us for the detector to wake. For each code from 15 down to 0 it then sets the code on B3 to B0, waits 30 ns, and reads DETP - DETN averaged over 10 us. After the sweep it lowers DETEN, and the detector draws no current in the mission. The procedure keeps the first maximum met from code 15 down, so readings within 100 uV of each other count as equal and go to the higher code. It refuses a sweep that is not 16 finite readings, a sweep whose span is under 2 mV, a maximum within 100 uV of code 0 or 15, and a curve with more than one peak. The system then holds the code on the trim pins.
 
 The procedure is `vibtrim/trim.py`, and the trimmed bench (`vibtrim/trimmed.py`) runs it in simulation. ngspice's devices are silent in a transient, so the bench adds the reading noise afterwards. That noise is an estimate: the detector's output noise from .noise at the production conditions without the tone, flicker noise included, plus the carrier's noise through the detector's slope, drawn as a seeded time series at the tester's timing and averaged as the tester does. It comes to about 48 uV rms per reading at every corner. The bench runs the unchanged search on 8192 noisy sweeps and prints the share of picks more than one code from the code of maximum gain, of picks whose S11 misses -8 dB, and of refused sweeps.
 
