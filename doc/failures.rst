@@ -312,3 +312,40 @@ current metered, one tone of -24 dBm on the trimmed circuit at ss_cold (extracte
 down to 0.06 mA, so the follower was at the edge of cut-off at the strongest input the datasheet
 names. The sink now has 2.5 um fingers, for 1.45 mA at typical and 1.41 mA at ss_cold, where the
 follower's current dips to 0.09 mA. A ninth finger would take the mission power over 8.5 mW.
+
+Bank switch gates at the supply
+-------------------------------
+
+At the ff corners an on bank switch held its gate at the trim pin's 1.98 V while SRC and its
+plate side swung a few mV below ground, 4.0 mV over the device-voltage limit at ff_hot and 2.9 mV
+at ff_cold at -24 dBm (extracted core, ``voltages`` bench). A gate at the pin's DC level sits on
+the limit itself, so any swing passes it. A 44 kohm poly resistor in series with each switch gate
+let the gate follow the RF, but one gate cannot follow both SW and SRC across Ron, and the switch
+still read 1.5 and 0.8 mV over on the schematic core. The fix drops each bit line 25 to 38 mV
+through a 3 kohm poly resistor into a weak diode-connected nfet to SRC, so the switches now sit
+30 and 49 mV under the limit.
+
+The first layout of those bit lines failed LVS, because the pull-down sources reached VSS only
+through the substrate, and DRC rpm.2, because two resistor implants stood 0.24 um apart against
+0.84 um. The sources now run on metal1 to the SRC line, and the resistors are 3.0 um apart.
+
+The detector's power-down pulled its gates to VDD
+-------------------------------------------------
+
+The first power-down opened the detector's bias return and pulled the bias node to VDD with a
+pfet. With DETEN low at -24 dBm, the input pfet's gate then rode OUT's swing through XC2 on top of
+VDD over a drain at 0 V, 2.25 V across gate and drain at ff_hot and 2.30 V at ff_cold, and the
+pull-up, the open switch and both output followers each had the full 1.98 V across two terminals
+with a few mV of ripple on top (``voltages`` bench, extracted core). The fix drops the pull-up,
+returns both branch loads through the same switch as the bias, and stacks that switch under an
+nfet whose gate is held at VDD. With DETEN low the bias node floats a subthreshold Vgs below VDD,
+the detector draws 4 nA at ff_hot, and at the ff corners no device in the macro passes 1.95 V.
+
+The enable bench's two transients
+---------------------------------
+
+The first enable bench compared two separate transients at the trim bench's tolerances, and cost
+190 s of CPU at typical, because ngspice held its steps near 2.5 ps over 263 ns. It now runs once,
+with a second detector on OUT that is on from the start as the reference, at a reltol of 1e-4 in
+that bench alone, for 44 to 67 s per corner. The second detector lowers the reading by 1.7 to
+2.7 %.

@@ -12,10 +12,12 @@ XM1 bias bias VDD VDD sky130_fd_pr__pfet_01v8 w=44 l=0.25 nf=16 ad=7.178 as=7.17
 XC1 bias VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF holds the bias node at RF
 
 * power-down
-* DETEN low opens the bias branch and pulls the bias node to VDD, which turns off every pfet
-* that mirrors XM1, the output drivers included.
-XM8 bias_tail DETEN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, 13 mV against XR1's 0.89 V in the currents bench at tt, schematic
-XM9 bias DETEN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up, sees only leakage once the branch is open, so small
+* DETEN low opens the return of the bias and both branch loads, so no current flows and every
+* pfet that mirrors XM1 holds only the leakage of the open switch. The bias node then floats a
+* subthreshold Vgs below VDD. Pulling it to VDD instead put the input pfets' gates at VDD plus
+* OUT's swing over drains at 0 V, 2.25 V across gate and drain at ff_hot and -24 dBm.
+XM10 bias_tail VDD stack VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, always on, so that no switch gate sees the full supply to a node with RF on it
+XM8 stack DETEN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, twice the first cut's width for the 43 uA of the bias and both branches
 
 * gate feed
 * Leave gate_common without a decoupling capacitor. Only XR3 and XR4 then add noise between
@@ -29,14 +31,14 @@ XC3 VSS gate_reference sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48 $ dummy of XC2, 
 
 * signal branch
 XM2 drain_signal gate_signal VDD VDD sky130_fd_pr__pfet_01v8 w=5.5 l=0.25 nf=2 ad=1.595 as=1.595 pd=12.16 ps=12.16 $ pfet for a third of the nfet flicker, largest gate the OUT load allows, L 0.25 to match XM1 despite DIBL
-XR5 drain_signal VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19.25 $ 20 kohm, 0.1 V quiescent and a 135 mV step at -30 dBm leave the driver 0.2 V of headroom at ss_cold
+XR5 drain_signal bias_tail VSS sky130_fd_pr__res_high_po w=0.35 l=19.25 $ 20 kohm, 0.1 V quiescent and a 135 mV step at -30 dBm leave the driver 0.2 V of headroom at ss_cold
 XC4 drain_signal VSS sky130_fd_pr__cap_mim_m3_1 w=3.27 l=3.27 $ 22 fF, first RF pole
 XR6 drain_signal level_signal VSS sky130_fd_pr__res_high_po w=0.35 l=19.25 $ 20 kohm, second RF pole
 XC5 level_signal VSS sky130_fd_pr__cap_mim_m3_1 w=5.51 l=5.51 $ 64 fF, second RF pole, and damps the ringing of XM4's gate against the tester's load
 
 * reference branch
 XM3 drain_reference gate_reference VDD VDD sky130_fd_pr__pfet_01v8 w=5.5 l=0.25 nf=2 ad=1.595 as=1.595 pd=12.16 ps=12.16 $ matches XM2
-XR7 drain_reference VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19.25 $ matches XR5
+XR7 drain_reference bias_tail VSS sky130_fd_pr__res_high_po w=0.35 l=19.25 $ matches XR5
 XC6 drain_reference VSS sky130_fd_pr__cap_mim_m3_1 w=3.27 l=3.27 $ matches XC4
 XR8 drain_reference level_reference VSS sky130_fd_pr__res_high_po w=0.35 l=19.25 $ matches XR6
 XC7 level_reference VSS sky130_fd_pr__cap_mim_m3_1 w=5.51 l=5.51 $ matches XC5
@@ -56,6 +58,7 @@ Cbottom_reference gate_reference VSS 2.67f $ estimate, bottom plate of XC3
 Cout OUT VSS 3f $ estimate, wire
 Cbias bias VSS 5f $ estimate, wire to XM5 and XM7
 Cbias_tail bias_tail VSS 1f $ estimate, wire
+Cstack stack VSS 1f $ estimate, wire
 Cgate_common gate_common VSS 2f $ estimate, wire
 Cgate_signal gate_signal VSS 2f $ estimate, wire
 Cgate_reference gate_reference VSS 2f $ estimate, wire
