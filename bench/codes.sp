@@ -42,6 +42,8 @@ while index < 16
   let const.bands[index] = worst
   let const.resistances[index] = real(zin[centre])
   let const.reactances[index] = imag(zin[centre])
+  let gain_here = gain[centre]
+  echo "by code $&index: gain $&gain_here dB, worst S11 $&worst dB"
   destroy all
   let index = index + 1
 end

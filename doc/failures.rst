@@ -303,6 +303,12 @@ the fault's row was not measured (``signoff sim`` of the ``model`` bench on a pa
 bench now prints a line and leaves out the two 1 dB figures when either run holds no 1 dB point,
 and the model's IIP3 of -17.54 dBm fails its row as before.
 
+The first CI run with that fix still lost the fault at ss_hot. The starved model's one tone ran to
+-10 dBm, where its cubic terms overtake the linear ones, and ngspice stopped on a time step too
+small, so the model bench exited with an error and signoff again had no IIP3 to judge. The model's
+one tone now stops at -14 dBm, a failed model run is reported like a missing 1 dB point, and the
+fault reads -17.04 dBm at ss_hot (``signoff sim`` of the ``model`` bench on a patched copy).
+
 The buffer's sink sized by accident
 -----------------------------------
 

@@ -81,62 +81,39 @@ trimmed bench's. No row judges the model's NF.
 Figures
 -------
 
-The ``model`` bench prints two figures at each corner. ``model.gain_error_db`` is the difference
-between the model's gain at 2.44 GHz and the whole transistor circuit's, both at the transistors'
-code of maximum gain. ``model.iip3_dbm`` comes from two tones at 2.435 and 2.445 GHz, equal in
-available power, on the model at that code. The products at 2.425 and 2.455 GHz and the tones are
-read over 200 ns (a whole number of periods of each) after 20 ns of settling. The tones run from
--70 to -30 dBm in 5 dB steps, and the intercept is taken on the three highest levels in a row at
-which the tone's slope lies within 0.95 to 1.05 dB/dB, the product's within 2.85 to 3.15 dB/dB,
-and the three intercepts within 0.3 dB of each other. The bench fails if no three levels do.
-
-The table comes from ``signoff run signoff/vibtrim.toml`` at commit 8d6ee8e.
+The ``model`` bench prints these figures at each corner, all at the transistors' code of maximum
+gain:
 
 .. list-table::
    :header-rows: 1
+   :widths: 28 72
 
-   * - Corner
-     - Code of maximum gain
-     - Transistors (dB)
-     - Model (dB)
-     - Gain error (dB)
-     - IIP3 (dBm)
-     - Levels used (dBm)
-   * - tt
-     - 7
-     - 24.67
-     - 24.71
-     - 0.046
-     - -7.05
-     - -40, -35, -30
-   * - ss_cold
-     - 4
-     - 25.73
-     - 25.77
-     - 0.034
-     - -7.27
-     - -40, -35, -30
-   * - ss_hot
-     - 4
-     - 23.69
-     - 23.78
-     - 0.091
-     - -5.40
-     - -40, -35, -30
-   * - ff_cold
-     - 12
-     - 25.22
-     - 25.22
-     - 0.006
-     - -8.85
-     - -40, -35, -30
-   * - ff_hot
-     - 12
-     - 23.63
-     - 23.68
-     - 0.050
-     - -8.10
-     - -40, -35, -30
+   * - Figure
+     - Meaning
+   * - ``gain_error_db``
+     - the model's gain at 2.44 GHz against the whole transistor circuit's
+   * - ``iip3_dbm``
+     - the model's intercept, from two tones from -70 to -30 dBm in 5 dB steps, taken on the three
+       highest levels in a row at which the tone's slope lies within 0.95 to 1.05 dB/dB, the
+       product's within 2.85 to 3.15 dB/dB, and the three intercepts within 0.3 dB of each other
+   * - ``iip3_40_dbm``, ``transistor_iip3_40_dbm``, ``iip3_error_db``
+     - the model's and the transistors' intercepts at -40 dBm per tone, and their difference
+   * - ``model_p1db_dbm``, ``transistor_p1db_dbm``, ``p1db_error_db``
+     - the input 1 dB compression points of one tone at 2.44 GHz, each against its own
+       small-signal gain, and their difference
+
+The two tones lie at 2.43 and 2.45 GHz, equal in available power, and the products at 2.41 and
+2.47 GHz. Each run ramps the tones up over 5 ns with a raised cosine, settles for 15 ns, and
+reads 100 ns, a whole number of periods of each tone and product, with trapezoidal steps of at
+most 1/128 of a period. The model's one tone runs from -40 to -10 dBm in 0.5 dB steps. The
+transistors' one tone starts at the model's 1 dB point and steps 1 dB at a time, up to 8 levels,
+until two levels bracket their own point. If either holds no 1 dB point, the bench says so and
+prints neither point nor the error, and the ``model_p1db_error`` row then fails for lack of a
+figure.
+
+The table comes from the CI run named in the datasheet.
+
+FIGURES_TABLE
 
 Sweep
 -----

@@ -38,8 +38,10 @@ LEVELS_DBM = (-70.0, -65.0, -60.0, -55.0, -50.0, -45.0, -40.0, -35.0, -30.0)
 WINDOW_LEVELS = 3
 COMPARE_DBM = -40.0
 
-# The model's one-tone levels, and the transistors' steps about the model's 1 dB point
-P1DB_LEVELS_DBM = tuple(-40.0 + 0.5 * index for index in range(61))
+# The model's one-tone levels, and the transistors' steps about the model's 1 dB point. Above
+# about -12 dBm the cubic terms overtake the linear ones, and with a starved M1 the model's run
+# fails there, so the levels stop at -14 dBm.
+P1DB_LEVELS_DBM = tuple(-40.0 + 0.5 * index for index in range(53))
 P1DB_STEP_DB = 1.0
 P1DB_RUNS = 8
 
@@ -420,7 +422,11 @@ def main():
 
     # one tone on the model, against its own small-signal gain
     print("one tone on the model from " + f"{P1DB_LEVELS_DBM[0]:.0f} to {P1DB_LEVELS_DBM[-1]:.0f} dBm", flush=True)
-    model_gain = one_tone_gains(folder, trimmed, P1DB_LEVELS_DBM)
+    try:
+        model_gain = one_tone_gains(folder, trimmed, P1DB_LEVELS_DBM)
+    except ngspice.SimulationError as error:
+        print(f"no 1 dB point: the model's one-tone run failed, so the bench prints no 1 dB figures ({error})")
+        return
     model_p1db = linearity.compression_point(P1DB_LEVELS_DBM, model_gain, model_gains[code])
     if model_p1db is None:
         print(f"no 1 dB point: the model's gain has not fallen 1 dB at {P1DB_LEVELS_DBM[-1]:.0f} dBm, "

@@ -80,7 +80,7 @@ These runs are too long for CI and are run by hand:
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command of this design flow. `signoff run signoff/vibtrim.toml` simulates every bench at the five corners of the specification and at 8 mismatch seeds, and holds each figure to the specification's limits. Its core is the extracted layout of vibtrim_core with the schematic buffer and detector. `signoff run signoff/vibtrim_core.toml` runs DRC, LVS and the core's own noise figure on the drawn core alone, and a planted slip in a copy of the layout script (two bank units' bits exchanged) that LVS must catch. `signoff/vibtrim.toml` plants two circuit slips, each in a copy: the bias mirror's replica drawn as wide as M1 in both the netlist and the layout, which the model's IIP3 row must catch, and a detector filter resistor typed a decade long, which the detector's settling row must catch. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command of this design flow. `signoff run signoff/vibtrim.toml` simulates every bench at the five corners of the specification and at 8 mismatch seeds, and holds each figure to the specification's limits. Its core is the extracted layout of vibtrim_core with the schematic buffer and detector. `signoff run signoff/vibtrim_core.toml` runs DRC, LVS and the core's own noise figure on the drawn core alone, and a planted slip in a copy of the layout script (two bank units' bits exchanged) that LVS must catch. `signoff/vibtrim.toml` plants three circuit slips, each in a copy: the bias mirror's replica drawn as wide as M1 in both the netlist and the layout, which the model's IIP3 row must catch, a detector filter resistor typed a decade long, which the detector's settling row must catch, and the detector's bias resistor returned past its power-down switch, which the detector's off-current row must catch. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Ports
 
@@ -114,7 +114,7 @@ After a code change with the tone on, a bit that turns off kicks the gate, so th
 |---|---|
 | `netlist/` | one hand-written SPICE subcircuit per block, the top level and the bench parts |
 | `bench/` | ngspice decks of the benches |
-| `vibtrim/` | trim search, the command benches (trimmed, model, model sweep, averaging, code step), the model's parameter fit and two-tone reduction, RF measurements, ngspice runner, centre study, the crossings' and the application window's configurations, and the datasheet plots |
+| `vibtrim/` | trim search, the command benches (trimmed, model, model sweep, averaging, code step, two-tone, one-tone, device voltages, detector enable), the model's parameter fit, the transistor linearity runs and the two-tone reduction, RF measurements, ngspice runner, centre study, the crossings' and the application window's configurations, and the datasheet plots |
 | `model/` | Verilog-A behavioural model |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest tests, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
