@@ -9,13 +9,13 @@ source and drain coils are parts outside the macro. The macro holds no logic: th
 trim code at the four B pins, and the search runs on the tester, so there is no Verilog, no
 digital bench and no OpenROAD flow.
 
-Unless a figure says otherwise, it comes from ``signoff run signoff/vibtrim.toml`` at commit
-8d6ee8e. That run simulates the extracted layout of vibtrim_core (capacitance only, from Magic)
-with the schematic netlists of the buffer and the detector at the five corners of the
-specification, and 8 fixed mismatch seeds at typical. The two model rows come from the behavioural
-model of ``doc/model.rst``, fitted in the same run. ``signoff run signoff/vibtrim_core.toml`` at the
-same commit ran DRC, LVS and the core's own noise figure on the drawn core, and both runs ended in
-SIGNOFF PASS.
+Unless a figure says otherwise, it comes from ``signoff run signoff/vibtrim.toml`` in the CI run
+of commit 91ce8e6 (``.ci/run`` on a clean clone). That run simulates the extracted layout of
+vibtrim_core (capacitance only, from Magic) with the schematic netlists of the buffer and the
+detector at the five corners of the specification, and 8 fixed mismatch seeds at typical. The
+model rows come from the behavioural model of ``doc/model.rst``, fitted in the same run.
+``signoff run signoff/vibtrim_core.toml`` in the same CI run ran DRC, LVS and the core's own noise
+figure on the drawn core, and both runs ended in SIGNOFF PASS.
 
 Ports
 -----
@@ -44,7 +44,8 @@ Ports
      - detector and reference levels; the tester reads DETP - DETN
    * - B3 to B0
      - input
-     - trim code at CMOS levels, B3 is the MSB; a higher code adds capacitance
+     - trim code at CMOS levels, B3 is the MSB; a higher code adds capacitance. A pin held high
+       draws 5.5 to 13 uA into SRC through its bit line
    * - IREF
      - input
      - 100 uA reference current into the bias mirror
@@ -87,9 +88,11 @@ Operating conditions
 Performance
 -----------
 
-Every binding row of the specification is met at every corner. "Extracted" below means the
-extracted core with the schematic buffer and detector; signoff's table calls every row "on the
-schematic" because the buffer and detector are not drawn.
+Every binding row is met at every corner. "Extracted" below means the extracted core with the
+schematic buffer and detector. signoff's table calls every row "on the schematic" because the
+buffer and detector are not drawn. The rows below the specification's own come from the budgets
+of the work beyond it (linearity on transistors, device voltages, detector power-down and mission
+power).
 
 .. list-table::
    :header-rows: 1
@@ -109,21 +112,21 @@ schematic" because the buffer and detector are not drawn.
      - extracted, AC
    * - Transient gain at code 8, -40 dBm tone
      - >= 12 dB
-     - 23.32 dB
+     - 23.33 dB
      - ss_hot
-     - 11.32 dB
+     - 11.33 dB
      - extracted, transient
    * - NF after trim, 50 ohm source
      - <= 5 dB
-     - 4.13 dB
+     - 4.14 dB
      - ss_hot
-     - 0.87 dB
+     - 0.86 dB
      - extracted, .noise
    * - Worst S11 from 2.40 to 2.48 GHz after trim
      - <= -8 dB
-     - -9.14 dB
+     - -9.12 dB
      - ss_hot
-     - 1.14 dB
+     - 1.12 dB
      - extracted, AC
    * - Least mu factor, 10 MHz to 20 GHz
      - > 1
@@ -143,17 +146,17 @@ schematic" because the buffer and detector are not drawn.
      - ff_cold, ff_hot
      - 1 code
      - extracted
-   * - Supply power, idle, typical
+   * - Supply power, idle, typical, DETEN low
      - <= 13 mW
-     - 9.21 mW
+     - 8.39 mW
      - tt
-     - 3.79 mW
+     - 4.61 mW
      - extracted, transient
    * - Detector settling to 1% after a -30 dBm tone starts
      - <= 30 ns
-     - 17.69 ns
+     - 17.67 ns
      - ss_hot
-     - 12.31 ns
+     - 12.33 ns
      - extracted, transient
    * - Trim code error, 8 mismatch seeds
      - <= 1 LSB
@@ -163,15 +166,15 @@ schematic" because the buffer and detector are not drawn.
      - extracted
    * - NF after trim, 8 mismatch seeds
      - <= 5 dB
-     - 3.48 dB
-     - tt seed 6
-     - 1.52 dB
+     - 3.52 dB
+     - tt seed 8
+     - 1.48 dB
      - extracted
    * - Input IP3, two tones
      - >= -15 dBm
-     - -8.85 dBm
-     - ff_cold
-     - 6.15 dB
+     - -13.43 dBm
+     - ss_cold
+     - 1.57 dB
      - model
    * - Model gain against the transistors
      - <= 1 dB
@@ -197,23 +200,77 @@ schematic" because the buffer and detector are not drawn.
      - every corner
      - 0.1 %
      - extracted, with estimated noise
+   * - IIP3 of the transistors, -40 dBm per tone
+     - >= -15 dBm
+     - -12.94 dBm
+     - ss_cold
+     - 2.06 dB
+     - extracted, transient
+   * - Input 1 dB compression point of the transistors
+     - >= -25 dBm
+     - -23.27 dBm
+     - ss_cold
+     - 1.73 dB
+     - extracted, transient
+   * - Model IIP3 against the transistors, -40 dBm per tone
+     - <= 1 dB
+     - 0.49 dB
+     - ss_cold
+     - 0.51 dB
+     - model and extracted
+   * - Model 1 dB point against the transistors
+     - <= 1 dB
+     - 0.85 dB
+     - tt
+     - 0.15 dB
+     - model and extracted
+   * - Peak device voltage over max(1.95 V, supply), -24 dBm
+     - <= 0 mV
+     - -30.3 mV
+     - ff_hot
+     - 30.3 mV
+     - extracted, transient
+   * - Detector supply current, DETEN low
+     - <= 1 uA
+     - 0.0037 uA
+     - ff_hot
+     - 0.996 uA
+     - schematic detector, transient
+   * - Change of OUT's gain between DETEN high and low
+     - <= 0.05 dB
+     - 0.0058 dB
+     - ff_cold
+     - 0.044 dB
+     - extracted, AC
+   * - Detector settling after DETEN rises, -30 dBm tone on
+     - <= 1000 ns
+     - 175 ns
+     - ss_cold, ss_hot
+     - 825 ns
+     - extracted, transient
+   * - Supply power in high gain, DETEN low, typical
+     - <= 8.5 mW
+     - 8.39 mW
+     - tt
+     - 0.11 mW
+     - extracted, transient
    * - NF after trim, typical (stretch)
      - <= 3.5 dB
-     - 3.40 dB
+     - 3.41 dB
      - tt
-     - 0.10 dB
+     - 0.09 dB
      - extracted
    * - Worst S11 after trim (stretch)
      - <= -12 dB
-     - -9.14 dB
+     - -9.12 dB
      - ss_hot
-     - missed by 2.86 dB
+     - missed by 2.88 dB
      - extracted
    * - Worst S11 at code 8, before trim (stretch)
      - <= -8 dB
-     - -7.39 dB
+     - -7.40 dB
      - ff_hot
-     - missed by 0.61 dB
+     - missed by 0.60 dB
      - extracted
    * - Gain at code 8, before trim (stretch)
      - >= 12 dB
@@ -223,7 +280,7 @@ schematic" because the buffer and detector are not drawn.
      - extracted
 
 The two stretch rows on S11 are not met. They gate nothing. The drawn core alone has a noise
-figure of 2.47 to 3.93 dB at its code of maximum gain (worst at ss_hot), from the core_nf row of
+figure of 2.47 to 3.94 dB at its code of maximum gain (worst at ss_hot), from the core_nf row of
 ``signoff/vibtrim_core.toml``.
 
 .. list-table:: Figures at each corner after trim
@@ -235,42 +292,36 @@ figure of 2.47 to 3.93 dB at its code of maximum gain (worst at ss_hot), from th
      - NF (dB)
      - S11 (dB)
      - S11 one code below (dB)
-     - IIP3, model (dBm)
    * - tt
      - 7
-     - 24.67
-     - 3.40
-     - -9.47
-     - -8.59
-     - -7.05
+     - 24.66
+     - 3.41
+     - -9.46
+     - -8.58
    * - ss_cold
      - 4
-     - 25.74
-     - 2.81
-     - -9.43
-     - -8.39
-     - -7.27
+     - 25.72
+     - 2.82
+     - -9.41
+     - -8.37
    * - ss_hot
      - 4
-     - 23.69
-     - 4.13
-     - -9.14
-     - -8.13
-     - -5.40
+     - 23.68
+     - 4.14
+     - -9.12
+     - -8.11
    * - ff_cold
      - 12
      - 25.22
      - 2.57
-     - -9.87
-     - -9.23
-     - -8.85
+     - -9.88
+     - -9.24
    * - ff_hot
      - 12
      - 23.63
-     - 3.79
-     - -9.82
-     - -9.17
-     - -8.10
+     - 3.80
+     - -9.84
+     - -9.18
 
 .. image:: s11_trimmed.png
 .. image:: gain_by_code.png
@@ -279,9 +330,348 @@ figure of 2.47 to 3.93 dB at its code of maximum gain (worst at ss_hot), from th
 The plots are drawn by ``make plots`` (``vibtrim/plots.py``) from the run folder of the sign-off
 run named above. The gain plot shows the model's gain by code as dashed lines.
 
-The model's 1 dB compression point lies at -18.9 to -15.4 dBm of input (``make model-sweep``, see
-``doc/model.rst``). The model holds only a cubic term, so this is an estimate that no transistor
-run has checked.
+S11 by code
+~~~~~~~~~~~
+
+The trim picks the code of maximum gain, as the specification asks. The gain peak is flat, and the
+input match keeps improving for several codes above it, so at every corner a code or more above
+the trim code gives a deeper match for a fraction of a dB of gain. At typical, code 13 reaches
+-16.58 dB for 0.25 dB less gain than code 7. The trim does not trade gain for match, so the
+stretch row of -12 dB stays missed. The table gives the worst S11 from 2.40 to 2.48 GHz and the
+gain against the trim code's, from the trimmed bench of the run named above.
+
+.. list-table:: Worst S11 (dB) / gain against the trim code (dB), by code
+   :header-rows: 1
+
+   * - Code
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 0
+     - -5.01 / -0.40
+     - -5.89 / -0.20
+     - -5.70 / -0.18
+     - -4.45 / -0.75
+     - -4.36 / -0.67
+   * - 1
+     - -5.48 / -0.30
+     - -6.62 / -0.11
+     - -6.41 / -0.09
+     - -4.75 / -0.63
+     - -4.66 / -0.56
+   * - 2
+     - -5.97 / -0.21
+     - -7.41 / -0.05
+     - -7.18 / -0.04
+     - -5.06 / -0.54
+     - -4.96 / -0.47
+   * - 3
+     - -6.54 / -0.14
+     - -8.37 / -0.01
+     - -8.11 / -0.01
+     - -5.41 / -0.44
+     - -5.32 / -0.38
+   * - 4
+     - -7.14 / -0.08
+     - -9.41 / +0.00 (trim)
+     - -9.12 / +0.00 (trim)
+     - -5.76 / -0.36
+     - -5.67 / -0.30
+   * - 5
+     - -7.85 / -0.04
+     - -10.69 / -0.01
+     - -10.36 / -0.02
+     - -6.17 / -0.27
+     - -6.08 / -0.23
+   * - 6
+     - -8.58 / -0.01
+     - -12.08 / -0.05
+     - -11.71 / -0.05
+     - -6.58 / -0.21
+     - -6.50 / -0.17
+   * - 7
+     - -9.46 / +0.00 (trim)
+     - -13.84 / -0.11
+     - -13.42 / -0.12
+     - -7.06 / -0.15
+     - -6.98 / -0.12
+   * - 8
+     - -10.27 / -0.00
+     - -15.60 / -0.18
+     - -15.15 / -0.19
+     - -7.48 / -0.10
+     - -7.40 / -0.08
+   * - 9
+     - -11.36 / -0.02
+     - -17.93 / -0.28
+     - -17.54 / -0.29
+     - -8.04 / -0.06
+     - -7.96 / -0.04
+   * - 10
+     - -12.48 / -0.05
+     - -16.81 / -0.40
+     - -18.01 / -0.41
+     - -8.60 / -0.03
+     - -8.53 / -0.02
+   * - 11
+     - -13.81 / -0.11
+     - -14.56 / -0.55
+     - -15.49 / -0.56
+     - -9.24 / -0.01
+     - -9.18 / -0.00
+   * - 12
+     - -15.14 / -0.17
+     - -12.92 / -0.69
+     - -13.68 / -0.71
+     - -9.88 / +0.00 (trim)
+     - -9.84 / +0.00 (trim)
+   * - 13
+     - -16.58 / -0.25
+     - -11.51 / -0.87
+     - -12.15 / -0.88
+     - -10.62 / -0.00
+     - -10.60 / -0.00
+   * - 14
+     - -16.09 / -0.34
+     - -10.43 / -1.04
+     - -10.99 / -1.06
+     - -11.34 / -0.01
+     - -11.35 / -0.02
+   * - 15
+     - -14.47 / -0.44
+     - -9.45 / -1.24
+     - -9.94 / -1.25
+     - -12.16 / -0.03
+     - -12.22 / -0.05
+
+Linearity
+---------
+
+The follower compresses first. At typical and -40 dBm per tone the two-tone intercept is
+-10.96 dBm at OUT, -7.40 dBm at DRN and -0.09 dBm across M1's gate and source, so the drain node
+and the follower set the figure, and M1 behind its loop has about 11 dB in hand. Two equal tones
+at 2.43 and 2.45 GHz are read over 100 ns with their products at 2.41 and 2.47 GHz, all inside
+the band. The one-tone 1 dB point uses levels 2 dB apart from -30 dBm. Both benches run the
+trimmed circuit at the code that the trim holds, with 2 pF on each detector output and DETEN low.
+
+The model's figures come from its own bench at the transistors' code of maximum gain, which is the
+held code at every corner. Its drain-node and follower cubic terms are fitted at -24 dBm
+(``doc/model.rst``). The transistors' 1 dB point in that bench uses 1 dB steps about the model's.
+
+.. list-table:: Linearity at the held code, transistors (extracted) and model
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - IIP3 at -40 dBm per tone (dBm)
+     - IIP3 at -35 dBm per tone (dBm)
+     - Slopes, tone and product (dB/dB)
+     - 1 dB point, 2 dB levels (dBm)
+     - Model IIP3 at -40 dBm (dBm)
+     - IIP3 error (dB)
+     - Model 1 dB point (dBm)
+     - Transistors' 1 dB point, 1 dB levels (dBm)
+     - 1 dB point error (dB)
+   * - tt
+     - 7
+     - -10.96
+     - -11.26
+     - 0.988, 3.108
+     - -21.35
+     - -11.15
+     - 0.18
+     - -20.40
+     - -21.25
+     - 0.85
+   * - ss_cold
+     - 4
+     - -12.94
+     - -13.41
+     - 0.982, 3.172
+     - -23.27
+     - -13.43
+     - 0.49
+     - -22.74
+     - -23.16
+     - 0.41
+   * - ss_hot
+     - 4
+     - -11.66
+     - -12.20
+     - 0.986, 3.201
+     - -21.70
+     - -11.56
+     - 0.10
+     - -20.85
+     - -21.66
+     - 0.81
+   * - ff_cold
+     - 12
+     - -10.70
+     - -10.82
+     - 0.988, 3.035
+     - -21.00
+     - -11.09
+     - 0.39
+     - -20.37
+     - -20.87
+     - 0.50
+   * - ff_hot
+     - 12
+     - -10.17
+     - -10.27
+     - 0.989, 3.027
+     - -19.96
+     - -10.32
+     - 0.15
+     - -19.59
+     - -19.96
+     - 0.37
+
+Strong signals
+~~~~~~~~~~~~~~
+
+The strongest input for high gain is -24 dBm, set from DRN's peak at the ff corners, where DRN
+reaches 2.33 V (ff_hot) and 2.40 V (ff_cold). At that level the gain has fallen 0.43 dB at typical
+and the follower's current dips to 0.09 mA at ss_cold (a one-tone run with the follower's drain current
+metered, outside CI). The device-voltage bench runs the trimmed
+circuit with a -24 dBm tone and DETEN low, and prints the peak abs(Vgs), abs(Vgd) and abs(Vds) of
+every MOSFET in the macro. The limit is 1.95 V, the range over which SkyWater's device details
+give the 1.8 V FETs' models as valid, or the corner's supply if that is higher.
+
+.. list-table:: Device voltages at -24 dBm, DETEN low, extracted core
+   :header-rows: 1
+
+   * - Corner
+     - Supply (V)
+     - Limit (V)
+     - Peak abs(Vgs) (V)
+     - Peak abs(Vgd) (V)
+     - Peak abs(Vds) (V)
+     - Worst device
+     - DRN peak (V)
+     - Peak less limit (mV)
+     - Largest forward bias (mV)
+   * - tt
+     - 1.80
+     - 1.95
+     - 1.7730
+     - 1.7730
+     - 1.7708
+     - vgs of an on bank switch of bit 2, extracted x165
+     - 2.201
+     - -177.0
+     - 64.6
+   * - ss_cold
+     - 1.62
+     - 1.95
+     - 1.5975
+     - 1.5975
+     - 1.5952
+     - vgs of an on bank switch of bit 2, extracted x165
+     - 2.075
+     - -352.5
+     - 66.9
+   * - ss_hot
+     - 1.62
+     - 1.95
+     - 1.6060
+     - 1.6060
+     - 1.6030
+     - vgs of an on bank switch of bit 2, extracted x165
+     - 1.982
+     - -344.0
+     - 66.0
+   * - ff_cold
+     - 1.98
+     - 1.98
+     - 1.9312
+     - 1.9312
+     - 1.9297
+     - vgs of an on bank switch of bit 2, extracted x165
+     - 2.397
+     - -48.8
+     - 63.1
+   * - ff_hot
+     - 1.98
+     - 1.98
+     - 1.9497
+     - 1.9497
+     - 1.9474
+     - vgs of an on bank switch of bit 2, extracted x165
+     - 2.334
+     - -30.3
+     - 61.8
+
+No junction is forward-biased past 0.3 V for an nfet or 0.1 V for a pfet. The largest forward
+bias is 62 to 67 mV at an on bank switch. Above -24 dBm the follower nears cut-off and DRN
+rises further, and no run covers those levels, so keep stronger signals out of the macro.
+
+Supply current
+~~~~~~~~~~~~~~
+
+The currents bench meters each block's feed at code 8 with no tone. The detector's current is
+read twice in one transient, off before DETEN rises and on 300 ns after it. The blocks add up to
+the supply current within 0.001 uA.
+
+.. list-table:: Supply current by block, code 8, no tone
+   :header-rows: 1
+
+   * - Corner
+     - Core with de-Q arms (mA)
+     - Buffer (mA)
+     - Bias, IREF (mA)
+     - Detector on (mA)
+     - Detector off (nA)
+     - Power, DETEN low, currents bench (mW)
+     - Power, function bench (mW)
+   * - tt
+     - 3.111
+     - 1.453
+     - 0.100
+     - 0.508
+     - 0.083
+     - 8.39
+     - 8.39
+   * - ss_cold
+     - 3.079
+     - 1.410
+     - 0.100
+     - 0.273
+     - 0.025
+     - 7.43
+     - 7.43
+   * - ss_hot
+     - 3.093
+     - 1.374
+     - 0.100
+     - 0.408
+     - 0.35
+     - 7.40
+     - 7.39
+   * - ff_cold
+     - 3.133
+     - 1.603
+     - 0.100
+     - 0.630
+     - 0.043
+     - 9.58
+     - 9.58
+   * - ff_hot
+     - 3.147
+     - 1.548
+     - 0.100
+     - 0.810
+     - 3.7
+     - 9.49
+     - 9.49
+
+The core's current includes its two de-Q arms. The bias is the 100 uA into IREF. With DETEN
+high, add the detector's on current. Each trim pin held high draws a further 5.5 to 13 uA into SRC
+through its bit line (operating point of one line at ss_cold and ff_cold), which the supply does
+not carry.
 
 Trim procedure
 --------------
@@ -300,9 +690,9 @@ Trim each part once, at 27 C and 1.8 V, with the coils and loads of the applicat
 7. Hold the emitted code on B3 to B0.
 
 The procedure is ``vibtrim/trim.py``. The 30 ns wait covers the kick that a bit turning off gives
-the gate: on the extracted core every step (3 to 4, 7 to 8, 8 to 7, 11 to 12) settles within
-20 ns at ss_cold and typical (``make codestep``, commit 395322a, same core). A live sweep spans
-9.8 mV or more at every corner.
+the gate: on the extracted core every step (3 to 4, 7 to 8, 8 to 7, 11 to 12) settles within 20 ns
+at ss_cold (``make codestep CORNER=ss_cold`` on the design of commit 91ce8e6). A live sweep
+spanned 9.8 mV or more at every corner in the sign-off run of commit 8d6ee8e.
 
 ngspice's devices make no noise in a transient, so the trimmed bench adds an estimated reading
 noise: the detector's output noise from .noise at the trim conditions without the tone, with the
@@ -348,12 +738,19 @@ Detector output
 ---------------
 
 Each of DETP and DETN is a pfet source follower on a 250 uA current source. Every bench loads each
-output with 2 pF to ground and no resistance, so the tester's input on each must be 2 pF or less
-and draw no DC current. Into 2 pF the reading settles to 1% within 10.6 to 17.7 ns of a -30 dBm
-tone's start, and the step is 59 to 143 mV. The settling stays under the specification's 30 ns
-up to 5 pF on each output, with 1.5 ns to spare at ss_cold, and misses it with 10 pF. The
-tester's 30 ns wait after a code change and the noisy-trim figures were run with 2 pF only. A
-heavier load slows the reading after each code change too, so keep the load at 2 pF or less.
+output with 2 pF to ground and no resistance, so the tester's input on each must be 2 pF or less and
+draw no DC current. Into 2 pF the reading settles to 1% within 10.6 to 17.7 ns of a -30 dBm tone's
+start. The settling stays under the specification's 30 ns up to 5 pF on each output, with 1.5 ns to
+spare at ss_cold, and misses it with 10 pF. The tester's 30 ns wait after a code change and the
+noisy-trim figures were run with 2 pF only. A heavier load slows the reading after each code change
+too, so keep the load at 2 pF or less.
+
+DETEN powers the detector. With DETEN low it draws 4 nA or less, and its load on OUT moves the gain
+by 0.006 dB or less. After DETEN rises with the tone on, the reading comes within the code-step
+budget (the reading change of 0.003 dB of gain) in 100 to 175 ns over the corners, against the
+tester's 1 us wait.
+
+The table below was run before the detector's power-down switch was added, and was not run again.
 
 .. list-table:: Settling into heavier loads, ``make detector-load`` on the design of commit 8d6ee8e
    :header-rows: 1
@@ -432,7 +829,8 @@ Layout
 vibtrim_core is drawn in Magic by ``layout/vibtrim_core.tcl`` from the kit's device generators and
 measures 75.6 um by 110.9 um. The bank's plates and their dummies sit in a common-centroid array,
 M1 is drawn in short fingers contacted at both gate ends (2.0 ohm of gate resistance by hand
-estimate), and the coils stay outside on labelled pins. The buffer and the detector are not drawn.
+estimate), and the coils stay outside on labelled pins. The bit lines' series resistors and
+pull-downs sit in the bank's two dummy columns. The buffer and the detector are not drawn.
 
 .. image:: vibtrim_core_layout.png
 
@@ -441,10 +839,11 @@ Stability and start-up
 
 The least mu factor from 10 MHz to 20 GHz with 50 ohm at both ports, after trim, is 1.091 to
 1.126 over the corners. It lies at 10 MHz, the sweep's lowest frequency, where mu is about
-1/abs(S22) of the follower's output. Above 100 MHz it is 1.116 or more, and above 1 GHz 1.285 or
+1/abs(S22) of the follower's output. Above 100 MHz it is 1.115 or more, and above 1 GHz 1.295 or
 more, computed with ``vibtrim/rf.py`` from the two-port files of the same run.
 
 No block of the macro is self-biased. The LNA and the buffer are biased from IREF through a
 mirror, and the detector from a resistor and a diode-connected pfet, so each has one operating
-point. The function bench ramps the supply from zero at code 8 with the tone on and reads the
+point. With DETEN low the detector's bias and branch returns are open, and its nodes float to the
+leakage of the open switch. The function bench ramps the supply from zero at code 8 with the tone on and reads the
 gain and the idle power after the gate has settled, at every corner.

@@ -256,3 +256,85 @@ Findings on the first cut
        3.00 to 3.69 dB for coils of Q 7 to 10 and for 0.1 and 0.2 nH of ground return
        (``doc/window.rst``). The datasheet states that window. No run covers coils under Q 7.
        Closed.
+
+Findings on the drawn core
+--------------------------
+
+The drawn core at commit 4886ce1 was checked by reading its netlists, benches, model and
+documents and by running the whole CI once on a clean clone, with runs of two tones, one tone and
+strong signals on the trimmed circuits of that run. The plan beyond the specification was then
+checked by reading, which gave P1 and P2. The figures in the last column come from the CI run of
+commit 91ce8e6 (extracted core with the schematic buffer and detector) unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - E1
+     - The model's IIP3 row was met on a model whose only nonlinearity was M1's, while the
+       transistors compress first in the follower: two tones on the trimmed transistors gave
+       -10.8 to -13.9 dBm against the model's -5.4 to -8.85 dBm, and the 1 dB point was near
+       -22 dBm against the model's -17 dBm.
+     - serious
+     - The model has a cubic term for each stage that compresses (M1, the drain node, the
+       follower), each from a same-corner block run, the last two at -24 dBm. Short two-tone and
+       one-tone benches run the whole trimmed transistor circuit at every corner.
+     - ``two_tone`` and ``one_tone`` benches, rows iip3_transistors (-12.94 dBm at worst, ss_cold)
+       and p1db_high (-23.27 dBm, ss_cold); ``model`` bench, rows model_iip3_error (0.49 dB at
+       worst) and model_p1db_error (0.85 dB). The model's iip3 row now reads -13.43 dBm at ss_cold.
+       Closed.
+   * - E2
+     - The buffer's sink ran at 1.39 mA while its comment said 1.0 mA, because the replica that it
+       mirrors changed under it.
+     - minor
+     - The sink is sized from the follower's peak load current at -24 dBm, 1.32 mA at ss_cold,
+       for 1.45 mA at typical, with the current beside the device.
+     - ``currents`` bench prints buffer_ma at every corner: 1.374 to 1.603 mA, 1.453 mA at
+       typical. The peak load current comes from a one-tone run with the follower's drain
+       current metered, outside CI. Closed.
+   * - E3
+     - The macro drew 9.21 mW at typical against a 6.6 mW plan, the detector 0.52 mA all the time.
+     - serious
+     - DETEN powers the detector down by opening its bias and branch returns, with no pull-up.
+       The tester raises DETEN, waits 1 us, sweeps and lowers it.
+     - Rows detector_off_ua (3.7 nA at worst, ff_hot), detector_off_gain_change (0.0058 dB),
+       detector_enable_ns (175 ns at worst) and power_mission (8.39 mW at typical); the planted
+       fault detector_branch_left_on is caught by detector_off_ua; ``tests/test_trim.py`` covers
+       the tester's order of steps. Closed.
+   * - E4
+     - The trim buys 0.26 dB of gain with 7 dB of match: at typical, S11 is -9.47 dB at the trim
+       code 7 and -16.55 dB at code 13.
+     - minor
+     - None in the design: the specification picks the code of maximum gain. The datasheet gives
+       S11 by code at every corner and says so.
+     - The datasheet's S11 by code, from the trimmed bench (-9.46 dB at code 7 and -16.58 dB at
+       code 13 at typical). Open by the specification's rule; the -12 dB stretch row stays missed.
+   * - E5
+     - No bench looked at device voltages, and -20 dBm at typical took DRN to 2.43 V.
+     - serious
+     - A bench prints the peak abs(Vgs), abs(Vgd) and abs(Vds) of every MOSFET at -24 dBm, the
+       strongest input the datasheet names for high gain. The bank's bit lines hold the switch
+       gates 25 to 38 mV under the pin, and the detector's power-down keeps its gates off VDD.
+     - ``voltages`` bench, row device_voltage: -30.3 mV at ff_hot and -48.8 mV at ff_cold, no
+       forward-biased junction. Closed at -24 dBm; no run covers stronger inputs.
+   * - P1
+     - The power budget failed at the plan's own currents, and a 1.0 mA sink would cut the follower
+       off near -25 dBm.
+     - serious
+     - Mission power of 8.5 mW or less at typical, the sink sized from its peak load current, and
+       block currents that add up to the measured power.
+     - power_mission row (8.39 mW) and the ``currents`` bench, whose blocks add up to the supply
+       current within 0.001 uA at every corner. Closed.
+   * - P2
+     - A device-voltage limit of 1.98 V could not be met at the ff corners, where an on bank switch
+       holds 1.98 V at rest.
+     - serious
+     - The limit is 1.95 V or the corner's supply, whichever is higher, and the strongest input is
+       named from DRN's peak at ff.
+     - device_voltage row as in E5. Before the bit lines, the on switches read 2.9 and 4.0 mV over
+       at the ff corners (``doc/failures.rst``). Closed.

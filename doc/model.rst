@@ -105,24 +105,107 @@ gain:
 The two tones lie at 2.43 and 2.45 GHz, equal in available power, and the products at 2.41 and
 2.47 GHz. Each run ramps the tones up over 5 ns with a raised cosine, settles for 15 ns, and
 reads 100 ns, a whole number of periods of each tone and product, with trapezoidal steps of at
-most 1/128 of a period. The model's one tone runs from -40 to -10 dBm in 0.5 dB steps. The
+most 1/128 of a period. The model's one tone runs from -40 to -14 dBm in 0.5 dB steps. The
 transistors' one tone starts at the model's 1 dB point and steps 1 dB at a time, up to 8 levels,
-until two levels bracket their own point. If either holds no 1 dB point, the bench says so and
-prints neither point nor the error, and the ``model_p1db_error`` row then fails for lack of a
-figure.
+until two levels bracket their own point. If either holds no 1 dB point, or the model's one-tone
+run fails, the bench says so and prints neither the error nor the point that is missing, and the
+``model_p1db_error`` row then fails for lack of a figure. The other figures still stand, so a
+starved M1, whose gain expands, is still judged on its IIP3.
 
-The table comes from the CI run named in the datasheet.
+The table comes from ``signoff run signoff/vibtrim.toml`` in the CI run of commit 91ce8e6. The
+cubic terms are printed as the bench fits them.
 
-FIGURES_TABLE
+.. list-table:: Model bench
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Gain error (dB)
+     - IIP3 (dBm)
+     - IIP3 at -40 dBm (dBm)
+     - Transistors at -40 dBm (dBm)
+     - IIP3 error (dB)
+     - 1 dB point (dBm)
+     - Transistors' 1 dB point (dBm)
+     - 1 dB point error (dB)
+     - gm3 (A/V^3)
+     - G3_tank (mA/V^3)
+     - a3_f (1/V^2)
+   * - tt
+     - 7
+     - 0.046
+     - -11.13
+     - -11.15
+     - -10.96
+     - 0.18
+     - -20.40
+     - -21.25
+     - 0.85
+     - -0.0439
+     - 0.0429
+     - -0.1533
+   * - ss_cold
+     - 4
+     - 0.034
+     - -13.43
+     - -13.43
+     - -12.94
+     - 0.49
+     - -22.74
+     - -23.16
+     - 0.41
+     - -0.0509
+     - 0.1045
+     - -0.2395
+   * - ss_hot
+     - 4
+     - 0.091
+     - -11.55
+     - -11.56
+     - -11.66
+     - 0.10
+     - -20.85
+     - -21.66
+     - 0.81
+     - -0.0259
+     - 0.1295
+     - -0.2327
+   * - ff_cold
+     - 12
+     - 0.006
+     - -11.08
+     - -11.09
+     - -10.70
+     - 0.39
+     - -20.37
+     - -20.87
+     - 0.50
+     - -0.0773
+     - 0.0158
+     - -0.0994
+   * - ff_hot
+     - 12
+     - 0.050
+     - -10.31
+     - -10.32
+     - -10.17
+     - 0.15
+     - -19.59
+     - -19.96
+     - 0.37
+     - -0.0554
+     - 0.0251
+     - -0.1067
 
 Sweep
 -----
 
 ``make model-sweep`` runs ``vibtrim/model_sweep.py`` at every corner. It prints the model's gain
 against the transistors' at all 16 codes, the model's gain for one tone from -60 to 0 dBm in 4 dB
-steps, and the two-tone intercept at each of those levels. It takes about 30 s of one core per
-corner and is run by hand, because no row judges its records. The figures below come from ``make model-sweep`` with
-the design and benches of commit 8d6ee8e.
+steps, and the two-tone intercept at each of those levels. It takes about 20 s of one core per
+corner and is run by hand, because no row judges its records. The figures below come from
+``make model-sweep`` on the design and benches of commit 91ce8e6. Its 1 dB point is taken against
+the gain at -60 dBm with 4 dB steps, so it differs from the model bench's by up to 0.4 dB.
 
 .. list-table::
    :header-rows: 1
@@ -138,55 +221,55 @@ the design and benches of commit 8d6ee8e.
    * - tt
      - 0.146
      - 7, 8
-     - -16.96
-     - -6.99
-     - -7.02
-     - -7.73
-     - -9.09
+     - -20.58
+     - -11.23
+     - -11.16
+     - -10.53
+     - -9.63
    * - ss_cold
-     - 0.173
+     - 0.175
      - 4, 5
-     - -17.26
-     - -7.54
-     - -7.27
-     - -8.00
-     - -9.46
+     - -23.09
+     - -13.45
+     - -13.43
+     - -12.66
+     - -10.22
    * - ss_hot
-     - 0.209
-     - 4, 4
-     - -15.38
-     - -6.51
-     - -5.44
-     - -5.87
-     - -6.70
+     - 0.210
+     - 4, 5
+     - -21.16
+     - -11.59
+     - -11.55
+     - -11.08
+     - -9.73
    * - ff_cold
      - 0.090
      - 12, 13
-     - -18.91
-     - -9.28
-     - -8.76
-     - -9.92
-     - -12.48
+     - -20.54
+     - -11.04
+     - -11.05
+     - -10.86
+     - -12.32
    * - ff_hot
-     - 0.079
+     - 0.080
      - 12, 13
-     - -18.21
-     - -8.65
-     - -8.01
-     - -8.99
-     - -10.92
+     - -19.74
+     - -10.32
+     - -10.26
+     - -10.10
+     - -10.88
 
-No code at any corner misses the 1 dB agreement. The gain falls at every corner, so the cubic term
-compresses. From -44 to -20 dBm the intercept falls by 0.2 to 1.1 dB as the tones compress. At
-ss_hot the product at -48 dBm already sits near the simulator's floor, so the intercept reads
-1.1 dB off there.
+No code at any corner misses the 1 dB agreement. From -48 to -20 dBm the intercept moves by 0.2 to
+0.8 dB, and at -16 dBm the tones are past the 1 dB point.
 
 Limits of the model
 -------------------
 
-- The cubic term holds to about the 1 dB point. Above about -12 dBm per tone the cubic term
-  overtakes the linear one, the model's gain passes through zero and rises again, and its
-  intercept wanders. The sweep prints those levels as they come.
+- The cubic terms hold to about the 1 dB point. They are fitted at -24 dBm. The model's intercept
+  at -40 dBm lies up to 0.5 dB below the transistors' at four corners and 0.1 dB above at ss_hot,
+  and its 1 dB point lies 0.4 to 0.9 dB above theirs at every corner. Above about -8 dBm the cubic terms overtake the linear ones, the
+  model's gain passes through zero and rises again, and its intercept wanders. The sweep prints
+  those levels as they come, and the model bench stops its one tone at -14 dBm.
 - Below about -50 dBm per tone the third-order product sinks into the simulator's floor, near
   -130 to -150 dBV at OUT, and the intercept reads low there. The bench's slope check refuses
   such levels.

@@ -1,11 +1,8 @@
 # One-tone bench
 
-import os
 import sys
-from pathlib import Path
 
 from vibtrim import linearity
-from vibtrim.bench import header, held_code
 
 # Levels 2 dB apart from the lowest, up to the first that has fallen 1 dB
 FIRST_DBM = -30.0
@@ -14,12 +11,7 @@ MAX_LEVELS = 12
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    header_path = os.environ["SIGNOFF_HEADER"]
-
-    code = held_code(folder, header_path, netlist)
-    header_text = header(header_path)
+    folder, netlist, header_text, code = linearity.held_circuit()
 
     # step up until the gain has fallen 1 dB below the small-signal gain
     levels, gains, reference = [], [], None

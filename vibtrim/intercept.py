@@ -1,23 +1,15 @@
 # Two-tone bench
 
-import os
 import sys
-from pathlib import Path
 
 from vibtrim import linearity
-from vibtrim.bench import header, held_code
 
 # Tone levels per tone, lowest first
 LEVELS_DBM = (-40.0, -35.0)
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    header_path = os.environ["SIGNOFF_HEADER"]
-
-    code = held_code(folder, header_path, netlist)
-    header_text = header(header_path)
+    folder, netlist, header_text, code = linearity.held_circuit()
     print(f"two tones at {linearity.TONES[0] / 1e9:.3f} and {linearity.TONES[1] / 1e9:.3f} GHz, "
           f"products read over {linearity.TWO_TONE_WINDOW * 1e9:.0f} ns", flush=True)
 

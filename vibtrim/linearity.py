@@ -1,13 +1,15 @@
 # Transistor linearity runs
 
 import math
+import os
 import re
+from pathlib import Path
 
 import numpy as np
 from scipy import interpolate
 
 from vibtrim import ngspice, twotone
-from vibtrim.bench import FREQ, circuit, emf_amplitude, tagged
+from vibtrim.bench import FREQ, circuit, emf_amplitude, header, held_code, tagged
 
 # Two tones 20 MHz apart, so that tones and third-order products (2.41 and 2.47 GHz) all hold a
 # whole number of periods in 100 ns and stay inside the band
@@ -116,6 +118,15 @@ def resample(time, values, start, stop, count=SAMPLES):
                          f"not the window {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
     grid = start + (stop - start) * np.arange(count) / count
     return grid, interpolate.CubicSpline(time, values)(grid)
+
+
+def held_circuit():
+    """Run folder, netlist, header and held code of a linearity bench, from signoff's environment."""
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    header_path = os.environ["SIGNOFF_HEADER"]
+    code = held_code(folder, header_path, netlist)
+    return folder, netlist, header(header_path), code
 
 
 def two_tone(folder, header_text, netlist, code, level_dbm, name="two_tone"):

@@ -26,6 +26,12 @@ LOW_PERIODS = 3
 SHUNT_FREQS = np.linspace(2.2e9, 2.7e9, 11)
 SHUNT_SWEEP = f"ac lin {len(SHUNT_FREQS)} {SHUNT_FREQS[0]:.6e} {SHUNT_FREQS[-1]:.6e}"
 
+# Silent source with its coils, and the loads on OUT, as the block runs share them
+QUIET_SOURCE = ("vs emf 0 dc 0 ac 0", f"rs emf p1 {SOURCE_OHMS}", f"xlg p1 rfin coil l={COIL_GATE}",
+                f"xls src 0 coil l={COIL_SOURCE}", f"xld vdd drn coil l={COIL_DRAIN}")
+OUT_LOADS = ("xdet out detp detn deten vdd 0 vibtrim_detector", "xload out 0 mixer_load",
+             f"cdetp detp 0 {TESTER_LOAD}", f"cdetn detn 0 {TESTER_LOAD}")
+
 # Strong-signal runs of the drain node and the follower, each at the swing that DRN has with this
 # input level, for their cubic terms. Both stages compress harder as the swing grows, so a cubic
 # taken at the strongest input the datasheet names holds the 1 dB point. Fitted at -30 dBm, the
@@ -134,18 +140,11 @@ def tank_deck(header_text, netlist, code):
 def follower_deck(header_text, netlist, code, drain_dc):
     """Buffer driven at its input with its real loads, the core present for its bias."""
     lines = [block("follower", header_text, netlist, code),
-             "vs emf 0 dc 0 ac 0",
-             f"rs emf p1 {SOURCE_OHMS}",
-             f"xlg p1 rfin coil l={COIL_GATE}",
-             f"xls src 0 coil l={COIL_SOURCE}",
-             f"xld vdd drn coil l={COIL_DRAIN}",
+             *QUIET_SOURCE,
              "xcore rfin src drn b3 b2 b1 b0 iref vbn vdd 0 vibtrim_core",
              f"vfollow follow 0 dc {drain_dc:.6f} ac 1",
              "xbuf follow out vbn vdd 0 vibtrim_buffer",
-             "xdet out detp detn deten vdd 0 vibtrim_detector",
-             "xload out 0 mixer_load",
-             f"cdetp detp 0 {TESTER_LOAD}",
-             f"cdetn detn 0 {TESTER_LOAD}",
+             *OUT_LOADS,
              ".control", "save out vfollow#branch",
              f"ac lin 1 {FREQ} {FREQ}", "let gain = mag(v(out))", 'echo "follower_gain $&gain"', "destroy all",
              SHUNT_SWEEP, "let input = -i(vfollow)", "wrdata follower_input.txt input",
@@ -157,19 +156,12 @@ def drain_tone_deck(header_text, netlist, code, current):
     """A 2.44 GHz current of peak `current` into DRN of the core with its coils and the buffer with its loads,
     then the small-signal impedance at DRN."""
     lines = [block("drain node, strong signal", header_text, netlist, code).replace("method=gear", "method=trap"),
-             "vs emf 0 dc 0 ac 0",
-             f"rs emf p1 {SOURCE_OHMS}",
-             f"xlg p1 rfin coil l={COIL_GATE}",
-             f"xls src 0 coil l={COIL_SOURCE}",
-             f"xld vdd drn coil l={COIL_DRAIN}",
+             *QUIET_SOURCE,
              "iinj 0 drn dc 0 ac 1",
              f"binj 0 drn i={linearity.wave(current, (FREQ,))}",
              "xcore rfin src drn b3 b2 b1 b0 iref vbn vdd 0 vibtrim_core",
              "xbuf drn out vbn vdd 0 vibtrim_buffer",
-             "xdet out detp detn deten vdd 0 vibtrim_detector",
-             "xload out 0 mixer_load",
-             f"cdetp detp 0 {TESTER_LOAD}",
-             f"cdetn detn 0 {TESTER_LOAD}",
+             *OUT_LOADS,
              ".control", "save drn",
              linearity.tran(linearity.ONE_TONE_WINDOW), "wrdata drain_tone.txt drn",
              "reset", f"ac lin 1 {FREQ} {FREQ}"]
@@ -181,19 +173,12 @@ def follower_tone_deck(header_text, netlist, code, drain_dc, amplitude):
     """The buffer driven at its input with a 2.44 GHz tone of peak `amplitude` about DRN's DC level, into its
     real loads, then its small-signal gain."""
     lines = [block("follower, strong signal", header_text, netlist, code).replace("method=gear", "method=trap"),
-             "vs emf 0 dc 0 ac 0",
-             f"rs emf p1 {SOURCE_OHMS}",
-             f"xlg p1 rfin coil l={COIL_GATE}",
-             f"xls src 0 coil l={COIL_SOURCE}",
-             f"xld vdd drn coil l={COIL_DRAIN}",
+             *QUIET_SOURCE,
              "xcore rfin src drn b3 b2 b1 b0 iref vbn vdd 0 vibtrim_core",
              "vfollow follow swing dc 0 ac 1",
              f"bfollow swing 0 v={drain_dc:.6f}+{linearity.wave(amplitude, (FREQ,))}",
              "xbuf follow out vbn vdd 0 vibtrim_buffer",
-             "xdet out detp detn deten vdd 0 vibtrim_detector",
-             "xload out 0 mixer_load",
-             f"cdetp detp 0 {TESTER_LOAD}",
-             f"cdetn detn 0 {TESTER_LOAD}",
+             *OUT_LOADS,
              ".control", "save follow out",
              linearity.tran(linearity.ONE_TONE_WINDOW), "wrdata follower_tone.txt follow out",
              "reset", f"ac lin 1 {FREQ} {FREQ}"]

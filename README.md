@@ -13,47 +13,58 @@ vibtrim is a trimmable 2.44 GHz low-noise amplifier hard macro for SKY130. It is
 
 ## Results
 
-The figures below come from `signoff run signoff/vibtrim.toml` and `signoff run signoff/vibtrim_core.toml` at commit 8d6ee8e, copied from the `spec/table.md` of each run. Both runs end in SIGNOFF PASS. In `signoff/vibtrim.toml` the core is the extracted layout of vibtrim_core (capacitance only, Magic) with the schematic buffer and detector, so signoff marks every row "on the schematic". Every corner is included, and the mismatch rows use 8 fixed seeds at typical. Lg is 16.5 nH. The rows on IIP3 and the model's gain come from the behavioural model (`doc/model.rst`), fitted in the same run from the extracted core and the schematic buffer. `doc/datasheet.rst` gives the same figures with their margins.
+The figures below come from the CI run of commit 91ce8e6 (`.ci/run` on a clean clone with an empty HOME, 18.5 minutes on 8 cores and 102 CPU-minutes), copied from the `spec/table.md` of `signoff run signoff/vibtrim.toml` and `signoff run signoff/vibtrim_core.toml`. Both runs end in SIGNOFF PASS. In `signoff/vibtrim.toml` the core is the extracted layout of vibtrim_core (capacitance only, Magic) with the schematic buffer and detector, so signoff marks every row "on the schematic". Every corner is included, and the mismatch rows use 8 fixed seeds at typical. Lg is 16.5 nH. The rows on the model's IIP3 and gain come from the behavioural model (`doc/model.rst`), fitted in the same run from the extracted core and the schematic buffer. The rows from "IIP3 of the trimmed transistors" down come from the budgets beyond the specification. `doc/datasheet.rst` gives the same figures with their margins, and the linearity, device voltages and currents by corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Transient gain, half source EMF to mixer input, code 8, typical | at least 12 | 24.64 | dB | tt | 24.64 | 24.64 | met on the schematic |
-| Transient gain, half source EMF to mixer input, code 8 | at least 12 | 23.318 | dB | ss_hot | 23.318 | 25.383 | met on the schematic |
-| Voltage gain, half source EMF to mixer input, 2.44 GHz, after trim | at least 12 | 23.629 | dB | ff_hot | 23.629 | 25.735 | met on the schematic |
-| Noise figure at 2.44 GHz from .noise, 50 ohm source, after trim | at most 5 | 4.1332 | dB | ss_hot | 2.5666 | 4.1332 | met on the schematic |
-| Worst S11 from 2.40 to 2.48 GHz, after trim | at most -8 | -9.1404 | dB | ss_hot | -9.8655 | -9.1404 | met on the schematic |
-| Least mu factor from 10 MHz to 20 GHz, 50 ohm at both ports, after trim (mu > 1; 1.001 is the least printed value above 1) | at least 1.001 | 1.0912 |  | ss_hot | 1.0912 | 1.1263 | met on the schematic |
+| Transient gain, half source EMF to mixer input, code 8, typical | at least 12 | 24.644 | dB | tt | 24.644 | 24.644 | met on the schematic |
+| Transient gain, half source EMF to mixer input, code 8 | at least 12 | 23.332 | dB | ss_hot | 23.332 | 25.387 | met on the schematic |
+| Voltage gain, half source EMF to mixer input, 2.44 GHz, after trim | at least 12 | 23.634 | dB | ff_hot | 23.634 | 25.721 | met on the schematic |
+| Noise figure at 2.44 GHz from .noise, 50 ohm source, after trim | at most 5 | 4.1446 | dB | ss_hot | 2.5692 | 4.1446 | met on the schematic |
+| Worst S11 from 2.40 to 2.48 GHz, after trim | at most -8 | -9.1214 | dB | ss_hot | -9.8816 | -9.1214 | met on the schematic |
+| Least mu factor from 10 MHz to 20 GHz, 50 ohm at both ports, after trim (mu > 1; 1.001 is the least printed value above 1) | at least 1.001 | 1.0911 |  | ss_hot | 1.0911 | 1.1262 | met on the schematic |
 | Trim code against the code of maximum gain at 2.44 GHz | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | Codes left between the trim code and either end of the bank | at least 2 | 3 | codes | ff_cold | 3 | 7 | met on the schematic |
-| Supply power, idle, from a transient | at most 13 | 9.2134 | mW | tt | 9.2134 | 9.2134 | met on the schematic |
-| Detector output within 1% of its final step after a -30 dBm tone starts | at most 30 | 17.686 | ns | ss_hot | 10.587 | 17.686 | met on the schematic |
+| Supply power, idle, from a transient | at most 13 | 8.3948 | mW | tt | 8.3948 | 8.3948 | met on the schematic |
+| Detector output within 1% of its final step after a -30 dBm tone starts | at most 30 | 17.673 | ns | ss_hot | 10.562 | 17.673 | met on the schematic |
 | Trim code against the code of maximum gain, mismatch samples | at most 1 | 0 | LSB | tt sample 1 | 0 | 0 | met on the schematic |
-| Noise figure after trim, mismatch samples | at most 5 | 3.4816 | dB | tt sample 6 | 3.3668 | 3.4816 | met on the schematic |
-| Input IP3, two tones at 2.44 GHz, on the model | at least -15 | -8.8471 | dBm | ff_cold | -8.8471 | -5.4048 | met on the schematic |
-| Model gain at 2.44 GHz against the transistors, same corner | at most 1 | 0.0907 | dB | ss_hot | 0.0057 | 0.0907 | met on the schematic |
-| Worst S11 from 2.40 to 2.48 GHz at code 8, before trim | at most -8 | -7.3897 | dB | ff_hot | -15.577 | -7.3897 | missed on the schematic (stretch) |
-| Voltage gain at 2.44 GHz at code 8, before trim | at least 12 | 23.487 | dB | ss_hot | 23.487 | 25.546 | met on the schematic (stretch) |
-| Noise figure after trim, typical | at most 3.5 | 3.4026 | dB | tt | 3.4026 | 3.4026 | met on the schematic (stretch) |
-| Worst S11 from 2.40 to 2.48 GHz, after trim | at most -12 | -9.1404 | dB | ss_hot | -9.8655 | -9.1404 | missed on the schematic (stretch) |
+| Noise figure after trim, mismatch samples | at most 5 | 3.521 | dB | tt sample 8 | 3.3838 | 3.521 | met on the schematic |
+| Input IP3, two tones at 2.44 GHz, on the model | at least -15 | -13.43 | dBm | ss_cold | -13.43 | -10.31 | met on the schematic |
+| Model gain at 2.44 GHz against the transistors, same corner | at most 1 | 0.0908 | dB | ss_hot | 0.0057 | 0.0908 | met on the schematic |
+| Worst S11 from 2.40 to 2.48 GHz at code 8, before trim | at most -8 | -7.402 | dB | ff_hot | -15.601 | -7.402 | missed on the schematic (stretch) |
+| Voltage gain at 2.44 GHz at code 8, before trim | at least 12 | 23.493 | dB | ss_hot | 23.493 | 25.542 | met on the schematic (stretch) |
+| Noise figure after trim, typical | at most 3.5 | 3.4116 | dB | tt | 3.4116 | 3.4116 | met on the schematic (stretch) |
+| Worst S11 from 2.40 to 2.48 GHz, after trim | at most -12 | -9.1214 | dB | ss_hot | -9.8816 | -9.1214 | missed on the schematic (stretch) |
 | Seeded sweeps of the tester's search on readings with the detector's estimated noise, trim code more than one LSB from the code of maximum gain | at most 0.1 | 0 | % | tt | 0 | 0 | met on the schematic |
 | Seeded sweeps of the tester's search on readings with the detector's estimated noise, worst S11 from 2.40 to 2.48 GHz above -8 dB at the trim code | at most 0.1 | 0 | % | tt | 0 | 0 | met on the schematic |
 | Seeded sweeps of the tester's search on readings with the detector's estimated noise, refused by the search | at most 0.1 | 0 | % | tt | 0 | 0 | met on the schematic |
+| IIP3 of the trimmed transistors at the held code, two tones of -40 dBm each at 2.43 and 2.45 GHz, 2 pF on each detector output | at least -15 | -12.938 | dBm | ss_cold | -12.938 | -10.171 | met on the schematic |
+| Input 1 dB compression point of the trimmed transistors at the held code, one tone at 2.44 GHz, levels 2 dB apart | at least -25 | -23.27 | dBm | ss_cold | -23.27 | -19.964 | met on the schematic |
+| Model IIP3 against the transistors' at -40 dBm per tone, same corner and code | at most 1 | 0.4941 | dB | ss_cold | 0.1019 | 0.4941 | met on the schematic |
+| Model input 1 dB compression point against the transistors', same corner and code | at most 1 | 0.8541 | dB | tt | 0.3659 | 0.8541 | met on the schematic |
+| Peak abs(Vgs), abs(Vgd) or abs(Vds) of any MOSFET minus the larger of 1.95 V and the supply, -24 dBm at the held code | at most 0 | -30.27 | mV | ff_hot | -352.5 | -30.27 | met on the schematic |
+| Detector supply current with DETEN low, from a transient | at most 1 | 0.0036915 | uA | ff_hot | 2.5352e-05 | 0.0036915 | met on the schematic |
+| Change of OUT's gain at 2.44 GHz between DETEN high and low | at most 0.05 | 0.0057579 | dB | ff_cold | 0.0039677 | 0.0057579 | met on the schematic |
+| Time after DETEN rises, with a -30 dBm tone on, until DETP - DETN stays within the code-step bench's reading budget | at most 1000 | 175 | ns | ss_cold | 100 | 175 | met on the schematic |
+| Supply power in high gain with DETEN low, idle, from a transient | at most 8.5 | 8.3948 | mW | tt | 8.3948 | 8.3948 | met on the schematic |
 
-Every binding row is met, and `signoff/pending` is empty. Two stretch rows, which gate nothing, are missed: S11 after trim reaches -9.14 dB against -12 dB, and S11 at code 8 before trim -7.39 dB at ff_hot against -8 dB.
+Every binding row is met. Two stretch rows, which gate nothing, are missed: S11 after trim reaches -9.12 dB against -12 dB, and S11 at code 8 before trim -7.40 dB at ff_hot against -8 dB. `signoff/pending` holds only the parts of the bypass gain step, which is not built yet.
 
 The drawn core alone, from `signoff run signoff/vibtrim_core.toml` (DRC clean, LVS matched, the planted layout slip caught):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Noise figure of the core at 2.44 GHz from .noise, 50 ohm source, coils of Q 8, at its code of maximum gain | at most 5 | 3.9294 | dB | ss_hot | 2.4701 | 3.9294 | met |
+| Noise figure of the core at 2.44 GHz from .noise, 50 ohm source, coils of Q 8, at its code of maximum gain | at most 5 | 3.9429 | dB | ss_hot | 2.4732 | 3.9429 | met |
 
-| Corner | Trim code | Code of maximum gain | NF (dB) | S11 at the trim code (dB) | S11 one code below (dB) |
-|---|---|---|---|---|---|
-| tt | 7 | 7 | 3.40 | -9.47 | -8.59 |
-| ss_cold | 4 | 4 | 2.81 | -9.43 | -8.39 |
-| ss_hot | 4 | 4 | 4.13 | -9.14 | -8.13 |
-| ff_cold | 12 | 12 | 2.57 | -9.87 | -9.23 |
-| ff_hot | 12 | 12 | 3.79 | -9.82 | -9.17 |
+| Corner | Trim code | Code of maximum gain | NF (dB) | NF at commit 4886ce1 (dB) | S11 at the trim code (dB) | S11 one code below (dB) |
+|---|---|---|---|---|---|---|
+| tt | 7 | 7 | 3.41 | 3.40 | -9.46 | -8.58 |
+| ss_cold | 4 | 4 | 2.82 | 2.81 | -9.41 | -8.37 |
+| ss_hot | 4 | 4 | 4.14 | 4.13 | -9.12 | -8.11 |
+| ff_cold | 12 | 12 | 2.57 | 2.57 | -9.88 | -9.24 |
+| ff_hot | 12 | 12 | 3.80 | 3.79 | -9.84 | -9.18 |
+
+NF is within 0.02 dB of the run of commit 4886ce1 at every corner (4.1446 against 4.1332 dB at ss_hot, and 3.4116 against 3.4026 dB at typical).
 
 ## Commands
 
@@ -64,7 +75,7 @@ make check                              # build, pytest, signoff run on every co
 make sim BENCH=trimmed CORNER=ss_hot    # one bench at one corner while you design
 ```
 
-`make model` compiles the behavioural model `model/vibtrim.va` with OpenVAF into `build/model/vibtrim.osdi`; `make check` does so first. `make layout` draws vibtrim_core in Magic and writes its GDS to `build/layout/`, and `make layout-picture` redraws `doc/vibtrim_core_layout.png`. `make codes` runs the AC sweep of all 16 codes at typical, and `make bank-unit` prints the capacitance and loss steps of one full and one half bank unit at 2.44 GHz and typical. `make centre` prints the first-order centre study of the input loop as it was sized on the schematic of the first cut. `make plots` draws the datasheet plots `doc/s11_trimmed.png`, `doc/gain_by_code.png`, `doc/nf_by_corner.png` and `doc/detector_step.png` from the run folder of `signoff run signoff/vibtrim.toml` (`RUN=build/signoff/vibtrim` by default); it runs no simulation.
+`make model` compiles the behavioural model `model/vibtrim.va` with OpenVAF into `build/model/vibtrim.osdi`; `make check` does so first. `make layout` draws vibtrim_core in Magic and writes its GDS to `build/layout/`, and `make layout-picture` redraws `doc/vibtrim_core_layout.png`. `make codes` runs the AC sweep of all 16 codes at typical and prints gain and worst S11 by code, and `make bank-unit` prints the capacitance and loss steps of one full and one half bank unit at 2.44 GHz and typical. `make centre` prints the first-order centre study of the input loop as it was sized on the schematic of the first cut. `make plots` draws the datasheet plots `doc/s11_trimmed.png`, `doc/gain_by_code.png`, `doc/nf_by_corner.png` and `doc/detector_step.png` from the run folder of `signoff run signoff/vibtrim.toml` (`RUN=build/signoff/vibtrim` by default); it runs no simulation.
 
 These runs are too long for CI and are run by hand:
 
@@ -91,7 +102,7 @@ The project needs `signoff`, the sign-off command of this design flow. `signoff 
 | DRN | inout | cascode drain, to the load coil Ld from VDD |
 | OUT | output | buffer output, drives the mixer input |
 | DETP, DETN | output | detector and reference levels; the tester reads DETP - DETN |
-| B3 to B0 | input | trim code at CMOS levels, B3 is the MSB |
+| B3 to B0 | input | trim code at CMOS levels, B3 is the MSB; a pin held high draws 5.5 to 13 uA into SRC |
 | IREF | input | 100 uA reference current into the mirror |
 | DETEN | input | detector enable at CMOS levels, high for on; hold it low outside trim |
 | VDD, VSS | supply | 1.62 to 1.98 V |
@@ -102,11 +113,11 @@ Every bench loads DETP and DETN each with 2 pF to ground and no resistance, so t
 
 ## Trim procedure
 
-The tester trims each part once, at 27 C and 1.8 V, with a -30 dBm tone at 2.44 GHz on the input. It raises DETEN and waits 1 us for the detector to wake. For each code from 15 down to 0 it then sets the code on B3 to B0, waits 30 ns, and reads DETP - DETN averaged over 10 us. After the sweep it lowers DETEN, and the detector draws no current in the mission. The procedure keeps the first maximum met from code 15 down, so readings within 100 uV of each other count as equal and go to the higher code. It refuses a sweep that is not 16 finite readings, a sweep whose span is under 2 mV, a maximum within 100 uV of code 0 or 15, and a curve with more than one peak. The system then holds the code on the trim pins.
+The tester trims each part once, at 27 C and 1.8 V, with a -30 dBm tone at 2.44 GHz on the input. It raises DETEN and waits 1 us for the detector to wake, which takes 100 to 175 ns over the corners (enable bench). For each code from 15 down to 0 it then sets the code on B3 to B0, waits 30 ns, and reads DETP - DETN averaged over 10 us. After the sweep it lowers DETEN, and the detector then draws 4 nA or less. The procedure keeps the first maximum met from code 15 down, so readings within 100 uV of each other count as equal and go to the higher code. It refuses a sweep that is not 16 finite readings, a sweep whose span is under 2 mV, a maximum within 100 uV of code 0 or 15, and a curve with more than one peak. The system then holds the code on the trim pins.
 
 The procedure is `vibtrim/trim.py`, and the trimmed bench (`vibtrim/trimmed.py`) runs it in simulation. ngspice's devices are silent in a transient, so the bench adds the reading noise afterwards. That noise is an estimate: the detector's output noise from .noise at the production conditions without the tone, flicker noise included, plus the carrier's noise through the detector's slope, drawn as a seeded time series at the tester's timing and averaged as the tester does. It comes to about 48 uV rms per reading at every corner. The bench runs the unchanged search on 8192 noisy sweeps and prints the share of picks more than one code from the code of maximum gain, of picks whose S11 misses -8 dB, and of refused sweeps.
 
-After a code change with the tone on, a bit that turns off kicks the gate, so the tester must wait before it reads. The code-step bench (`make codestep`) steps 3 to 4, 7 to 8, 8 to 7 and 11 to 12 and prints the shortest wait after which the reading stays within its budget. On the extracted core at ss_cold and at typical every step, 8 to 7 included, settles within 20 ns (8 to 7 at ss_cold: 22 uV after 20 ns and 12 uV after 30 ns against a 97.5 uV budget, from `signoff sim` of the codestep bench at commit 395322a), so the tester's 30 ns wait leaves 10 ns of margin.
+After a code change with the tone on, a bit that turns off kicks the gate, so the tester must wait before it reads. The code-step bench (`make codestep`) steps 3 to 4, 7 to 8, 8 to 7 and 11 to 12 and prints the shortest wait after which the reading stays within its budget. On the extracted core at ss_cold every step settles within 20 ns (8 to 7: 19 uV after 20 ns and 11 uV after 30 ns against a 97.0 uV budget, from `signoff sim` of the codestep bench on the design of commit 91ce8e6), so the tester's 30 ns wait leaves 10 ns of margin.
 
 ## Layout of the repository
 
