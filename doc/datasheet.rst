@@ -533,13 +533,14 @@ held code at every corner. Its drain-node and follower cubic terms are fitted at
 Strong signals
 ~~~~~~~~~~~~~~
 
-The strongest input for high gain is -24 dBm, set from DRN's peak at the ff corners, where DRN
-reaches 2.33 V (ff_hot) and 2.40 V (ff_cold). At that level the gain has fallen 0.43 dB at typical
-and the follower's current dips to 0.09 mA at ss_cold (a one-tone run with the follower's drain current
-metered, outside CI). The device-voltage bench runs the trimmed
-circuit with a -24 dBm tone and DETEN low, and prints the peak abs(Vgs), abs(Vgd) and abs(Vds) of
-every MOSFET in the macro. The limit is 1.95 V, the range over which SkyWater's device details
-give the 1.8 V FETs' models as valid, or the corner's supply if that is higher.
+The strongest input for high gain is -24 dBm, named from DRN's peak at the ff corners. There DRN
+reaches 2.33 V (ff_hot) and 2.40 V (ff_cold), and the cascode's drain-source peak is 1.82 V at
+ff_cold. At that level the gain has fallen 0.43 dB at typical and the follower's current dips to
+0.09 mA at ss_cold (a one-tone run with the follower's drain current metered, outside CI). The
+device-voltage bench runs the trimmed circuit with a -24 dBm tone and DETEN low, and prints the peak
+abs(Vgs), abs(Vgd) and abs(Vds) of every MOSFET in the macro. The limit is 1.95 V, the range over
+which SkyWater's device details give the 1.8 V FETs' models as valid, or the corner's supply if that
+is higher.
 
 .. list-table:: Device voltages at -24 dBm, DETEN low, extracted core
    :header-rows: 1
@@ -610,7 +611,7 @@ bias is 62 to 67 mV at an on bank switch. Above -24 dBm the follower nears cut-o
 rises further, and no run covers those levels, so keep stronger signals out of the macro.
 
 Supply current
-~~~~~~~~~~~~~~
+--------------
 
 The currents bench meters each block's feed at code 8 with no tone. The detector's current is
 read twice in one transient, off before DETEN rises and on 300 ns after it. The blocks add up to

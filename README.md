@@ -13,7 +13,7 @@ vibtrim is a trimmable 2.44 GHz low-noise amplifier hard macro for SKY130. It is
 
 ## Results
 
-The figures below come from the CI run of commit 91ce8e6 (`.ci/run` on a clean clone with an empty HOME, 18.5 minutes on 8 cores and 102 CPU-minutes), copied from the `spec/table.md` of `signoff run signoff/vibtrim.toml` and `signoff run signoff/vibtrim_core.toml`. Both runs end in SIGNOFF PASS. In `signoff/vibtrim.toml` the core is the extracted layout of vibtrim_core (capacitance only, Magic) with the schematic buffer and detector, so signoff marks every row "on the schematic". Every corner is included, and the mismatch rows use 8 fixed seeds at typical. Lg is 16.5 nH. The rows on the model's IIP3 and gain come from the behavioural model (`doc/model.rst`), fitted in the same run from the extracted core and the schematic buffer. The rows from "IIP3 of the trimmed transistors" down come from the budgets beyond the specification. `doc/datasheet.rst` gives the same figures with their margins, and the linearity, device voltages and currents by corner.
+The figures below come from the CI run of commit 91ce8e6 (`.ci/run` on a clean clone with an empty HOME, 18.5 minutes on 8 cores and 102 CPU-minutes; the CI run of commit 04b9c48, which changed only documents and shared deck parts, gave the same values in 18.5 minutes and 100 CPU-minutes), copied from the `spec/table.md` of `signoff run signoff/vibtrim.toml` and `signoff run signoff/vibtrim_core.toml`. Both runs end in SIGNOFF PASS. In `signoff/vibtrim.toml` the core is the extracted layout of vibtrim_core (capacitance only, Magic) with the schematic buffer and detector, so signoff marks every row "on the schematic". Every corner is included, and the mismatch rows use 8 fixed seeds at typical. Lg is 16.5 nH. The rows on the model's IIP3 and gain come from the behavioural model (`doc/model.rst`), fitted in the same run from the extracted core and the schematic buffer. The rows from "IIP3 of the trimmed transistors" down come from the budgets beyond the specification. `doc/datasheet.rst` gives the same figures with their margins, and the linearity, device voltages and currents by corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
