@@ -141,10 +141,14 @@ def one_tone_gain(folder, header_text, netlist, code, level_dbm, name="one_tone"
     return 20 * math.log10(found["out"]["tone"] / (emf_amplitude(level_dbm) / 2)), ac_gain
 
 
+def mean_products(products):
+    """Mean of the two tones and mean of the two third-order products of one two-tone run."""
+    return (products["low"] + products["high"]) / 2, (products["im3_low"] + products["im3_high"]) / 2
+
+
 def intercept_dbm(level_dbm, products):
     """Input IP3 at one level, from the mean tone and the mean third-order product."""
-    tone = (products["low"] + products["high"]) / 2
-    im3 = (products["im3_low"] + products["im3_high"]) / 2
+    tone, im3 = mean_products(products)
     if not (tone > 0 and im3 > 0):
         raise ValueError("a tone or a product is zero")
     return level_dbm + 10 * math.log10(tone / im3)
@@ -152,8 +156,7 @@ def intercept_dbm(level_dbm, products):
 
 def slopes(levels_dbm, found):
     """Slopes in dB/dB of the mean tone and the mean product over the levels."""
-    tones = [(one["low"] + one["high"]) / 2 for one in found]
-    im3 = [(one["im3_low"] + one["im3_high"]) / 2 for one in found]
+    tones, im3 = zip(*map(mean_products, found))
     return twotone.slope(levels_dbm, tones), twotone.slope(levels_dbm, im3)
 
 

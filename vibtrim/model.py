@@ -253,8 +253,7 @@ def two_tones(folder, parameters, levels_dbm, timeout=1800):
     """The tones and products at each level, with the mean tone and the mean product."""
     found = model_tones(folder, parameters, levels_dbm, linearity.TONES, linearity.TWO_TONE_WINDOW,
                         "two_tone", timeout)
-    fundamental = [(one["low"] + one["high"]) / 2 for one in found]
-    im3 = [(one["im3_low"] + one["im3_high"]) / 2 for one in found]
+    fundamental, im3 = (list(means) for means in zip(*map(linearity.mean_products, found)))
     return found, fundamental, im3
 
 
@@ -427,6 +426,7 @@ def main():
         return
     print(f"transistor_p1db_dbm = {transistor_p1db:.4f}")
     print(f"p1db_error_db = {abs(model_p1db - transistor_p1db):.4f}")
+
 
 def transistor_compression(folder, header_text, netlist, code, guess_dbm):
     """Input 1 dB point of the transistors from levels 1 dB apart, stepped from `guess_dbm` to the first pair
