@@ -130,7 +130,7 @@ detector-load:
 # Whole-circuit benches at the four crossings of process, supply and passives; outside CI
 crossings: layout
 	$(PYTHON) -m vibtrim.crossings signoff/vibtrim.limits.toml signoff/vibtrim.toml build/crossings
-	$(SIGNOFF) sim build/crossings/vibtrim.toml function detector trimmed --samples 0 --out build/crossings/run
+	$(SIGNOFF) sim build/crossings/vibtrim.toml function detector trimmed bypass --samples 0 --out build/crossings/run
 
 # Datasheet plots in doc/ from a sign-off run folder (the default is where `signoff run signoff/vibtrim.toml` writes)
 RUN ?= build/signoff/vibtrim

@@ -16,6 +16,9 @@ vb0 b0 0 0
 vdeten detenp 0 {vdd}
 rdeten detenp deten 1k
 
+* high gain, BYP held low through 1 kohm
+rbyp byp 0 1k
+
 * -30 dBm available from 50 ohm, starting at 10 ns
 vs emf 0 sin(0 {emf} {freq} 10n)
 rs emf p1 50
@@ -23,7 +26,7 @@ xlg p1 rfin coil l=16.5n
 xls src 0 coil l=0.05n
 xld vdd drn coil l=6n
 
-xdut rfin src drn out detp detn b3 b2 b1 b0 iref deten vdd 0 vibtrim
+xdut rfin src drn out detp detn b3 b2 b1 b0 iref deten byp vdd 0 vibtrim
 xload out 0 mixer_load
 
 * load each output with the tester's input

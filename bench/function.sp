@@ -20,6 +20,9 @@ rb0 b0 0 1k
 * detector asleep, as in the mission
 rdeten deten 0 1k
 
+* high gain, as in the mission
+rbyp byp 0 1k
+
 * source: 50 ohm, tone starts 13 gate time constants (R_B with the DC block) after the ramp
 vs emf 0 sin(0 {emf} {freq} {tone})
 rs emf p1 50
@@ -28,7 +31,7 @@ xls src 0 coil l=0.05n
 vld vdd ldtop 0
 xld ldtop drn coil l=6n
 
-xdut rfin src drn out detp detn b3 b2 b1 b0 iref deten vdd 0 vibtrim
+xdut rfin src drn out detp detn b3 b2 b1 b0 iref deten byp vdd 0 vibtrim
 xload out 0 mixer_load
 
 .tran 20p 960n 0 20p

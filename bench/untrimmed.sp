@@ -10,6 +10,8 @@ vb2 b2 0 0
 vb1 b1 0 0
 vb0 b0 0 0
 vdeten deten 0 0
+* high gain
+vbyp byp 0 0
 
 * port 1: 2 V EMF through 50 ohm, so the incident wave is 1 V
 vs emf 0 dc 0 ac 2
@@ -18,7 +20,7 @@ xlg p1 rfin coil l=16.5n
 xls src 0 coil l=0.05n
 xld vdd drn coil l=6n
 
-xdut rfin src drn out detp detn b3 b2 b1 b0 iref deten vdd 0 vibtrim
+xdut rfin src drn out detp detn b3 b2 b1 b0 iref deten byp vdd 0 vibtrim
 xload out 0 mixer_load
 
 .control

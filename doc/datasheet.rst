@@ -4,10 +4,11 @@ vibtrim datasheet
 vibtrim is a 2.44 GHz low-noise amplifier hard macro for SKY130. It is an inductively degenerated
 cascode LNA with a 4-bit capacitor bank across the input device's gate and source, which sets the
 input resonance after manufacture. A source follower drives the mixer input, and a peak detector
-on the follower's output gives the tester a DC level from which it picks the trim code. The gate,
-source and drain coils are parts outside the macro. The macro holds no logic: the system holds the
-trim code at the four B pins, and the search runs on the tester, so there is no Verilog, no
-digital bench and no OpenROAD flow.
+on the follower's output gives the tester a DC level from which it picks the trim code. A switched
+shunt across the drain tank gives a gain step of about 17 dB for strong signals (BYP). The gate,
+source and drain coils are parts outside the macro. The macro holds no state: the system holds the
+trim code at the four B pins and the mode at BYP, and the search runs on the tester, so there is
+no Verilog, no digital bench and no OpenROAD flow. Two inverters drive the bypass switch.
 
 Unless a figure says otherwise, it comes from ``signoff run signoff/vibtrim.toml`` in the CI run
 of commit 91ce8e6 (``.ci/run`` on a clean clone). That run simulates the extracted layout of
@@ -53,6 +54,10 @@ Ports
      - input
      - detector enable at CMOS levels, high for on; low in the mission, so the detector draws
        no current
+   * - BYP
+     - input
+     - gain step at CMOS levels, high for bypass (see Gain step); low during trim. Held high it
+       draws 4 to 13 uA into VSS
    * - VDD, VSS
      - supply
      - 1.62 to 1.98 V
@@ -610,6 +615,335 @@ No junction is forward-biased past 0.3 V for an nfet or 0.1 V for a pfet. The la
 bias is 62 to 67 mV at an on bank switch. Above -24 dBm the follower nears cut-off and DRN
 rises further, and no run covers those levels, so keep stronger signals out of the macro.
 
+Gain step
+---------
+
+For strong signals, BYP high switches a shunt across the drain tank. A DC block, an nfet switch
+and a poly resistor to VSS lower DRN's impedance, so DRN, the follower and OUT swing about 17 dB
+less for the same input. The input loop, M1 and its bias are not touched, so the match and the
+code of maximum gain stay where the trim put them, and one trim serves both modes. With BYP low
+the switch is off, its drain held at half the supply by a divider, and the leaf leaves DRN 95 fF,
+which the tank capacitor allows for. No diffusion of the leaf sits on DRN, so DRN's swing above
+VDD forward-biases no junction in high gain.
+
+.. list-table:: The two modes, worst over the five corners at the held code
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Quantity
+     - High gain, BYP low
+     - Bypass, BYP high
+   * - Gain at 2.44 GHz (dB)
+     - 23.84 to 26.09
+     - 7.15 to 8.93
+   * - Gain step (dB)
+     - none
+     - 16.68 to 17.27
+   * - NF (dB)
+     - 4.07 (ss_hot)
+     - 7.80 (ss_hot)
+   * - S11, 2.40 to 2.48 GHz (dB)
+     - -9.14 (ss_hot)
+     - -8.51 (ss_hot)
+   * - IIP3, -40 dBm per tone (dBm)
+     - -13.03 (ss_cold)
+     - -8.76 (ff_cold)
+   * - Input 1 dB point (dBm)
+     - -23.46 (ss_cold)
+     - -17.74 (ff_cold)
+   * - Least mu, 10 MHz to 20 GHz
+     - 1.091 (ss_hot)
+     - 1.091 (ss_hot)
+   * - Strongest input (dBm)
+     - -24
+     - -15
+   * - Supply current, typical, DETEN low (mA)
+     - 4.679
+     - 4.689
+
+.. list-table:: Both modes at the held code, extracted core (high gain / bypass)
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Gain (dB)
+     - Step (dB)
+     - NF (dB)
+     - S11 (dB)
+     - IIP3 at -40 dBm per tone (dBm)
+     - 1 dB point (dBm)
+     - Least mu
+     - Code of maximum gain
+   * - tt
+     - 7
+     - 24.94 / 7.67
+     - 17.27
+     - 3.35 / 6.41
+     - -9.46 / -8.96
+     - -10.92 / -7.29
+     - -21.43 / -16.43
+     - 1.106 / 1.106
+     - 7 / 8
+   * - ss_cold
+     - 4
+     - 26.09 / 8.93
+     - 17.15
+     - 2.78 / 5.08
+     - -9.42 / -8.70
+     - -13.03 / -7.57
+     - -23.46 / -16.98
+     - 1.096 / 1.096
+     - 4 / 5
+   * - ss_hot
+     - 4
+     - 24.06 / 7.15
+     - 16.92
+     - 4.07 / 7.80
+     - -9.14 / -8.51
+     - -11.76 / -6.62
+     - -21.86 / -15.36
+     - 1.091 / 1.091
+     - 4 / 4
+   * - ff_cold
+     - 12
+     - 25.41 / 8.36
+     - 17.04
+     - 2.53 / 4.74
+     - -9.87 / -9.54
+     - -10.64 / -8.76
+     - -21.01 / -17.74
+     - 1.126 / 1.126
+     - 12 / 13
+   * - ff_hot
+     - 12
+     - 23.84 / 7.16
+     - 16.68
+     - 3.72 / 7.08
+     - -9.83 / -9.53
+     - -10.10 / -8.20
+     - -19.95 / -17.33
+     - 1.120 / 1.120
+     - 12 / 13
+
+In bypass the figures are set by M1 behind the input loop's passive step-up of about 5. The
+drain node no longer compresses first, so the two-tone intercept and the 1 dB point rise by
+about 5 and 6 dB, and no switch inside the macro can lift them further. Above about -15 dBm
+M1 compresses in either mode: a stronger signal needs a bypass outside the macro, around Lg. The
+strongest input named for bypass is therefore -15 dBm, which puts DRN at about 2.06 V at the ff
+corners.
+
+.. list-table:: Linearity in bypass at the held code, extracted core
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - IIP3 at -40 dBm per tone (dBm)
+     - IIP3 at -35 dBm per tone (dBm)
+     - Slopes, tone and product (dB/dB)
+     - 1 dB point, 2 dB levels (dBm)
+   * - tt
+     - 7
+     - -7.29
+     - -7.16
+     - 0.994, 2.939
+     - -16.43
+   * - ss_cold
+     - 4
+     - -7.57
+     - -7.60
+     - 0.994, 3.005
+     - -16.98
+   * - ss_hot
+     - 4
+     - -6.62
+     - -5.89
+     - 0.996, 2.704
+     - -15.36
+   * - ff_cold
+     - 12
+     - -8.76
+     - -8.71
+     - 0.992, 2.970
+     - -17.74
+   * - ff_hot
+     - 12
+     - -8.20
+     - -8.00
+     - 0.993, 2.911
+     - -17.33
+
+With the shunt on, every noise source after DRN rises against the signal by the step, and the
+buffer makes about half the output noise. The bypass bench prints each block's share at every
+corner, and ``make crossings`` runs the same bench at the four crossings.
+
+.. list-table:: Shares of the output noise in bypass (%), extracted core
+   :header-rows: 1
+
+   * - Corner
+     - Source
+     - Gate and source coils
+     - Core
+     - Bypass leaf
+     - Buffer
+     - Drain coil
+     - Mixer load
+   * - tt
+     - 23.46
+     - 14.86
+     - 10.22
+     - 5.07
+     - 45.45
+     - 0.28
+     - 0.64
+   * - ss_cold
+     - 26.57
+     - 16.83
+     - 11.60
+     - 4.52
+     - 39.78
+     - 0.27
+     - 0.42
+   * - ss_hot
+     - 19.73
+     - 12.49
+     - 10.67
+     - 5.28
+     - 50.82
+     - 0.34
+     - 0.66
+   * - ff_cold
+     - 28.91
+     - 18.31
+     - 8.98
+     - 4.73
+     - 38.27
+     - 0.24
+     - 0.55
+   * - ff_hot
+     - 23.14
+     - 14.65
+     - 9.30
+     - 5.24
+     - 46.52
+     - 0.28
+     - 0.85
+
+.. list-table:: Device voltages at -15 dBm in bypass, DETEN low, extracted core
+   :header-rows: 1
+
+   * - Corner
+     - Limit (V)
+     - Peak abs(Vgs) (V)
+     - Peak abs(Vgd) (V)
+     - Peak abs(Vds) (V)
+     - Worst
+     - DRN peak (V)
+     - Peak less limit (mV)
+     - Largest forward bias (mV)
+   * - tt
+     - 1.95
+     - 1.7779
+     - 1.7780
+     - 1.7719
+     - vgd of an on bank switch of bit 1, extracted x9
+     - 1.885
+     - -172.0
+     - 183.0
+   * - ss_cold
+     - 1.95
+     - 1.6032
+     - 1.6032
+     - 1.5965
+     - vgs of an on bank switch of bit 2, extracted x165
+     - 1.720
+     - -346.8
+     - 191.4
+   * - ss_hot
+     - 1.95
+     - 1.6136
+     - 1.6137
+     - 1.6050
+     - vgd of an on bank switch of bit 2, extracted x86
+     - 1.710
+     - -336.3
+     - 187.9
+   * - ff_cold
+     - 1.98
+     - 1.9344
+     - 1.9344
+     - 1.9305
+     - vgs of an on bank switch of bit 2, extracted x165
+     - 2.062
+     - -45.6
+     - 178.5
+   * - ff_hot
+     - 1.98
+     - 1.9549
+     - 1.9550
+     - 1.9487
+     - vgd of an on bank switch of bit 2, extracted x86
+     - 2.057
+     - -25.0
+     - 173.9
+
+Mode change
+~~~~~~~~~~~
+
+BYP can change at any time outside the trim sweep. Drive it from a CMOS output. The bench drives
+it through 1 kohm with a 100 ps edge. With a -30 dBm tone on, OUT's amplitude settles within
+0.5 dB of its final value in the times below, read one RF period at a time, and the figure is the
+longer of the two directions. When BYP falls, the DC block recharges the switch's drain through
+the divider's 50 kohm with a time constant near 0.3 us, and 120 ns after the edge the drain is
+only a quarter to two fifths of the way back to its idle level (table below). Until it is, a high-gain input above
+-30 dBm swings that drain further below VSS than its junction allows. Wait 1 us after BYP falls
+before you apply a stronger signal.
+
+.. list-table:: Mode change with a -30 dBm tone, extracted core
+   :header-rows: 1
+
+   * - Corner
+     - To bypass (ns)
+     - To high gain (ns)
+     - Longer (ns)
+     - Switch drain before BYP rises (V)
+     - As BYP falls (V)
+     - 120 ns later (V)
+   * - tt
+     - 11.8
+     - 5.7
+     - 11.8
+     - 0.900
+     - 0.000
+     - 0.290
+   * - ss_cold
+     - 17.1
+     - 5.3
+     - 17.1
+     - 0.810
+     - 0.000
+     - 0.226
+   * - ss_hot
+     - 15.9
+     - 6.6
+     - 15.9
+     - 0.810
+     - 0.000
+     - 0.212
+   * - ff_cold
+     - 8.9
+     - 4.9
+     - 8.9
+     - 0.990
+     - 0.000
+     - 0.397
+   * - ff_hot
+     - 9.3
+     - 5.7
+     - 9.3
+     - 0.990
+     - 0.000
+     - 0.380
+
 Supply current
 --------------
 
@@ -680,15 +1014,16 @@ Trim procedure
 Trim each part once, at 27 C and 1.8 V, with the coils and loads of the application in place:
 
 1. Apply a -30 dBm tone at 2.44 GHz from a 50 ohm source.
-2. Raise DETEN and wait 1 us for the detector to wake.
-3. For each code from 15 down to 0, set the code on B3 to B0, wait 30 ns, and read DETP - DETN
+2. Drive BYP low and keep it low. In bypass the readings fall under the span floor.
+3. Raise DETEN and wait 1 us for the detector to wake. The wait also covers the mode change.
+4. For each code from 15 down to 0, set the code on B3 to B0, wait 30 ns, and read DETP - DETN
    averaged over 10 us.
-4. Lower DETEN, whether or not the sweep is accepted.
-5. Keep the first maximum met from code 15 down. Readings within 100 uV of each other count as
+5. Lower DETEN, whether or not the sweep is accepted.
+6. Keep the first maximum met from code 15 down. Readings within 100 uV of each other count as
    equal and go to the higher code.
-6. Refuse the part if the sweep is not 16 finite readings, if it spans less than 2 mV, if its
+7. Refuse the part if the sweep is not 16 finite readings, if it spans less than 2 mV, if its
    maximum lies within 100 uV of code 0 or 15, or if its curve has more than one peak.
-7. Hold the emitted code on B3 to B0.
+8. Hold the emitted code on B3 to B0. The same code serves both modes.
 
 The procedure is ``vibtrim/trim.py``. The 30 ns wait covers the kick that a bit turning off gives
 the gate: on the extracted core every step (3 to 4, 7 to 8, 8 to 7, 11 to 12) settles within 20 ns

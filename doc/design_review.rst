@@ -263,8 +263,10 @@ Findings on the drawn core
 The drawn core at commit 4886ce1 was checked by reading its netlists, benches, model and
 documents and by running the whole CI once on a clean clone, with runs of two tones, one tone and
 strong signals on the trimmed circuits of that run. The plan beyond the specification was then
-checked by reading, which gave P1 and P2. The figures in the last column come from the CI run of
-commit 91ce8e6 (extracted core with the schematic buffer and detector) unless another run is named.
+checked by reading, which gave P1, P2 and P4 (P3 concerns the drawing of the whole macro, which
+is not done yet). The figures in the last column come from the CI run of commit 91ce8e6 (extracted
+core with the schematic buffer and detector) for E1 to E5 and P1, and from the CI run of the
+bypass gain step for P2 and P4, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -336,5 +338,17 @@ commit 91ce8e6 (extracted core with the schematic buffer and detector) unless an
      - serious
      - The limit is 1.95 V or the corner's supply, whichever is higher, and the strongest input is
        named from DRN's peak at ff.
-     - device_voltage row as in E5. Before the bit lines, the on switches read 2.9 and 4.0 mV over
-       at the ff corners (``doc/failures.rst``). Closed.
+     - device_voltage row at -24 dBm in high gain (-30.3 mV at worst, ff_hot) and
+       device_voltage_bypass at -15 dBm in bypass (-25.0 mV, ff_hot), each with no forward-biased
+       junction (row junctions_high_gain). Before the bit lines, the on switches read 2.9 and
+       4.0 mV over at the ff corners, and before the bypass leaf's logic supply its inverters read
+       up to 2 mV over (``doc/failures.rst``). Closed.
+   * - P4
+     - A 20 dB step and 10 dB of NF in bypass could not both hold at ss_hot.
+     - serious
+     - The step is 15 to 19 dB, set by a poly resistor under the switch. The buffer's gate stopper
+       was halved to 125 ohm once the first cut showed it making a third of the output noise in
+       bypass.
+     - ``bypass`` bench, rows bypass_step (16.68 to 17.27 dB) and bypass_nf (7.80 dB at worst,
+       ss_hot), with the noise shares by block printed; ``make crossings`` runs the same bench at
+       the four crossings (``doc/crossings.rst``). Closed.

@@ -355,3 +355,47 @@ The first enable bench compared two separate transients at the trim bench's tole
 with a second detector on OUT that is on from the start as the reference, at a reltol of 1e-4 in
 that bench alone, for 44 to 67 s per corner. The second detector lowers the reading by 1.7 to
 2.7 %.
+
+The bypass shunt's first cut loaded the tank
+--------------------------------------------
+
+The first shunt put its poly resistor between the DC block and the switch. Off, the switch's
+drain capacitance then reached DRN through that resistor, and with the switch's gate held hard at
+VSS the leaf loaded DRN with 120 fF and 0.23 mS at typical (AC run of the leaf alone), a twentieth
+of the tank's own loss. High-gain gain fell about 1 dB and NF at ss_hot rose 0.1 dB over the
+linearity issue's run (whole circuit in AC and .noise, extracted core). The resistor now sits
+under the switch, between its source and VSS, so the drain capacitance reaches DRN without a
+resistor in series, and the off state costs 0.06 mS. XCD is smaller by the leaf's 95 fF.
+
+The follower's gate stopper dominated NF in bypass
+--------------------------------------------------
+
+With the shunt on, every noise source after DRN rises against the signal by the step. The
+buffer's 250 ohm gate stopper then made 37% of the output noise in bypass, the follower and its
+sink another 25%, and NF in bypass reached 8.9 dB at ss_hot with a step of only 14.3 dB (first
+cut, extracted core). The stopper is now 125 ohm, four resistors in parallel, which still keeps
+the follower's input conductance above -17 uS from 10 MHz to 20 GHz against 2.3 mS or more on
+DRN, and mu above 1.09. NF in bypass is 7.8 dB at ss_hot with a step of 16.9 dB, and NF in high
+gain fell by 0.04 to 0.08 dB.
+
+The bypass switch's gate at the supply
+--------------------------------------
+
+With the gate driven hard to VDD, the shunt current swung the switch's source about 0.1 V at
+-15 dBm in bypass, and Vgs peaked at 2.08 V at ff_cold (``bypass_voltages`` bench). The inverters
+that drive the gate sat at the rails, so the ripple that reached their nodes took them 0.2 to
+2 mV past 1.98 V in both modes. The gate is now fed through 10 kohm and follows its channel,
+with 100 fF on the driver's side, and the two inverters run from a logic supply held under VDD
+by 10 kohm into a weak diode-connected pulldown, with the BYP pin reaching them the same way
+through 3 kohm. At the ff corners every device of the leaf now stays 32 mV or more under the
+limit at -15 dBm in bypass and at -24 dBm in high gain.
+
+The crossings' configuration kept a typical-only row
+----------------------------------------------------
+
+``make crossings`` and ``make window`` write a copy of the locked limits with their own corners in
+place of the specification's, and removed the rows' corners lists only from that copy. The
+mission-power row of ``signoff/vibtrim.toml`` is limited to typical in the configuration itself,
+so from the linearity issue on, signoff refused both configurations because they named no corner
+tt. The copy of the configuration now leaves out its own rows that name their corners, so the
+mission power is judged at typical only, as its budget states.

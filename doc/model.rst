@@ -3,8 +3,9 @@ Behavioural model
 
 ``model/vibtrim.va`` is a small-signal model of the whole macro with its coils, from the outer end
 of the gate coil to the mixer input. It holds the series input loop, the input device as a
-transconductance with a cubic term, the drain tank with a cubic conductance, the follower with a
-cubic term, and one white noise source at the input. It uses only ``ddt`` and ``white_noise``, so OpenVAF compiles it for ngspice
+transconductance with a cubic term, the drain tank with a cubic conductance, the bypass shunt
+across the tank, the follower with a cubic term, and one white noise source at the input. The
+parameter ``bypass`` sets the mode (0 for high gain, 1 for bypass). It uses only ``ddt`` and ``white_noise``, so OpenVAF compiles it for ngspice
 (``make model`` writes ``build/model/vibtrim.osdi``). Its node voltages are signal swings about
 the bias point, so it has no supply and no DC operating point of its own.
 
@@ -19,14 +20,21 @@ gate-source capacitance of the trim code:
    v(rf) = (w0 (Lg + Ls) / Q + gm Ls / Ctot + r_block) i + (Lg + Ls) di/dt + v_block + vgs
    i = C_block dv_block/dt
    vgs = r_gs i + v_c,    i = Ctot dv_c/dt
-   i_d = gm vgs + gm3 vgs^3
-   i_d + G_tank v_d + G3_tank v_d^3 + C_tank dv_d/dt + i_Ld = 0,    v_d = (w0 Ld / Q) i_Ld + Ld di_Ld/dt
+   i_d = gm vgs + gm3 vgs^3 + (gm3_q / w0) d(vgs^3)/dt
+   i_d + G_tank v_d + G3 v_d^3 + C_tank dv_d/dt + i_Ld + i_s = 0,    v_d = (w0 Ld / Q) i_Ld + Ld di_Ld/dt
+   v_d = R_shunt i_s + v_s,    i_s = bypass C_shunt dv_s/dt
+   G3 = G3_tank in high gain, G3_bypass in bypass
    v(out) = a_f v_d + a3_f v_d^3
 
 The three cubic terms stand for the three stages that compress: M1 behind its loop (gm3), the
 drain node with the follower's input and the cascode (G3_tank, in A/V^3), and the follower into
 the mixer load and the detector (a3_f, in 1/V^2). A positive G3_tank and negative gm3 and a3_f
-compress. The coil losses are those of coils of quality factor Q at w0 = 2 pi 2.44 GHz. A white noise
+compress. With two tones at 2.44 GHz, M1's drain current behind its loop carries third-order
+products up to 1.5 dB above what gm3 from a slow tone predicts, much of them in quadrature, while
+one tone shows no such change. gm3_q carries that part, so the cubic has the magnitude of the
+two-tone run and one-tone compression keeps gm3. In bypass the shunt, a series R_shunt and C_shunt
+from DRN to ground, carries current, and the drain node's cubic term is the one fitted in
+bypass. The coil losses are those of coils of quality factor Q at w0 = 2 pi 2.44 GHz. A white noise
 voltage of density ``noise_psd`` sits in series with the loop.
 
 Parameters
@@ -53,10 +61,19 @@ netlists that signoff simulates (the extracted core with the schematic buffer an
      - drain current against vgs, linear and cubic terms
      - a 100 MHz tone of 50 mV on RFIN with the drain held, i_d against vgs fitted with a
        polynomial of degree 5
+   * - ``gm3_quadrature``
+     - M1's cubic in quadrature
+     - two tones of 2.43 and 2.45 GHz on the core with its coils and its drain held, over 50 ns:
+       the complex ratio of the cubic to the linear term, from the products of i_d against those
+       of vgs, less gm3 in magnitude
    * - ``c_tank``, ``g_tank``
-     - DRN's capacitance and conductance besides Ld, de-Q resistors included
-     - AC current into DRN of the core with its coils (2.2 to 2.7 GHz), plus the buffer's
-       input admittance
+     - DRN's capacitance and conductance besides Ld, de-Q resistors and the bypass leaf's off
+       state included
+     - AC current into DRN of the core with its coils and the bypass leaf, BYP low (2.2 to
+       2.7 GHz), plus the buffer's input admittance
+   * - ``r_shunt``, ``c_shunt``
+     - the bypass shunt, a series resistance and capacitance from DRN
+     - the same sweep with BYP high, less the sweep with BYP low, fitted as a series R and C
    * - ``a_follower``
      - follower's gain into the mixer load, the detector and the tester's 2 pF
      - AC at 2.44 GHz of the buffer driven at its input at DRN's DC level, with the core beside it
@@ -66,6 +83,10 @@ netlists that signoff simulates (the extracted core with the schematic buffer an
      - a 2.44 GHz current into DRN of the core with its coils and the buffer with its loads, sized
        for DRN's swing at -24 dBm at the input. With the fundamental I = Y0 V + (3/4) G3 abs(V)^2 V,
        G3 is the in-phase part of (I / V - Y0) / ((3/4) abs(V)^2), Y0 from AC at DRN in the same run
+   * - ``g3_bypass``
+     - DRN's cubic conductance in bypass
+     - as ``g3_tank``, with BYP high and DRN's swing at -15 dBm, the strongest input named for
+       bypass
    * - ``a3_follower``
      - follower's cubic term
      - the buffer driven at its input by a 2.44 GHz tone of the same swing about DRN's DC level, into
@@ -101,6 +122,11 @@ gain:
    * - ``model_p1db_dbm``, ``transistor_p1db_dbm``, ``p1db_error_db``
      - the input 1 dB compression points of one tone at 2.44 GHz, each against its own
        small-signal gain, and their difference
+   * - ``bypass_model_gain_db``, ``bypass_transistor_gain_db``, ``bypass_gain_error_db``
+     - the gain at 2.44 GHz in bypass, model and transistors, and their difference
+   * - ``bypass_model_iip3_40_dbm``, ``bypass_transistor_iip3_40_dbm``, ``bypass_iip3_error_db``
+     - the intercepts in bypass at -40 dBm per tone, and their difference; the model's products'
+       slope comes from -45, -40 and -35 dBm
 
 The two tones lie at 2.43 and 2.45 GHz, equal in available power, and the products at 2.41 and
 2.47 GHz. Each run ramps the tones up over 5 ns with a raised cosine, settles for 15 ns, and

@@ -11,7 +11,7 @@ array set size {
     CB     {w 25 l 25}
     CC     {w 25 l 25}
     CG     {w 20 l 20}
-    CD     {w 15.5 l 15.5}
+    CD     {w 13.9 l 13.9}
     RB     {w 0.35 l 26 nx 1}
     RT     {w 0.35 l 5 nx 1}
     RQ     {w 2.85 l 5.25 nx 1}

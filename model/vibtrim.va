@@ -6,10 +6,11 @@
 module vibtrim_lna(rf, out);
     inout rf, out;
     electrical rf, out;
-    electrical block, gate, plate, drn;
+    electrical block, gate, plate, drn, shunt;
     branch (rf, block) gate_loop;
     branch (gate, plate) gate_loss;
     branch (drn) drain_coil;
+    branch (drn, shunt) shunt_loss;
 
     // coils of quality factor coil_q at f0
     parameter real f0 = 2.44e9 from (0:inf);
@@ -25,14 +26,23 @@ module vibtrim_lna(rf, out);
     parameter real ctot = 230e-15 from (0:inf);
     parameter real r_gs = 0;
 
-    // drain current against vgs, cubic term in A/V^3
+    // drain current against vgs, cubic term in A/V^3 and the cubic's part in quadrature, which
+    // two tones bring out and one tone does not
     parameter real gm = 18e-3 from (0:inf);
     parameter real gm3 = 0;
+    parameter real gm3_quadrature = 0;
 
     // drain node: its capacitance and the de-Q conductance, with Ld, and a cubic conductance in A/V^3
     parameter real c_tank = 0.7e-12 from (0:inf);
     parameter real g_tank = 3e-3 from [0:inf);
     parameter real g3_tank = 0;
+
+    // bypass: the shunt across the tank, its series loss and DC block, and the node's cubic
+    // conductance at the bypass swing in place of g3_tank
+    parameter integer bypass = 0 from [0:1];
+    parameter real r_shunt = 38 from (0:inf);
+    parameter real c_shunt = 5.9e-12 from (0:inf);
+    parameter real g3_bypass = 0;
 
     // follower's gain into the mixer load and the detector, and its cubic term in 1/V^2
     parameter real a_follower = 0.76;
@@ -41,7 +51,7 @@ module vibtrim_lna(rf, out);
     // white input noise in series with the source, V^2/Hz
     parameter real noise_psd = 0 from [0:inf);
 
-    real w0, r_loop, vgs;
+    real w0, r_loop, vgs, g3;
 
     analog begin
         w0 = 2 * `M_PI * f0;
@@ -56,11 +66,19 @@ module vibtrim_lna(rf, out);
 
         // input device and cascode
         vgs = V(gate);
-        I(drn) <+ gm * vgs + gm3 * vgs * vgs * vgs;
+        I(drn) <+ gm * vgs + gm3 * vgs * vgs * vgs + gm3_quadrature / w0 * ddt(vgs * vgs * vgs);
 
         // drain tank
-        I(drn) <+ g_tank * V(drn) + g3_tank * V(drn) * V(drn) * V(drn) + c_tank * ddt(V(drn));
+        I(drn) <+ g_tank * V(drn) + c_tank * ddt(V(drn));
         V(drain_coil) <+ w0 * ld / coil_q * I(drain_coil) + ld * ddt(I(drain_coil));
+
+        // shunt, which carries no current in high gain
+        I(shunt_loss) <+ V(shunt_loss) / r_shunt;
+        I(shunt) <+ bypass * c_shunt * ddt(V(shunt));
+
+        // drain node's cubic term of the mode
+        g3 = bypass ? g3_bypass : g3_tank;
+        I(drn) <+ g3 * V(drn) * V(drn) * V(drn);
 
         // follower
         V(out) <+ a_follower * V(drn) + a3_follower * V(drn) * V(drn) * V(drn);

@@ -41,8 +41,9 @@ XCC IREF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCG VBN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * drain tank capacitor and de-Q
-* 0.5 pF with device caps resonates 6 nH at 2.44 GHz
-XCD DRN VSS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+* 0.39 pF with device caps resonates 6 nH near 2.49 GHz at typical. It was 15.5 um until the
+* bypass shunt's off state put 95 fF on DRN, and is smaller by as much.
+XCD DRN VSS sky130_fd_pr__cap_mim_m3_1 w=13.9 l=13.9
 * Two 740 ohm arms in parallel hold the tank Q near 2.6, so a 5% MIM shift costs under 0.5 dB.
 * A 6 nH coil doubles the tank's impedance at that Q, and the 6 dB more gain at DRN cuts the
 * buffer's share of the output noise from 10% to 3%.

@@ -14,7 +14,7 @@ def test_bits_are_msb_first():
 
 def test_step_circuit_drives_every_pin_through_its_resistor():
     text = codestep.step_circuit(HEADER, "cells.spice", 7, 8)
-    drivers = [line for line in text.splitlines() if line.startswith(("vb", "rb"))]
+    drivers = [line for line in text.splitlines() if line.startswith(tuple(f"{kind}b{bit} " for kind in "vr" for bit in range(4)))]
     print("\n".join(drivers))
     assert len(drivers) == 8
     assert "vb3 b3p 0 pwl(0 {vdd*0}" in text and "{vdd*1})" in text.split("vb3")[1].splitlines()[0]

@@ -13,7 +13,9 @@ def test_corners_replaced(tmp_path):
     limits = tmp_path / "limits.toml"
     limits.write_text(LIMITS)
     config = tmp_path / "config.toml"
-    config.write_text('include = "signoff/vibtrim.limits.toml"\n\n[[bench]]\nname = "function"\n')
+    config.write_text('include = "signoff/vibtrim.limits.toml"\n\n[[bench]]\nname = "function"\n\n'
+                      '[[spec]]\nname = "power_mission"\nfigure = "function.power_mw"\nmax = 8.5\n'
+                      'corners = ["tt"]\nreason = "typical only"\n')
     written = crossings.write(limits, config, tmp_path / "out")
     text = (tmp_path / "out" / "vibtrim.limits.toml").read_text()
     assert text.startswith('kind = "models"')
@@ -22,6 +24,9 @@ def test_corners_replaced(tmp_path):
     assert "corners = " not in text and "reason = " not in text
     assert 'name = "nf"' in text and 'name = "power"' in text
     assert f'include = "{tmp_path / "out" / "vibtrim.limits.toml"}"' in written.read_text()
+    assert "corners = " not in written.read_text() and 'name = "power_mission"' not in written.read_text()
+    assert 'name = "function"' in written.read_text()
+    print("corners replaced in the limits, and the configuration's typical-only row left out")
 
 
 def test_limits_without_corners_refused():

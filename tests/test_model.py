@@ -202,3 +202,200 @@ def test_model_compares_at_a_level_it_runs():
     assert model.COMPARE_DBM in model.LEVELS_DBM
     steps = np.diff(model.P1DB_LEVELS_DBM)
     assert np.all(steps > 0) and steps.max() <= 2.0
+
+
+def test_series_shunt_recovers_a_known_branch():
+    freq = np.linspace(2.2e9, 2.7e9, 11)
+    resistance, capacitance = 34.7, 3.84e-12
+    branch = 1 / (resistance + 1 / (2j * math.pi * freq * capacitance))
+    found_r, found_c, residual = fit.series_shunt(freq, branch)
+    print(f"R {found_r:.6f} ohm, C {found_c * 1e12:.6f} pF, residual {residual:.2e}")
+    assert found_r == pytest.approx(resistance, rel=1e-9)
+    assert found_c == pytest.approx(capacitance, rel=1e-9)
+    assert residual < 1e-9
+    # a shunt of the same admittance at 2.44 GHz as G + j w C fits worse
+    parallel = branch[5].real + 1j * branch[5].imag * freq / freq[5]
+    assert fit.series_shunt(freq, parallel)[2] > 0.01
+
+
+def test_series_shunt_refuses_an_inductive_branch_and_garbled_input():
+    freq = np.linspace(2.2e9, 2.7e9, 11)
+    with pytest.raises(ValueError):
+        fit.series_shunt(freq, 1 / (30 + 2j * math.pi * freq * 1e-9))
+    with pytest.raises(ValueError):
+        fit.series_shunt(freq, np.zeros(11, dtype=complex))
+    with pytest.raises(ValueError):
+        fit.series_shunt(freq[:-1], 1 / (30 - 10j) * np.ones(11))
+    with pytest.raises(ValueError):
+        fit.series_shunt(freq, np.where(freq > 2.5e9, complex("nan"), 1 / (30 - 10j)))
+    print("inductive, dead, short and NaN sweeps refused")
+
+
+def deck_lines(text):
+    return [line.strip() for line in text.splitlines()]
+
+
+def test_block_decks_carry_the_bypass_leaf_on_drn():
+    decks = {
+        "tank": model.tank_deck("* header", "cells.spice", 7),
+        "follower": model.follower_deck("* header", "cells.spice", 7, 1.765),
+        "follower tone": model.follower_tone_deck("* header", "cells.spice", 7, 1.765, 0.4),
+        "drain tone": model.drain_tone_deck("* header", "cells.spice", 7, 1e-3),
+        "drain tone in bypass": model.drain_tone_deck("* header", "cells.spice", 7, 1e-3, bypass=True),
+    }
+    for name, text in decks.items():
+        lines = deck_lines(text)
+        print(f"{name}: {lines.count(model.BYPASS_LEAF)} leaf, coil on DRN "
+              f"{any(line.startswith('xld vdd drn coil') for line in lines)}")
+        assert lines.count(model.BYPASS_LEAF) == 1
+        assert any(line.startswith("xld vdd drn coil") for line in lines)
+        assert "vbyp byp 0 {vdd*byp}" in lines
+    assert model.BYPASS_LEAF.split()[1:] == ["drn", "byp", "vdd", "0", "vibtrim_bypass"]
+
+    # BYP low for every high-gain fit, high for the bypass runs
+    for name in ("tank", "follower", "follower tone", "drain tone"):
+        assert ".param byp=0" in deck_lines(decks[name])
+    assert ".param byp=1" in deck_lines(decks["drain tone in bypass"])
+    assert model.drain_tone_file(True) != model.drain_tone_file(False)
+    assert f"wrdata {model.drain_tone_file(True)} drn" in deck_lines(decks["drain tone in bypass"])
+
+
+def test_decks_with_drn_held_need_no_leaf():
+    for name, text in (("input loop", model.core_deck("* header", "cells.spice")),
+                       ("low level", model.low_level_deck("* header", "cells.spice", 7)),
+                       ("input device two tones", model.m1_tone_deck("* header", "cells.spice", 7))):
+        lines = deck_lines(text)
+        print(f"{name}: DRN held {'vdrn drn 0 {vdd}' in lines}")
+        assert "vdrn drn 0 {vdd}" in lines
+        assert not any(line.startswith("xld ") for line in lines)
+
+
+def test_tank_deck_sweeps_bypass_after_the_high_gain_fit_and_noise():
+    lines = deck_lines(model.tank_deck("* header", "cells.spice", 7))
+    high_gain = lines.index("wrdata drain_node.txt v(drn)")
+    noise = next(index for index, line in enumerate(lines) if line.startswith("noise "))
+    bypass = lines.index("alterparam byp=1")
+    swept = lines.index("wrdata drain_node_bypass.txt v(drn)")
+    print(f"high-gain sweep line {high_gain}, noise {noise}, BYP high {bypass}, bypass sweep {swept}")
+    assert high_gain < noise < bypass < swept
+    assert lines[bypass + 1] == "reset"
+    assert lines[swept - 1] == model.SHUNT_SWEEP
+    # the injection drives DRN again and the source is silent in the bypass sweep
+    assert lines.index("alter iinj acmag=1", bypass) < swept
+    assert lines.index("alter vs acmag=0", bypass) < swept
+
+
+def card_values(card):
+    words = card.split()
+    return words[1], words[2], dict(word.split("=") for word in words[3:])
+
+
+def test_model_cards_carry_the_mode():
+    parameters = {"gm": 18e-3, "g3_tank": -2.3e-5, "bypass": 0, "r_shunt": 34.7, "c_shunt": 3.84e-12,
+                  "g3_bypass": 8e-4}
+    name, kind, values = card_values(model.model_card("lna", parameters))
+    print(f"{name} {kind} {values}")
+    assert (name, kind) == ("lna", model.MODEL_NAME)
+    assert values["bypass"] == "0"
+    assert float(values["gm"]) == pytest.approx(18e-3, rel=1e-9)
+    _, _, values = card_values(model.model_card("lna_bypass", model.bypass_card(parameters)))
+    assert values["bypass"] == "1"
+    assert float(values["r_shunt"]) == pytest.approx(34.7, rel=1e-9)
+    assert parameters["bypass"] == 0
+
+
+def test_model_decks_run_both_modes_in_one_deck():
+    parameters = {"gm": 18e-3, "bypass": 0}
+    by_code = [dict(parameters, ctot=(220 + code) * 1e-15) for code in model.CODES]
+    text = model.model_gain_deck(by_code, 7)
+    cards = [card_values(line) for line in text.splitlines() if line.startswith(".model")]
+    print(f"{len(cards)} cards, bypass on {[name for name, _, values in cards if values['bypass'] == '1']}")
+    assert len(cards) == len(model.CODES) + 1
+    assert [name for name, _, values in cards if values["bypass"] == "1"] == ["bypass"]
+    assert cards[-1][2]["ctot"] == cards[7][2]["ctot"]
+    assert 'echo "model_bypass_gain $&gain"' in text
+
+    groups = {"lna": (parameters, (-50.0, -40.0)), "lna_bypass": (model.bypass_card(parameters), (-40.0,))}
+    lines = deck_lines(model.tone_deck(groups, linearity.TONES, linearity.TWO_TONE_WINDOW, "model_two_tone"))
+    copies = [line.split() for line in lines if line.startswith("n")]
+    assert [copy[-1] for copy in copies] == ["lna", "lna", "lna_bypass"]
+    assert [copy[2] for copy in copies] == ["out0", "out1", "out2"]
+    assert any(line.endswith("v(out0) v(out1) v(out2)") for line in lines if line.startswith("wrdata"))
+
+
+def test_verilog_a_declares_the_bypass_mode():
+    source = (model.ROOT / "model" / "vibtrim.va").read_text()
+    assert "parameter integer bypass = 0 from [0:1];" in source
+    for name in ("r_shunt", "c_shunt", "g3_bypass"):
+        assert f"parameter real {name} = " in source
+    print("bypass mode and shunt parameters declared")
+
+
+def test_bypass_is_compared_at_a_level_the_model_runs():
+    print(f"bypass compared at {model.COMPARE_DBM} dBm, levels {model.BYPASS_LEVELS_DBM}, "
+          f"fit at {model.BYPASS_FIT_DBM} dBm")
+    assert model.COMPARE_DBM in model.BYPASS_LEVELS_DBM
+    assert len(model.BYPASS_LEVELS_DBM) >= 2
+
+
+def m1_record(g1, c3, quadrature, amplitudes=(0.012, 0.010), phases=(0.3, -1.1), samples=8192):
+    """Drain current of i = g1 v + c3 v^3 + (quadrature / w0) d(v^3)/dt for two tones at the input device."""
+    low, high = model.M1_TONES
+    time = np.arange(samples) * (model.M1_WINDOW / samples)
+    omega = [2 * math.pi * low, 2 * math.pi * high]
+    v = sum(a * np.cos(w * time + p) for a, w, p in zip(amplitudes, omega, phases))
+    dv = sum(-a * w * np.sin(w * time + p) for a, w, p in zip(amplitudes, omega, phases))
+    i = g1 * v + c3 * v**3 + quadrature / OMEGA * 3 * v**2 * dv
+    return time, v, i
+
+
+def m1_ratio(time, v, i):
+    low, high = model.M1_TONES
+    freqs = (low, high, 2 * low - high, 2 * high - low)
+    vgs = [twotone.tone(time, v, freq) for freq in freqs]
+    drain = [twotone.tone(time, i, freq) for freq in freqs]
+    return fit.cubic_ratio(*vgs[:2], *drain)
+
+
+def test_cubic_ratio_recovers_a_known_cubic_with_unequal_tones():
+    g1, c3 = 15e-3, -0.028
+    ratio = m1_ratio(*m1_record(g1, c3, 0.0))
+    print(f"ratio {ratio:.6f} against {c3 / g1:.6f}")
+    assert ratio.real == pytest.approx(c3 / g1, rel=1e-3)
+    assert abs(ratio.imag) < 1e-3 * abs(c3 / g1)
+    # a part in quadrature shows in the imaginary part, scaled by the products' frequency against f0
+    ratio = m1_ratio(*m1_record(g1, c3, 0.011))
+    low, high = model.M1_TONES
+    scale = (low + high) / 2 / FREQ
+    print(f"with quadrature {ratio:.6f}, expected imaginary {0.011 / g1 * scale:.6f}")
+    assert ratio.real == pytest.approx(c3 / g1, rel=2e-3)
+    assert ratio.imag == pytest.approx(0.011 / g1 * scale, rel=2e-2)
+    with pytest.raises(ValueError):
+        fit.cubic_ratio(0, 0.01, 1e-4, 1e-4, 1e-9, 1e-9)
+    with pytest.raises(ValueError):
+        fit.cubic_ratio(0.01, 0.01, complex("nan"), 1e-4, 1e-9, 1e-9)
+
+
+def test_quadrature_cubic_makes_up_the_magnitude():
+    gm, gm3 = 15.4e-3, -0.0259
+    ratio = -1.86 + 0.72j
+    quadrature = fit.quadrature_cubic(ratio, gm, gm3)
+    print(f"quadrature {quadrature:.6f} A/V^3")
+    assert abs(gm3 + 1j * quadrature) / gm == pytest.approx(abs(ratio), rel=1e-12)
+    assert quadrature > 0
+    assert fit.quadrature_cubic(ratio.conjugate(), gm, gm3) == pytest.approx(-quadrature, rel=1e-12)
+    # an in-phase term as large as the whole ratio leaves nothing in quadrature
+    assert fit.quadrature_cubic(-1.5 + 0.1j, gm, gm3) == 0
+    with pytest.raises(ValueError):
+        fit.quadrature_cubic(ratio, 0, gm3)
+
+
+def test_m1_window_holds_whole_periods():
+    low, high = model.M1_TONES
+    start, stop = model.m1_span()
+    print(f"window {start * 1e9:.1f} to {stop * 1e9:.1f} ns, tones {low / 1e9} and {high / 1e9} GHz")
+    assert stop - start == pytest.approx(model.M1_WINDOW)
+    for freq in (low, high, 2 * low - high, 2 * high - low):
+        cycles = freq * model.M1_WINDOW
+        assert cycles == pytest.approx(round(cycles), abs=1e-6)
+    assert high - low == pytest.approx(linearity.TONES[1] - linearity.TONES[0])

@@ -132,6 +132,20 @@ def test_trim_raises_deten_waits_sweeps_and_lowers_it():
     assert readings == curve
 
 
+def test_trim_holds_byp_low_before_deten_rises():
+    events = []
+    curve = [10.0 - (code - 6) ** 2 for code in range(16)]
+    sweep, enable, pause = stand_ins(curve, events)
+
+    def bypass(state):
+        events.append("byp high" if state else "byp low")
+
+    code, _ = trim(sweep, enable=enable, pause=pause, bypass=bypass)
+    print(f"trim with BYP: {events}, code {code}")
+    assert events == ["byp low", "deten high", f"wait {ENABLE_WAIT:g}", "sweep", "deten low"]
+    assert code == 6
+
+
 def test_trim_passes_its_own_wait():
     events = []
     sweep, enable, pause = stand_ins([10.0 - (code - 6) ** 2 for code in range(16)], events)

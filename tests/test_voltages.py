@@ -73,7 +73,7 @@ def test_bench_instance_and_pin_drivers():
     top = voltages.top_instance(text)
     print("top:", top)
     assert top.cell == "vibtrim" and top.nodes[:3] == ("rfin", "src", "drn") and top.nodes[-1] == "0"
-    for pin in ("b3", "b2", "b1", "b0", "deten"):
+    for pin in ("b3", "b2", "b1", "b0", "deten", "byp"):
         assert f"r{pin} {pin}p {pin} 1000" in text
         assert f"v{pin} {pin} 0" not in text
 
@@ -171,7 +171,7 @@ def test_figure_subtracts_the_higher_of_the_model_range_and_the_supply():
 
 
 def test_project_schematics_parse():
-    netlists = [bench.ROOT / "netlist" / f"{name}.spice" for name in ("vibtrim_core", "vibtrim_buffer", "vibtrim_detector", "vibtrim")]
+    netlists = [bench.ROOT / "netlist" / f"{name}.spice" for name in ("vibtrim_core", "vibtrim_bypass", "vibtrim_buffer", "vibtrim_detector", "vibtrim")]
     cells = voltages.merge(*(voltages.parse(path.read_text(), path.name) for path in netlists))
     top = voltages.top_instance(voltages.pin_drivers(bench.circuit(HEADER, "cells.spice", 7, -24.0)))
     found = voltages.flatten(cells, top)

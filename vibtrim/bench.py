@@ -60,11 +60,12 @@ vb3 b3 0 {vdd*floor(code/8)}
 vb2 b2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vb1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vb0 b0 0 {vdd*(code-2*floor(code/2))}
-vdeten deten 0 {vdd*deten}"""
+vdeten deten 0 {vdd*deten}
+vbyp byp 0 {vdd*byp}"""
 
 
 def circuit(header_text, netlist, code, tone_dbm=TONE_DBM, coil_q=COIL_Q, ground_return=0.0, detector=False,
-            method="gear"):
+            method="gear", bypass=False):
     """Deck body shared by every analysis: same devices in the same order, so a mismatch draw repeats.
 
     coil_q is the quality factor of all three coils, and ground_return the inductance of a ground
@@ -82,6 +83,7 @@ def circuit(header_text, netlist, code, tone_dbm=TONE_DBM, coil_q=COIL_Q, ground
 .options reltol=1e-5 abstol=1e-13 vntol=1e-8 chgtol=1e-18 method={method}
 .param code={code}
 .param deten={int(detector)}
+.param byp={int(bypass)}
 .param tone_emf={emf}
 .param port2_ohms=1e12
 
@@ -93,7 +95,7 @@ xlg p1 rfin coil l={COIL_GATE} q={coil_q:g}
 xls src 0 coil l={COIL_SOURCE + ground_return:.6g} q={coil_q:g}
 xld vdd drn coil l={COIL_DRAIN} q={coil_q:g}
 
-xdut rfin src drn out detp detn b3 b2 b1 b0 iref deten vdd 0 vibtrim
+xdut rfin src drn out detp detn b3 b2 b1 b0 iref deten byp vdd 0 vibtrim
 xload out 0 mixer_load
 cdetp detp 0 {TESTER_LOAD}
 cdetn detn 0 {TESTER_LOAD}

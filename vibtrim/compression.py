@@ -3,22 +3,27 @@
 import sys
 
 from vibtrim import linearity
+from vibtrim.bench import FREQ
 
-# Levels 2 dB apart from the lowest, up to the first that has fallen 1 dB
-FIRST_DBM = -30.0
+# Levels 2 dB apart from the lowest, up to the first that has fallen 1 dB. In bypass the
+# transistors' gain had fallen 0.12 to 0.15 dB at -26 dBm and 0.7 to 0.85 dB at -18 dBm
+# (typical, ss_cold and ff_hot, extracted core).
+FIRST_DBM = {False: -30.0, True: -24.0}
 STEP_DB = 2.0
 MAX_LEVELS = 12
 
 
-def main():
+def main(argv):
+    bypass = linearity.mode(argv, "compression")
     folder, netlist, header_text, code = linearity.held_circuit()
+    print(f"{'bypass' if bypass else 'high gain'}, code {code}: one tone at {FREQ / 1e9:.2f} GHz", flush=True)
 
     # step up until the gain has fallen 1 dB below the small-signal gain
     levels, gains, reference = [], [], None
     for index in range(MAX_LEVELS):
-        level = FIRST_DBM + index * STEP_DB
+        level = FIRST_DBM[bypass] + index * STEP_DB
         gain, small_signal = linearity.one_tone_gain(folder, header_text, netlist, code, level,
-                                                     name=f"one_tone_{-level:.0f}")
+                                                     name=f"one_tone_{-level:.0f}", bypass=bypass)
         reference = small_signal if reference is None else reference
         levels.append(level)
         gains.append(gain)
@@ -33,4 +38,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -17,6 +17,11 @@ CROSSINGS = (
 )
 
 
+def without_row_corners(text):
+    """The text with every row's corners list, and the reason beside it, removed."""
+    return re.sub(r"(?m)^corners = .*\n(reason = .*\n)?", "", text)
+
+
 def without_corners(text):
     """The limits text with every [[corner]] table removed, and every row's corners list too."""
     blocks = re.split(r"(?m)^(?=\[)", text)
@@ -24,7 +29,7 @@ def without_corners(text):
     if len(kept) == len(blocks):
         raise ValueError("the limits name no corner")
     # Rows limited to typical are judged at every crossing instead
-    return re.sub(r"(?m)^corners = .*\n(reason = .*\n)?", "", "".join(kept))
+    return without_row_corners("".join(kept))
 
 
 def corner_tables():
@@ -50,8 +55,15 @@ def write_with_corners(limits, config, folder, corners, label):
     pattern = re.compile(r'(?m)^include = ".*"$')
     if not pattern.search(source):
         raise ValueError(f"{config} has no include line")
+    # Drop the configuration's own rows that are limited to named corners, such as the mission
+    # power at typical, because no such corner is left
+    blocks = re.split(r"(?m)^(?=\[)", pattern.sub(f'include = "{new_limits}"', source))
+    kept = [block for block in blocks if not re.search(r"(?m)^corners = ", block)]
+    for block in blocks:
+        if block not in kept:
+            print(f"{label}: left out the row {re.search(r'(?m)^name = (.*)$', block).group(1)}, which names its corners")
     new_config = folder / "vibtrim.toml"
-    new_config.write_text(pattern.sub(f'include = "{new_limits}"', source))
+    new_config.write_text("".join(kept))
     print(f"{label}: wrote {new_config} with {corners.count('[[corner]]')} corners")
     return new_config
 

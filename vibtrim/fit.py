@@ -101,3 +101,48 @@ def follower_cubic(gain_small, gain_large, amplitude, linear):
     if gain_small == 0 or not amplitude > 0 or not all(map(cmath.isfinite, (gain_small, gain_large))):
         raise ValueError("the small-signal gain must be non-zero and the amplitude positive")
     return linear * (4 / 3 * (gain_large / gain_small - 1) / amplitude**2).real
+
+
+def series_shunt(freq, admittance):
+    """Resistance and capacitance in series, Z = R + 1 / (j w C), least squares on Z over a sweep."""
+    freq = _finite(freq, "frequency")
+    admittance = _finite(admittance, "admittance", complex, freq.size)
+    if freq.size < 2 or np.any(freq <= 0):
+        raise ValueError("a shunt fit needs two or more positive frequencies")
+    if np.any(admittance == 0):
+        raise ValueError("the shunt carries no current at some frequency")
+    omega = 2 * math.pi * freq
+    impedance = 1 / admittance
+    if np.any(impedance.imag >= 0) or np.any(impedance.real <= 0):
+        raise ValueError("the shunt is not a lossy capacitive branch at every frequency")
+    resistance = float(impedance.real.mean())
+    elastance = float(-np.dot(1 / omega, impedance.imag) / np.dot(1 / omega, 1 / omega))
+    fitted = 1 / (resistance + elastance / (1j * omega))
+    residual = np.abs(admittance - fitted).max() / np.abs(admittance).max()
+    return resistance, 1 / elastance, float(residual)
+
+
+def cubic_ratio(v_low, v_high, i_low, i_high, i_im3_low, i_im3_high):
+    """c3 / g1 of i = g1 v + c3 v^3 from the phasors of two tones at v and of the tones and the third-order
+    products (2 low - high, 2 high - low) at i, averaged over both products.
+
+    A product reads (3/4) c3 V1^2 conj(V2), so a complex c3 carries the products' phase against the tones.
+    """
+    values = [complex(value) for value in (v_low, v_high, i_low, i_high, i_im3_low, i_im3_high)]
+    if not all(map(cmath.isfinite, values)) or 0 in values[:4]:
+        raise ValueError("the tones must be finite and non-zero at both nodes")
+    v_low, v_high, i_low, i_high, i_im3_low, i_im3_high = values
+    linear = (i_low / v_low + i_high / v_high) / 2
+    cubic = (i_im3_low / (0.75 * v_low**2 * v_high.conjugate())
+             + i_im3_high / (0.75 * v_high**2 * v_low.conjugate())) / 2
+    return cubic / linear
+
+
+def quadrature_cubic(ratio, gm, gm3):
+    """Quadrature cubic that, beside the in-phase gm3, gives the magnitude of c3 / g1 = `ratio`, with the sign
+    of its imaginary part; zero when gm3 alone is as large."""
+    ratio = complex(ratio)
+    if not (cmath.isfinite(ratio) and gm > 0 and math.isfinite(gm3)):
+        raise ValueError("the ratio and gm3 must be finite and gm positive")
+    quadrature = gm * math.sqrt(max(abs(ratio) ** 2 - (gm3 / gm) ** 2, 0.0))
+    return math.copysign(quadrature, ratio.imag) if quadrature > 0 else 0.0

@@ -8,15 +8,17 @@ from vibtrim import linearity
 LEVELS_DBM = (-40.0, -35.0)
 
 
-def main():
+def main(argv):
+    bypass = linearity.mode(argv, "intercept")
     folder, netlist, header_text, code = linearity.held_circuit()
-    print(f"two tones at {linearity.TONES[0] / 1e9:.3f} and {linearity.TONES[1] / 1e9:.3f} GHz, "
+    print(f"{'bypass' if bypass else 'high gain'}, code {code}: two tones at {linearity.TONES[0] / 1e9:.3f} and {linearity.TONES[1] / 1e9:.3f} GHz, "
           f"products read over {linearity.TWO_TONE_WINDOW * 1e9:.0f} ns", flush=True)
 
     # one run per level
     runs = []
     for level in LEVELS_DBM:
-        found = linearity.two_tone(folder, header_text, netlist, code, level, name=f"two_tone_{-level:.0f}")
+        found = linearity.two_tone(folder, header_text, netlist, code, level, name=f"two_tone_{-level:.0f}",
+                                   bypass=bypass)
         runs.append(found)
         for node in linearity.NODES:
             print(f"{level:.0f} dBm at {node}: intercept {linearity.intercept_dbm(level, found[node]):.2f} dBm")
@@ -29,4 +31,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -67,11 +67,13 @@ def phasors(time, values, window, freqs):
     return [twotone.tone(grid, even, freq) for freq in freqs]
 
 
-def tone_deck(header_text, netlist, code, level_dbm, tones, window):
-    """The trimmed circuit with one or two tones of `level_dbm` available power each, the window written out."""
+def tone_deck(header_text, netlist, code, level_dbm, tones, window, bypass=False):
+    """The trimmed circuit in either mode with one or two tones of `level_dbm` available power each, the
+    window written out."""
     if len(tones) not in (1, 2) or any(not freq > 0 for freq in tones):
         raise ValueError(f"one or two positive tones are needed, got {tones}")
-    body = tone_sources(circuit(header_text, netlist, code, method="trap"), tones, emf_amplitude(level_dbm))
+    body = tone_sources(circuit(header_text, netlist, code, method="trap", bypass=bypass), tones,
+                        emf_amplitude(level_dbm))
     lines = [body, ".control", "save out drn src xdut.xcore.gate", tran(window),
              f"let vgs = {NODES['vgs']}",
              "wrdata tones.txt out drn vgs",
@@ -80,9 +82,10 @@ def tone_deck(header_text, netlist, code, level_dbm, tones, window):
     return "\n".join(lines)
 
 
-def run_tones(folder, header_text, netlist, code, level_dbm, tones, window, name):
+def run_tones(folder, header_text, netlist, code, level_dbm, tones, window, name, bypass=False):
     """Amplitudes of the tones and products at each node, and the small-signal gain to OUT."""
-    log = ngspice.run(tone_deck(header_text, netlist, code, level_dbm, tones, window), folder, name, timeout=1800)
+    log = ngspice.run(tone_deck(header_text, netlist, code, level_dbm, tones, window, bypass), folder, name,
+                      timeout=1800)
     time, vectors = ngspice.read_wrdata(folder / "tones.txt", list(NODES))
     found = {}
     for node in NODES:
@@ -120,6 +123,13 @@ def resample(time, values, start, stop, count=SAMPLES):
     return grid, interpolate.CubicSpline(time, values)(grid)
 
 
+def mode(argv, bench):
+    """True for bypass, from a bench's arguments: none for high gain, --bypass for bypass."""
+    if argv not in ([], ["--bypass"]):
+        raise SystemExit(f"usage: python3 -m vibtrim.{bench} [--bypass]")
+    return argv == ["--bypass"]
+
+
 def held_circuit():
     """Run folder, netlist, header and held code of a linearity bench, from signoff's environment."""
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -129,15 +139,16 @@ def held_circuit():
     return folder, netlist, header(header_path), code
 
 
-def two_tone(folder, header_text, netlist, code, level_dbm, name="two_tone"):
+def two_tone(folder, header_text, netlist, code, level_dbm, name="two_tone", bypass=False):
     """Tones and products at each node for two tones of `level_dbm` each."""
-    found, _ = run_tones(folder, header_text, netlist, code, level_dbm, TONES, TWO_TONE_WINDOW, name)
+    found, _ = run_tones(folder, header_text, netlist, code, level_dbm, TONES, TWO_TONE_WINDOW, name, bypass)
     return found
 
 
-def one_tone_gain(folder, header_text, netlist, code, level_dbm, name="one_tone"):
+def one_tone_gain(folder, header_text, netlist, code, level_dbm, name="one_tone", bypass=False):
     """Gain to OUT at `level_dbm` from half the EMF, and the small-signal gain of the same circuit."""
-    found, ac_gain = run_tones(folder, header_text, netlist, code, level_dbm, (FREQ,), ONE_TONE_WINDOW, name)
+    found, ac_gain = run_tones(folder, header_text, netlist, code, level_dbm, (FREQ,), ONE_TONE_WINDOW, name,
+                               bypass)
     return 20 * math.log10(found["out"]["tone"] / (emf_amplitude(level_dbm) / 2)), ac_gain
 
 

@@ -39,7 +39,7 @@ def main():
     misses = []
 
     # transistors and model at every code
-    gains, code, by_code, model_gains = model.fitted(folder, header_text, netlist)
+    gains, code, by_code, model_gains, _ = model.fitted(folder, header_text, netlist)
     print(f"{corner}: code, transistors (dB), model (dB), error (dB)")
     for one in CODES:
         error = model_gains[one] - gains[one]
@@ -64,7 +64,7 @@ def main():
 
     # two tones: intercept against level
     print("two tones on the model from " + f"{SWEEP_DBM[0]:.0f} to {SWEEP_DBM[-1]:.0f} dBm each", flush=True)
-    _, fundamental, im3 = model.two_tones(folder, trimmed, SWEEP_DBM, timeout=3600)
+    _, fundamental, im3 = model.two_tones(folder, {"lna": (trimmed, SWEEP_DBM)}, timeout=3600)["lna"]
     for level, tone, product in zip(SWEEP_DBM, fundamental, im3):
         intercept = level + 10 * math.log10(tone / product)
         print(f"two tones {level:6.1f} dBm: tone {20 * math.log10(tone):8.2f} dBV, "

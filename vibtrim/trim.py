@@ -87,21 +87,28 @@ def pick_code(readings, floor=SPAN_FLOOR, tie=TIE):
     return best
 
 
-def trim(sweep, floor=SPAN_FLOOR, tie=TIE, enable=None, wait=ENABLE_WAIT, pause=time.sleep):
+def trim(sweep, floor=SPAN_FLOOR, tie=TIE, enable=None, wait=ENABLE_WAIT, pause=time.sleep, bypass=None):
     """Run the tester's sequence and return the code with the readings by code.
 
     `sweep` takes the codes in the order the tester steps them (15 down to 0)
-    and returns one reading for each, in that order. With `enable` given, the
-    tester raises DETEN with enable(True), lets `pause` run out `wait` seconds,
-    sweeps, and lowers DETEN with enable(False) even when the sweep fails.
+    and returns one reading for each, in that order. With `bypass` given, the
+    tester first drives BYP low with bypass(False) and leaves it low, because in
+    bypass the readings fall under the span floor. With `enable` given, it then
+    raises DETEN with enable(True), lets `pause` run out `wait` seconds, which
+    also covers the mode change, sweeps, and lowers DETEN with enable(False)
+    even when the sweep fails.
     """
     order = list(range(CODES - 1, -1, -1))
+    if not (math.isfinite(wait) and wait >= 0):
+        raise ValueError(f"the wait after DETEN rises must be a finite time, got {wait}")
+
+    # Hold high gain
+    if bypass is not None:
+        bypass(False)
+
     if enable is None:
         values = list(sweep(order))
     else:
-        if not (math.isfinite(wait) and wait >= 0):
-            raise ValueError(f"the wait after DETEN rises must be a finite time, got {wait}")
-
         # Power the detector up, sweep, power it down
         enable(True)
         try:

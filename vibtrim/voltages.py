@@ -10,12 +10,16 @@ from pathlib import Path
 
 import numpy as np
 
-from vibtrim import bench, ngspice
+from vibtrim import bench, linearity, ngspice
 
 # Strongest input that the datasheet names for high gain. An on bank switch swings only a few mV
 # with the level, and the bit lines hold its gate under the pin, so it peaked 30 mV (ff_hot) and
 # 49 mV (ff_cold) under 1.98 V here, the bench's 1 kohm pin drivers included (extracted core).
 TONE_DBM = -24.0
+
+# Strongest input that the datasheet names for bypass: the gain step leaves DRN swinging less than
+# at -24 dBm in high gain, and the input device compresses behind the input loop from here up.
+BYPASS_TONE_DBM = -15.0
 
 # Run length after the tone starts, in RF periods. Over 448 periods at ff_cold and -24 dBm on the
 # extracted core, every peak was reached within the first 32, so 64 leave room for slower corners.
@@ -209,14 +213,14 @@ def nodes_of(mosfets):
 
 
 def pin_drivers(text, ohms=PIN_OHMS):
-    """The bench circuit with every trim pin and DETEN driven through a series resistor."""
+    """The bench circuit with every trim pin, DETEN and BYP driven through a series resistor."""
     def driver(match):
         name, value = match.group(1), match.group(2)
         return f"v{name} {name}p 0 {value}\nr{name} {name}p {name} {ohms:g}"
 
-    text, count = re.subn(r"(?m)^v(b[0-3]|deten) \1 0 (\S+)$", driver, text)
-    if count != 5:
-        raise ValueError(f"the bench circuit has {count} pin sources to drive through resistors, expected 5")
+    text, count = re.subn(r"(?m)^v(b[0-3]|deten|byp) \1 0 (\S+)$", driver, text)
+    if count != 6:
+        raise ValueError(f"the bench circuit has {count} pin sources to drive through resistors, expected 6")
     return text
 
 
@@ -226,8 +230,8 @@ def timing():
     return bench.TONE_START, stop, period / STEPS_PER_PERIOD
 
 
-def deck(header_text, netlist, code, tone_dbm, nodes):
-    body = pin_drivers(bench.circuit(header_text, netlist, code, tone_dbm))
+def deck(header_text, netlist, code, tone_dbm, nodes, bypass=False):
+    body = pin_drivers(bench.circuit(header_text, netlist, code, tone_dbm, bypass=bypass))
     start, stop, step = timing()
     lines = [body, ".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(nodes),
              f"tran {step:.6e} {stop:.6e} {start:.6e} {step:.6e}",
@@ -335,7 +339,9 @@ def write_table(path, records):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def main():
+def main(argv):
+    bypass = linearity.mode(argv, "voltages")
+    tone_dbm = BYPASS_TONE_DBM if bypass else TONE_DBM
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -345,16 +351,17 @@ def main():
     cells = merge(parse(Path(netlist).read_text(), netlist),
                   parse((bench.ROOT / "netlist" / "vibtrim.spice").read_text(), "netlist/vibtrim.spice"))
     code = bench.held_code(folder, os.environ["SIGNOFF_HEADER"], netlist)
-    probe = pin_drivers(bench.circuit(header_text, netlist, code, TONE_DBM))
+    probe = pin_drivers(bench.circuit(header_text, netlist, code, tone_dbm, bypass=bypass))
     mosfets = flatten(cells, top_instance(probe))
     nodes = nodes_of(mosfets)
     if DRAIN not in nodes:
         nodes.append(DRAIN)
     print(f"mosfets = {len(mosfets)}")
-    print(f"{len(mosfets)} MOSFETs on {len(nodes)} nodes, as many as the netlists name; tone {TONE_DBM:g} dBm, code {code}")
+    print(f"{len(mosfets)} MOSFETs on {len(nodes)} nodes, as many as the netlists name; "
+          f"{'bypass' if bypass else 'high gain'}, tone {tone_dbm:g} dBm, code {code}")
 
     # Run the trimmed circuit with the tone on
-    ngspice.run(deck(header_text, netlist, code, TONE_DBM, nodes), folder, "voltages", timeout=3600)
+    ngspice.run(deck(header_text, netlist, code, tone_dbm, nodes, bypass), folder, "voltages", timeout=3600)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice CPU for the held code and the transient: {used.ru_utime + used.ru_stime:.1f} s")
     time, vectors = ngspice.read_wrdata(folder / "voltages.txt", nodes)
@@ -385,4 +392,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -1,14 +1,15 @@
 # vibtrim
 
-vibtrim is a trimmable 2.44 GHz low-noise amplifier hard macro for SKY130. It is an inductively degenerated cascode LNA with a 4-bit capacitor bank across the input device's gate and source. The bank sets the input resonance after manufacture. A source-follower buffer drives the mixer input, and a peak detector on the buffer output gives a tester a DC level from which a Python procedure picks the trim code. The macro runs from 1.62 to 1.98 V between -40 and 85 C. The gate, source and drain coils are lumped parts of Q 8 outside the macro.
+vibtrim is a trimmable 2.44 GHz low-noise amplifier hard macro for SKY130. It is an inductively degenerated cascode LNA with a 4-bit capacitor bank across the input device's gate and source. The bank sets the input resonance after manufacture. A switched shunt across the drain tank gives a gain step of about 17 dB for strong signals. A source-follower buffer drives the mixer input, and a peak detector on the buffer output gives a tester a DC level from which a Python procedure picks the trim code. The macro runs from 1.62 to 1.98 V between -40 and 85 C. The gate, source and drain coils are lumped parts of Q 8 outside the macro.
 
 ```
  source     gate coil                vibtrim_core                         vibtrim_buffer       mixer input
  50 ohm --- Lg --- RFIN --Cblk--+-- M1 --- M2 --- DRN --- Ld --- VDD
                                 |    |             |
                           R_B --+   SRC --- Ls     +--- source follower --Cout-- OUT --- 1 kohm || 150 fF
-                           |    |                                                  |
-                 IREF --- mirror  bank B[3:0]                         vibtrim_detector --- DETP, DETN
+                           |    |                  |                               |
+                 IREF --- mirror  bank B[3:0]      |                  vibtrim_detector --- DETP, DETN
+                                                   +--- vibtrim_bypass: DC block, switch, R to VSS (BYP)
 ```
 
 ## Results
@@ -82,7 +83,7 @@ These runs are too long for CI and are run by hand:
 | Command | Run |
 |---|---|
 | `make gate-resistance CORNER=ss_hot` | trimmed bench on the extracted core with M1's estimated gate resistance (`GATE_OHMS`, 2.0 ohm) in series with its fingers |
-| `make crossings` | function, detector and trimmed benches at the four crossings of process, supply and passives (`doc/crossings.rst`) |
+| `make crossings` | function, detector, trimmed and bypass benches at the four crossings of process, supply and passives (`doc/crossings.rst`) |
 | `make window` | trimmed bench at typical with the coils at Q 7 to 10 and with 0.1 and 0.2 nH of ground return in series with Ls (`doc/window.rst`) |
 | `make model-sweep` | the model's gain against the transistors' at every code, its compression and its two-tone intercept against tone level, at every corner (`doc/model.rst`) |
 | `make detector-load` | detector bench at every corner with 3, 5 and 10 pF on each output (`doc/datasheet.rst`) |
@@ -91,7 +92,7 @@ These runs are too long for CI and are run by hand:
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command of this design flow. `signoff run signoff/vibtrim.toml` simulates every bench at the five corners of the specification and at 8 mismatch seeds, and holds each figure to the specification's limits. Its core is the extracted layout of vibtrim_core with the schematic buffer and detector. `signoff run signoff/vibtrim_core.toml` runs DRC, LVS and the core's own noise figure on the drawn core alone, and a planted slip in a copy of the layout script (two bank units' bits exchanged) that LVS must catch. `signoff/vibtrim.toml` plants three circuit slips, each in a copy: the bias mirror's replica drawn as wide as M1 in both the netlist and the layout, which the model's IIP3 row must catch, a detector filter resistor typed a decade long, which the detector's settling row must catch, and the detector's bias resistor returned past its power-down switch, which the detector's off-current row must catch. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command of this design flow. `signoff run signoff/vibtrim.toml` simulates every bench at the five corners of the specification and at 8 mismatch seeds, and holds each figure to the specification's limits. Its core is the extracted layout of vibtrim_core with the schematic buffer and detector. `signoff run signoff/vibtrim_core.toml` runs DRC, LVS and the core's own noise figure on the drawn core alone, and a planted slip in a copy of the layout script (two bank units' bits exchanged) that LVS must catch. `signoff/vibtrim.toml` plants five circuit slips, each in a copy: the bias mirror's replica drawn as wide as M1 in both the netlist and the layout, which the model's IIP3 row must catch, a detector filter resistor typed a decade long, which the detector's settling row must catch, the detector's bias resistor returned past its power-down switch, which the detector's off-current row must catch, and in the bypass leaf BYP's sense inverted and the shunt resistors typed a decade low, which the gain-step row must catch. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Ports
 
@@ -105,6 +106,7 @@ The project needs `signoff`, the sign-off command of this design flow. `signoff 
 | B3 to B0 | input | trim code at CMOS levels, B3 is the MSB; a pin held high draws 5.5 to 13 uA into SRC |
 | IREF | input | 100 uA reference current into the mirror |
 | DETEN | input | detector enable at CMOS levels, high for on; hold it low outside trim |
+| BYP | input | gain step at CMOS levels, high for bypass; hold it low during trim; held high it draws 4 to 13 uA |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
 The coils that the benches use are Lg = 16.5 nH, Ls = 0.05 nH and Ld = 6 nH, each with a series loss for Q 8 at 2.44 GHz. Lg is centred on the extracted core. The source inductance counts the ground return, and S11 after trim depends on it, so keep it at 0.05 nH.
@@ -113,7 +115,7 @@ Every bench loads DETP and DETN each with 2 pF to ground and no resistance, so t
 
 ## Trim procedure
 
-The tester trims each part once, at 27 C and 1.8 V, with a -30 dBm tone at 2.44 GHz on the input. It raises DETEN and waits 1 us for the detector to wake, which takes 100 to 175 ns over the corners (enable bench). For each code from 15 down to 0 it then sets the code on B3 to B0, waits 30 ns, and reads DETP - DETN averaged over 10 us. After the sweep it lowers DETEN, and the detector then draws 4 nA or less. The procedure keeps the first maximum met from code 15 down, so readings within 100 uV of each other count as equal and go to the higher code. It refuses a sweep that is not 16 finite readings, a sweep whose span is under 2 mV, a maximum within 100 uV of code 0 or 15, and a curve with more than one peak. The system then holds the code on the trim pins.
+The tester trims each part once, at 27 C and 1.8 V, with a -30 dBm tone at 2.44 GHz on the input. It drives BYP low, because in bypass the readings fall under the span floor, and keeps it low through the sweep. It then raises DETEN and waits 1 us for the detector to wake, which takes 100 to 175 ns over the corners (enable bench). For each code from 15 down to 0 it then sets the code on B3 to B0, waits 30 ns, and reads DETP - DETN averaged over 10 us. After the sweep it lowers DETEN, and the detector then draws 4 nA or less. The procedure keeps the first maximum met from code 15 down, so readings within 100 uV of each other count as equal and go to the higher code. It refuses a sweep that is not 16 finite readings, a sweep whose span is under 2 mV, a maximum within 100 uV of code 0 or 15, and a curve with more than one peak. The system then holds the code on the trim pins.
 
 The procedure is `vibtrim/trim.py`, and the trimmed bench (`vibtrim/trimmed.py`) runs it in simulation. ngspice's devices are silent in a transient, so the bench adds the reading noise afterwards. That noise is an estimate: the detector's output noise from .noise at the production conditions without the tone, flicker noise included, plus the carrier's noise through the detector's slope, drawn as a seeded time series at the tester's timing and averaged as the tester does. It comes to about 48 uV rms per reading at every corner. The bench runs the unchanged search on 8192 noisy sweeps and prints the share of picks more than one code from the code of maximum gain, of picks whose S11 misses -8 dB, and of refused sweeps.
 
@@ -125,7 +127,7 @@ After a code change with the tone on, a bit that turns off kicks the gate, so th
 |---|---|
 | `netlist/` | one hand-written SPICE subcircuit per block, the top level and the bench parts |
 | `bench/` | ngspice decks of the benches |
-| `vibtrim/` | trim search, the command benches (trimmed, model, model sweep, averaging, code step, two-tone, one-tone, device voltages, detector enable), the model's parameter fit, the transistor linearity runs and the two-tone reduction, RF measurements, ngspice runner, centre study, the crossings' and the application window's configurations, and the datasheet plots |
+| `vibtrim/` | trim search, the command benches (trimmed, model, model sweep, averaging, code step, two-tone, one-tone, device voltages, detector enable, bypass, mode change), the model's parameter fit, the transistor linearity runs and the two-tone reduction, RF measurements, ngspice runner, centre study, the crossings' and the application window's configurations, and the datasheet plots |
 | `model/` | Verilog-A behavioural model |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest tests, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
