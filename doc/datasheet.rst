@@ -11,12 +11,14 @@ trim code at the four B pins and the mode at BYP, and the search runs on the tes
 no Verilog, no digital bench and no OpenROAD flow. Two inverters drive the bypass switch.
 
 Unless a figure says otherwise, it comes from ``signoff run signoff/vibtrim.toml`` in the CI run
-of commit 91ce8e6 (``.ci/run`` on a clean clone). That run simulates the extracted layout of
-vibtrim_core (capacitance only, from Magic) with the schematic netlists of the buffer and the
-detector at the five corners of the specification, and 8 fixed mismatch seeds at typical. The
-model rows come from the behavioural model of ``doc/model.rst``, fitted in the same run.
-``signoff run signoff/vibtrim_core.toml`` in the same CI run ran DRC, LVS and the core's own noise
-figure on the drawn core, and both runs ended in SIGNOFF PASS.
+of commit 501c189 (``.ci/run`` on a clean clone). That run simulates the extracted layout of
+vibtrim_core (capacitance only, from Magic) with the schematic netlists of the buffer, the
+detector and the bypass leaf at the five corners of the specification, and 8 fixed mismatch seeds at typical. The
+model rows come from the behavioural model of ``doc/model.rst``, fitted in the same run. That
+run's spec check passed and its fault check missed one planted fault, which a later commit mends
+without changing a figure (``doc/failures.rst``). ``signoff run signoff/vibtrim_core.toml``, run by
+hand on the same design, ran DRC, LVS and the core's own noise figure on the drawn core and ended
+in SIGNOFF PASS.
 
 Ports
 -----
@@ -94,10 +96,10 @@ Performance
 -----------
 
 Every binding row is met at every corner. "Extracted" below means the extracted core with the
-schematic buffer and detector. signoff's table calls every row "on the schematic" because the
-buffer and detector are not drawn. The rows below the specification's own come from the budgets
-of the work beyond it (linearity on transistors, device voltages, detector power-down and mission
-power).
+schematic buffer, detector and bypass leaf. signoff's table calls every row "on the schematic"
+because those three are not drawn. The rows below the specification's own come from the budgets
+of the work beyond it (linearity on transistors, device voltages, detector power-down, mission
+power and the gain step).
 
 .. list-table::
    :header-rows: 1
@@ -111,27 +113,27 @@ power).
      - Source
    * - Voltage gain after trim, half source EMF to OUT, 2.44 GHz
      - >= 12 dB
-     - 23.63 dB
+     - 23.84 dB
      - ff_hot
-     - 11.63 dB
+     - 11.84 dB
      - extracted, AC
    * - Transient gain at code 8, -40 dBm tone
      - >= 12 dB
-     - 23.33 dB
+     - 23.73 dB
      - ss_hot
-     - 11.33 dB
+     - 11.73 dB
      - extracted, transient
    * - NF after trim, 50 ohm source
      - <= 5 dB
-     - 4.14 dB
+     - 4.07 dB
      - ss_hot
-     - 0.86 dB
+     - 0.93 dB
      - extracted, .noise
    * - Worst S11 from 2.40 to 2.48 GHz after trim
      - <= -8 dB
-     - -9.12 dB
+     - -9.14 dB
      - ss_hot
-     - 1.12 dB
+     - 1.14 dB
      - extracted, AC
    * - Least mu factor, 10 MHz to 20 GHz
      - > 1
@@ -146,22 +148,22 @@ power).
      - 1 LSB
      - extracted, transient search
    * - Spare codes at either end of the bank
-     - >= 2
-     - 3
+     - >= 2 codes
+     - 3 codes
      - ff_cold, ff_hot
-     - 1 code
+     - 1 codes
      - extracted
    * - Supply power, idle, typical, DETEN low
      - <= 13 mW
-     - 8.39 mW
+     - 8.42 mW
      - tt
-     - 4.61 mW
+     - 4.58 mW
      - extracted, transient
    * - Detector settling to 1% after a -30 dBm tone starts
      - <= 30 ns
-     - 17.67 ns
+     - 17.65 ns
      - ss_hot
-     - 12.33 ns
+     - 12.35 ns
      - extracted, transient
    * - Trim code error, 8 mismatch seeds
      - <= 1 LSB
@@ -171,81 +173,87 @@ power).
      - extracted
    * - NF after trim, 8 mismatch seeds
      - <= 5 dB
-     - 3.52 dB
-     - tt seed 8
-     - 1.48 dB
+     - 3.41 dB
+     - tt sample 1
+     - 1.59 dB
      - extracted
    * - Input IP3, two tones
      - >= -15 dBm
-     - -13.43 dBm
+     - -13.76 dBm
      - ss_cold
-     - 1.57 dB
+     - 1.24 dB
      - model
    * - Model gain against the transistors
      - <= 1 dB
-     - 0.091 dB
+     - 0.09 dB
      - ss_hot
-     - 0.909 dB
+     - 0.91 dB
      - model and extracted
    * - Noisy trim, code more than one LSB off
      - <= 0.1 %
      - 0 %
      - every corner
-     - 0.1 %
+     - 0.10 %
      - extracted, with estimated noise
    * - Noisy trim, S11 above -8 dB at the trim code
      - <= 0.1 %
      - 0 %
      - every corner
-     - 0.1 %
+     - 0.10 %
      - extracted, with estimated noise
    * - Noisy trim, sweeps refused
      - <= 0.1 %
      - 0 %
      - every corner
-     - 0.1 %
+     - 0.10 %
      - extracted, with estimated noise
    * - IIP3 of the transistors, -40 dBm per tone
      - >= -15 dBm
-     - -12.94 dBm
+     - -13.03 dBm
      - ss_cold
-     - 2.06 dB
+     - 1.97 dB
      - extracted, transient
    * - Input 1 dB compression point of the transistors
      - >= -25 dBm
-     - -23.27 dBm
+     - -23.46 dBm
      - ss_cold
-     - 1.73 dB
+     - 1.54 dB
      - extracted, transient
    * - Model IIP3 against the transistors, -40 dBm per tone
      - <= 1 dB
-     - 0.49 dB
+     - 0.73 dB
      - ss_cold
-     - 0.51 dB
+     - 0.27 dB
      - model and extracted
    * - Model 1 dB point against the transistors
      - <= 1 dB
-     - 0.85 dB
+     - 0.82 dB
      - tt
-     - 0.15 dB
+     - 0.18 dB
      - model and extracted
    * - Peak device voltage over max(1.95 V, supply), -24 dBm
      - <= 0 mV
-     - -30.3 mV
+     - -30.27 mV
      - ff_hot
-     - 30.3 mV
+     - 30.27 mV
+     - extracted, transient
+   * - Junctions forward-biased past the model's range, -24 dBm
+     - <= 0
+     - 0.000
+     - every corner
+     - 0.000
      - extracted, transient
    * - Detector supply current, DETEN low
      - <= 1 uA
      - 0.0037 uA
      - ff_hot
-     - 0.996 uA
+     - 1.00 uA
      - schematic detector, transient
    * - Change of OUT's gain between DETEN high and low
      - <= 0.05 dB
-     - 0.0058 dB
+     - 0.01 dB
      - ff_cold
-     - 0.044 dB
+     - 0.04 dB
      - extracted, AC
    * - Detector settling after DETEN rises, -30 dBm tone on
      - <= 1000 ns
@@ -255,21 +263,87 @@ power).
      - extracted, transient
    * - Supply power in high gain, DETEN low, typical
      - <= 8.5 mW
-     - 8.39 mW
+     - 8.42 mW
      - tt
-     - 0.11 mW
+     - 0.08 mW
      - extracted, transient
+   * - Gain step, high gain minus bypass
+     - 15 to 19 dB
+     - 16.68 dB
+     - ff_hot
+     - 1.68 dB
+     - extracted, AC
+   * - Worst S11 from 2.40 to 2.48 GHz in bypass
+     - <= -8 dB
+     - -8.51 dB
+     - ss_hot
+     - 0.51 dB
+     - extracted, AC
+   * - Code of maximum gain in bypass against the held code
+     - <= 1 LSB
+     - 1 LSB
+     - tt, ss_cold, ff_cold, ff_hot
+     - 0 LSB
+     - extracted, AC
+   * - Least mu factor in bypass, 10 MHz to 20 GHz
+     - > 1
+     - 1.091
+     - ss_hot
+     - 0.091
+     - extracted, AC
+   * - NF in bypass, 50 ohm source
+     - <= 10 dB
+     - 7.80 dB
+     - ss_hot
+     - 2.20 dB
+     - extracted, .noise
+   * - IIP3 of the transistors in bypass, -40 dBm per tone
+     - >= -10 dBm
+     - -8.76 dBm
+     - ff_cold
+     - 1.24 dB
+     - extracted, transient
+   * - Input 1 dB compression point in bypass
+     - >= -20 dBm
+     - -17.74 dBm
+     - ff_cold
+     - 2.26 dB
+     - extracted, transient
+   * - Mode change, OUT within 0.5 dB, -30 dBm tone on
+     - <= 100 ns
+     - 17.13 ns
+     - ss_cold
+     - 82.87 ns
+     - extracted, transient
+   * - Peak device voltage over max(1.95 V, supply), -15 dBm in bypass
+     - <= 0 mV
+     - -25.04 mV
+     - ff_hot
+     - 25.04 mV
+     - extracted, transient
+   * - Model gain in bypass against the transistors
+     - <= 1 dB
+     - 0.11 dB
+     - ss_hot
+     - 0.89 dB
+     - model and extracted
+   * - Model IIP3 in bypass against the transistors, -40 dBm per tone
+     - <= 1 dB
+     - 0.26 dB
+     - ss_hot
+     - 0.74 dB
+     - model and extracted
    * - NF after trim, typical (stretch)
      - <= 3.5 dB
-     - 3.41 dB
+     - 3.35 dB
      - tt
-     - 0.09 dB
+     - 0.15 dB
      - extracted
    * - Worst S11 after trim (stretch)
      - <= -12 dB
-     - -9.12 dB
+     - -9.14 dB
      - ss_hot
-     - missed by 2.88 dB
+     - missed by 2.86 dB
      - extracted
    * - Worst S11 at code 8, before trim (stretch)
      - <= -8 dB
@@ -279,13 +353,13 @@ power).
      - extracted
    * - Gain at code 8, before trim (stretch)
      - >= 12 dB
-     - 23.49 dB
-     - ss_hot
-     - 11.49 dB
+     - 23.76 dB
+     - ff_hot
+     - 11.76 dB
      - extracted
 
 The two stretch rows on S11 are not met. They gate nothing. The drawn core alone has a noise
-figure of 2.47 to 3.94 dB at its code of maximum gain (worst at ss_hot), from the core_nf row of
+figure of 2.45 to 3.94 dB at its code of maximum gain (worst at ss_hot), from the core_nf row of
 ``signoff/vibtrim_core.toml``.
 
 .. list-table:: Figures at each corner after trim
@@ -299,33 +373,33 @@ figure of 2.47 to 3.94 dB at its code of maximum gain (worst at ss_hot), from th
      - S11 one code below (dB)
    * - tt
      - 7
-     - 24.66
-     - 3.41
+     - 24.94
+     - 3.35
      - -9.46
      - -8.58
    * - ss_cold
      - 4
-     - 25.72
-     - 2.82
-     - -9.41
-     - -8.37
+     - 26.09
+     - 2.78
+     - -9.42
+     - -8.38
    * - ss_hot
      - 4
-     - 23.68
-     - 4.14
-     - -9.12
-     - -8.11
+     - 24.06
+     - 4.07
+     - -9.14
+     - -8.13
    * - ff_cold
      - 12
-     - 25.22
-     - 2.57
-     - -9.88
-     - -9.24
+     - 25.41
+     - 2.53
+     - -9.87
+     - -9.23
    * - ff_hot
      - 12
-     - 23.63
-     - 3.80
-     - -9.84
+     - 23.84
+     - 3.72
+     - -9.83
      - -9.18
 
 .. image:: s11_trimmed.png
@@ -341,7 +415,7 @@ S11 by code
 The trim picks the code of maximum gain, as the specification asks. The gain peak is flat, and the
 input match keeps improving for several codes above it, so at every corner a code or more above
 the trim code gives a deeper match for a fraction of a dB of gain. At typical, code 13 reaches
--16.58 dB for 0.25 dB less gain than code 7. The trim does not trade gain for match, so the
+-16.57 dB for 0.25 dB less gain than code 7. The trim does not trade gain for match, so the
 stretch row of -12 dB stays missed. The table gives the worst S11 from 2.40 to 2.48 GHz and the
 gain against the trim code's, from the trimmed bench of the run named above.
 
@@ -356,106 +430,106 @@ gain against the trim code's, from the trimmed bench of the run named above.
      - ff_hot
    * - 0
      - -5.01 / -0.40
-     - -5.89 / -0.20
-     - -5.70 / -0.18
+     - -5.90 / -0.20
+     - -5.71 / -0.17
      - -4.45 / -0.75
-     - -4.36 / -0.67
+     - -4.35 / -0.67
    * - 1
      - -5.48 / -0.30
-     - -6.62 / -0.11
-     - -6.41 / -0.09
+     - -6.63 / -0.11
+     - -6.42 / -0.09
      - -4.75 / -0.63
-     - -4.66 / -0.56
+     - -4.65 / -0.56
    * - 2
      - -5.97 / -0.21
-     - -7.41 / -0.05
-     - -7.18 / -0.04
-     - -5.06 / -0.54
+     - -7.42 / -0.05
+     - -7.19 / -0.04
+     - -5.05 / -0.54
      - -4.96 / -0.47
    * - 3
      - -6.54 / -0.14
-     - -8.37 / -0.01
-     - -8.11 / -0.01
-     - -5.41 / -0.44
-     - -5.32 / -0.38
+     - -8.38 / -0.01
+     - -8.13 / -0.01
+     - -5.40 / -0.44
+     - -5.31 / -0.38
    * - 4
      - -7.14 / -0.08
-     - -9.41 / +0.00 (trim)
-     - -9.12 / +0.00 (trim)
-     - -5.76 / -0.36
+     - -9.42 / +0.00 (trim)
+     - -9.14 / +0.00 (trim)
+     - -5.76 / -0.35
      - -5.67 / -0.30
    * - 5
      - -7.85 / -0.04
-     - -10.69 / -0.01
-     - -10.36 / -0.02
+     - -10.70 / -0.01
+     - -10.38 / -0.02
      - -6.17 / -0.27
      - -6.08 / -0.23
    * - 6
      - -8.58 / -0.01
-     - -12.08 / -0.05
-     - -11.71 / -0.05
+     - -12.10 / -0.05
+     - -11.74 / -0.05
      - -6.58 / -0.21
-     - -6.50 / -0.17
+     - -6.49 / -0.17
    * - 7
      - -9.46 / +0.00 (trim)
-     - -13.84 / -0.11
-     - -13.42 / -0.12
+     - -13.87 / -0.11
+     - -13.45 / -0.12
      - -7.06 / -0.15
-     - -6.98 / -0.12
+     - -6.97 / -0.12
    * - 8
      - -10.27 / -0.00
-     - -15.60 / -0.18
-     - -15.15 / -0.19
+     - -15.62 / -0.18
+     - -15.19 / -0.19
      - -7.48 / -0.10
      - -7.40 / -0.08
    * - 9
      - -11.36 / -0.02
-     - -17.93 / -0.28
-     - -17.54 / -0.29
-     - -8.04 / -0.06
+     - -17.94 / -0.29
+     - -17.57 / -0.30
+     - -8.03 / -0.06
      - -7.96 / -0.04
    * - 10
-     - -12.48 / -0.05
-     - -16.81 / -0.40
-     - -18.01 / -0.41
-     - -8.60 / -0.03
-     - -8.53 / -0.02
+     - -12.48 / -0.06
+     - -16.75 / -0.40
+     - -17.95 / -0.42
+     - -8.59 / -0.03
+     - -8.52 / -0.02
    * - 11
      - -13.81 / -0.11
-     - -14.56 / -0.55
-     - -15.49 / -0.56
-     - -9.24 / -0.01
+     - -14.52 / -0.55
+     - -15.44 / -0.56
+     - -9.23 / -0.01
      - -9.18 / -0.00
    * - 12
-     - -15.14 / -0.17
-     - -12.92 / -0.69
-     - -13.68 / -0.71
-     - -9.88 / +0.00 (trim)
-     - -9.84 / +0.00 (trim)
+     - -15.13 / -0.17
+     - -12.89 / -0.70
+     - -13.65 / -0.71
+     - -9.87 / +0.00 (trim)
+     - -9.83 / +0.00 (trim)
    * - 13
-     - -16.58 / -0.25
-     - -11.51 / -0.87
-     - -12.15 / -0.88
-     - -10.62 / -0.00
-     - -10.60 / -0.00
+     - -16.57 / -0.25
+     - -11.48 / -0.87
+     - -12.12 / -0.89
+     - -10.61 / +0.00
+     - -10.59 / -0.00
    * - 14
-     - -16.09 / -0.34
-     - -10.43 / -1.04
-     - -10.99 / -1.06
-     - -11.34 / -0.01
-     - -11.35 / -0.02
+     - -16.04 / -0.34
+     - -10.40 / -1.05
+     - -10.97 / -1.06
+     - -11.33 / -0.01
+     - -11.34 / -0.02
    * - 15
-     - -14.47 / -0.44
-     - -9.45 / -1.24
-     - -9.94 / -1.25
-     - -12.16 / -0.03
-     - -12.22 / -0.05
+     - -14.43 / -0.45
+     - -9.43 / -1.25
+     - -9.93 / -1.26
+     - -12.15 / -0.03
+     - -12.21 / -0.05
 
 Linearity
 ---------
 
 The follower compresses first. At typical and -40 dBm per tone the two-tone intercept is
--10.96 dBm at OUT, -7.40 dBm at DRN and -0.09 dBm across M1's gate and source, so the drain node
+-10.92 dBm at OUT, -7.19 dBm at DRN and 0.04 dBm across M1's gate and source, so the drain node
 and the follower set the figure, and M1 behind its loop has about 11 dB in hand. Two equal tones
 at 2.43 and 2.45 GHz are read over 100 ns with their products at 2.41 and 2.47 GHz, all inside
 the band. The one-tone 1 dB point uses levels 2 dB apart from -30 dBm. Both benches run the
@@ -481,67 +555,68 @@ held code at every corner. Its drain-node and follower cubic terms are fitted at
      - 1 dB point error (dB)
    * - tt
      - 7
-     - -10.96
-     - -11.26
-     - 0.988, 3.108
-     - -21.35
-     - -11.15
-     - 0.18
-     - -20.40
-     - -21.25
-     - 0.85
+     - -10.92
+     - -11.24
+     - 0.988, 3.116
+     - -21.43
+     - -11.24
+     - 0.32
+     - -20.53
+     - -21.34
+     - 0.82
    * - ss_cold
      - 4
-     - -12.94
-     - -13.41
-     - 0.982, 3.172
-     - -23.27
-     - -13.43
-     - 0.49
-     - -22.74
-     - -23.16
-     - 0.41
+     - -13.03
+     - -13.57
+     - 0.983, 3.199
+     - -23.46
+     - -13.76
+     - 0.73
+     - -23.13
+     - -23.39
+     - 0.25
    * - ss_hot
      - 4
-     - -11.66
-     - -12.20
-     - 0.986, 3.201
-     - -21.70
-     - -11.56
-     - 0.10
-     - -20.85
-     - -21.66
-     - 0.81
+     - -11.76
+     - -12.35
+     - 0.986, 3.222
+     - -21.86
+     - -11.76
+     - 0.00
+     - -21.07
+     - -21.84
+     - 0.77
    * - ff_cold
      - 12
-     - -10.70
-     - -10.82
-     - 0.988, 3.035
-     - -21.00
-     - -11.09
-     - 0.39
-     - -20.37
-     - -20.87
-     - 0.50
+     - -10.64
+     - -10.76
+     - 0.988, 3.034
+     - -21.01
+     - -11.13
+     - 0.49
+     - -20.41
+     - -20.88
+     - 0.47
    * - ff_hot
      - 12
-     - -10.17
-     - -10.27
-     - 0.989, 3.027
-     - -19.96
+     - -10.10
+     - -10.19
+     - 0.989, 3.028
+     - -19.95
      - -10.32
-     - 0.15
-     - -19.59
-     - -19.96
-     - 0.37
+     - 0.23
+     - -19.60
+     - -19.94
+     - 0.34
 
 Strong signals
 ~~~~~~~~~~~~~~
 
 The strongest input for high gain is -24 dBm, named from DRN's peak at the ff corners. There DRN
-reaches 2.33 V (ff_hot) and 2.40 V (ff_cold), and the cascode's drain-source peak is 1.82 V at
+reaches 2.34 V (ff_hot) and 2.41 V (ff_cold), and the cascode's drain-source peak is 1.83 V at
 ff_cold. At that level the gain has fallen 0.43 dB at typical and the follower's current dips to
-0.09 mA at ss_cold (a one-tone run with the follower's drain current metered, outside CI). The
+0.09 mA at ss_cold (a one-tone run with the follower's drain current metered, outside CI, on the
+design of commit 91ce8e6). The
 device-voltage bench runs the trimmed circuit with a -24 dBm tone and DETEN low, and prints the peak
 abs(Vgs), abs(Vgd) and abs(Vds) of every MOSFET in the macro. The limit is 1.95 V, the range over
 which SkyWater's device details give the 1.8 V FETs' models as valid, or the corner's supply if that
@@ -567,9 +642,9 @@ is higher.
      - 1.7730
      - 1.7708
      - vgs of an on bank switch of bit 2, extracted x165
-     - 2.201
+     - 2.214
      - -177.0
-     - 64.6
+     - 64.7
    * - ss_cold
      - 1.62
      - 1.95
@@ -577,7 +652,7 @@ is higher.
      - 1.5975
      - 1.5952
      - vgs of an on bank switch of bit 2, extracted x165
-     - 2.075
+     - 2.094
      - -352.5
      - 66.9
    * - ss_hot
@@ -587,7 +662,7 @@ is higher.
      - 1.6060
      - 1.6030
      - vgs of an on bank switch of bit 2, extracted x165
-     - 1.982
+     - 1.998
      - -344.0
      - 66.0
    * - ff_cold
@@ -597,7 +672,7 @@ is higher.
      - 1.9312
      - 1.9297
      - vgs of an on bank switch of bit 2, extracted x165
-     - 2.397
+     - 2.405
      - -48.8
      - 63.1
    * - ff_hot
@@ -607,12 +682,13 @@ is higher.
      - 1.9497
      - 1.9474
      - vgs of an on bank switch of bit 2, extracted x165
-     - 2.334
+     - 2.342
      - -30.3
      - 61.8
 
 No junction is forward-biased past 0.3 V for an nfet or 0.1 V for a pfet. The largest forward
-bias is 62 to 67 mV at an on bank switch. Above -24 dBm the follower nears cut-off and DRN
+bias is 62 to 67 mV at an on bank switch. The bypass leaf keeps no diffusion on DRN, so DRN's
+peak above VDD reaches none of its junctions. Above -24 dBm the follower nears cut-off and DRN
 rises further, and no run covers those levels, so keep stronger signals out of the macro.
 
 Gain step
@@ -724,6 +800,12 @@ VDD forward-biases no junction in high gain.
      - -19.95 / -17.33
      - 1.120 / 1.120
      - 12 / 13
+
+.. image:: gain_bypass.png
+
+The bypass gain by code is flat near the held code. Its maximum lies at the held code or one code
+above it. That fits the lower drain impedance taking some of M1's Miller capacitance off the
+input, so that the loop resonates with a little more of the bank.
 
 In bypass the figures are set by M1 behind the input loop's passive step-up of about 5. The
 drain node no longer compresses first, so the two-tone intercept and the 1 dB point rise by
@@ -948,8 +1030,9 @@ Supply current
 --------------
 
 The currents bench meters each block's feed at code 8 with no tone. The detector's current is
-read twice in one transient, off before DETEN rises and on 300 ns after it. The blocks add up to
-the supply current within 0.001 uA.
+read twice in one transient, off before DETEN rises and on 300 ns after it, and the bypass leaf's
+with BYP low and again 140 ns after BYP rises. The blocks add up to the supply current within
+0.001 uA.
 
 .. list-table:: Supply current by block, code 8, no tone
    :header-rows: 1
@@ -960,7 +1043,10 @@ the supply current within 0.001 uA.
      - Bias, IREF (mA)
      - Detector on (mA)
      - Detector off (nA)
-     - Power, DETEN low, currents bench (mW)
+     - Bypass leaf, BYP low (uA)
+     - Bypass leaf, BYP high (uA)
+     - BYP pin, high (uA)
+     - Power, DETEN and BYP low, currents bench (mW)
      - Power, function bench (mW)
    * - tt
      - 3.111
@@ -968,43 +1054,59 @@ the supply current within 0.001 uA.
      - 0.100
      - 0.508
      - 0.083
-     - 8.39
-     - 8.39
+     - 15.6
+     - 24.8
+     - 6.8
+     - 8.42
+     - 8.42
    * - ss_cold
      - 3.079
      - 1.410
      - 0.100
      - 0.273
      - 0.025
-     - 7.43
-     - 7.43
+     - 12.9
+     - 20.7
+     - 5.5
+     - 7.46
+     - 7.45
    * - ss_hot
      - 3.093
      - 1.374
      - 0.100
      - 0.408
      - 0.35
-     - 7.40
-     - 7.39
+     - 10.9
+     - 18.2
+     - 3.7
+     - 7.42
+     - 7.41
    * - ff_cold
      - 3.133
      - 1.603
      - 0.100
      - 0.630
      - 0.043
-     - 9.58
-     - 9.58
+     - 23.8
+     - 35.6
+     - 12.9
+     - 9.62
+     - 9.62
    * - ff_hot
      - 3.147
      - 1.548
      - 0.100
      - 0.810
      - 3.7
-     - 9.49
-     - 9.49
+     - 18.9
+     - 30.0
+     - 8.1
+     - 9.53
+     - 9.53
 
-The core's current includes its two de-Q arms. The bias is the 100 uA into IREF. With DETEN
-high, add the detector's on current. Each trim pin held high draws a further 5.5 to 13 uA into SRC
+The core's current includes its two de-Q arms. The bias is the 100 uA into IREF. The bypass
+leaf draws its divider's and its logic supply's current in both modes, and in bypass the divider's
+upper half through the switch as well. With DETEN high, add the detector's on current. Each trim pin held high draws a further 5.5 to 13 uA into SRC
 through its bit line (operating point of one line at ss_cold and ff_cold), which the supply does
 not carry.
 
@@ -1033,7 +1135,7 @@ spanned 9.8 mV or more at every corner in the sign-off run of commit 8d6ee8e.
 ngspice's devices make no noise in a transient, so the trimmed bench adds an estimated reading
 noise: the detector's output noise from .noise at the trim conditions without the tone, with the
 carrier's noise through the detector's slope, drawn as a seeded time series at the tester's
-timing and averaged as the tester does. It is 47.9 to 48.1 uV rms per reading. The bench runs the
+timing and averaged as the tester does. It is 47.2 to 47.5 uV rms per reading. The bench runs the
 unchanged search on 8192 noisy sweeps at each corner.
 
 .. list-table:: Noisy trim, 8192 sweeps at each corner
@@ -1045,27 +1147,27 @@ unchanged search on 8192 noisy sweeps at each corner.
      - S11 above -8 dB
      - Refused
    * - tt
-     - 48.1
+     - 47.5
      - 0 %
      - 0 %
      - 0 %
    * - ss_cold
-     - 48.0
+     - 47.4
      - 0 %
      - 0 %
      - 0 %
    * - ss_hot
-     - 48.0
+     - 47.4
      - 0 %
      - 0 %
      - 0 %
    * - ff_cold
-     - 47.9
+     - 47.1
      - 0 %
      - 0 %
      - 0 %
    * - ff_hot
-     - 47.9
+     - 47.1
      - 0 %
      - 0 %
      - 0 %

@@ -265,8 +265,9 @@ documents and by running the whole CI once on a clean clone, with runs of two to
 strong signals on the trimmed circuits of that run. The plan beyond the specification was then
 checked by reading, which gave P1, P2 and P4 (P3 concerns the drawing of the whole macro, which
 is not done yet). The figures in the last column come from the CI run of commit 91ce8e6 (extracted
-core with the schematic buffer and detector) for E1 to E5 and P1, and from the CI run of the
-bypass gain step for P2 and P4, unless another run is named.
+core with the schematic buffer and detector) for E1 to E5 and P1, and from the CI run of commit
+501c189 (the bypass gain step, with the schematic bypass leaf) for P2 and P4, unless another run
+is named.
 
 .. list-table::
    :header-rows: 1

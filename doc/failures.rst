@@ -399,3 +399,14 @@ mission-power row of ``signoff/vibtrim.toml`` is limited to typical in the confi
 so from the linearity issue on, signoff refused both configurations because they named no corner
 tt. The copy of the configuration now leaves out its own rows that name their corners, so the
 mission power is judged at typical only, as its budget states.
+
+The starved-replica fault lost at ss_hot again
+----------------------------------------------
+
+In the CI run of commit 501c189 the model bench, run on the copy with the planted fault
+replica_as_wide_as_m1, printed the model's IIP3 at ss_hot (-22.4 dBm, under the row's -15 dBm) and
+then met a time step too small in the model's one tone, which M1's new quadrature cubic makes
+stiff when M1 is starved. The bench left out the 1 dB figures as designed, but its message quoted
+ngspice's own failure lines, and signoff took every figure of that run as missing, so the fault
+was not caught. The message now names the run's log instead of quoting it; a ``signoff sim`` of
+the model bench at ss_hot on the patched copy then misses the iip3 row at -22.37 dBm.

@@ -96,7 +96,7 @@ netlists that signoff simulates (the extracted core with the schematic buffer an
      - input-referred noise of the core with its coils, source excluded
      - .noise of the core at the code of maximum gain, output at DRN
 
-The buffer's noise is not in ``noise_psd``, so the model's NF reads 0.10 to 0.22 dB under the
+The buffer's noise is not in ``noise_psd``, so the model's NF reads 0.06 to 0.14 dB under the
 trimmed bench's. No row judges the model's NF.
 
 Figures
@@ -138,10 +138,10 @@ run fails, the bench says so and prints neither the error nor the point that is 
 ``model_p1db_error`` row then fails for lack of a figure. The other figures still stand, so a
 starved M1, whose gain expands, is still judged on its IIP3.
 
-The table comes from ``signoff run signoff/vibtrim.toml`` in the CI run of commit 91ce8e6. The
-cubic terms are printed as the bench fits them.
+The tables come from ``signoff run signoff/vibtrim.toml`` in the CI run of commit 501c189. The
+cubic terms and the shunt are printed as the bench fits them.
 
-.. list-table:: Model bench
+.. list-table:: Model bench, high gain
    :header-rows: 1
 
    * - Corner
@@ -155,82 +155,165 @@ cubic terms are printed as the bench fits them.
      - Transistors' 1 dB point (dBm)
      - 1 dB point error (dB)
      - gm3 (A/V^3)
+     - gm3_q (A/V^3)
      - G3_tank (mA/V^3)
      - a3_f (1/V^2)
    * - tt
      - 7
-     - 0.046
-     - -11.13
-     - -11.15
-     - -10.96
-     - 0.18
-     - -20.40
-     - -21.25
-     - 0.85
+     - 0.049
+     - -11.23
+     - -11.24
+     - -10.92
+     - 0.32
+     - -20.53
+     - -21.34
+     - 0.82
      - -0.0439
-     - 0.0429
-     - -0.1533
+     - 0.0050
+     - -0.0223
+     - -0.1645
    * - ss_cold
      - 4
-     - 0.034
-     - -13.43
-     - -13.43
-     - -12.94
-     - 0.49
-     - -22.74
-     - -23.16
-     - 0.41
+     - 0.036
+     - -13.76
+     - -13.76
+     - -13.03
+     - 0.73
+     - -23.13
+     - -23.39
+     - 0.25
      - -0.0509
-     - 0.1045
-     - -0.2395
+     - -0.0101
+     - 0.0047
+     - -0.2711
    * - ss_hot
      - 4
-     - 0.091
-     - -11.55
-     - -11.56
-     - -11.66
-     - 0.10
-     - -20.85
-     - -21.66
-     - 0.81
+     - 0.094
+     - -11.76
+     - -11.76
+     - -11.76
+     - 0.00
+     - -21.07
+     - -21.84
+     - 0.77
      - -0.0259
-     - 0.1295
-     - -0.2327
+     - 0.0163
+     - 0.0199
+     - -0.2504
    * - ff_cold
      - 12
-     - 0.006
-     - -11.08
-     - -11.09
-     - -10.70
-     - 0.39
-     - -20.37
-     - -20.87
-     - 0.50
+     - 0.008
+     - -11.11
+     - -11.13
+     - -10.64
+     - 0.49
+     - -20.41
+     - -20.88
+     - 0.47
      - -0.0773
-     - 0.0158
-     - -0.0994
+     - 0.0000
+     - -0.0201
+     - -0.1049
    * - ff_hot
      - 12
-     - 0.050
+     - 0.052
      - -10.31
      - -10.32
-     - -10.17
-     - 0.15
-     - -19.59
-     - -19.96
-     - 0.37
+     - -10.10
+     - 0.23
+     - -19.60
+     - -19.94
+     - 0.34
      - -0.0554
-     - 0.0251
-     - -0.1067
+     - 0.0000
+     - -0.0133
+     - -0.1100
+
+.. list-table:: Model bench, bypass
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Model gain (dB)
+     - Transistors' gain (dB)
+     - Gain error (dB)
+     - Model IIP3 at -40 dBm (dBm)
+     - Transistors at -40 dBm (dBm)
+     - IIP3 error (dB)
+     - Model slopes, tone and product (dB/dB)
+     - R_shunt (ohm)
+     - C_shunt (pF)
+     - G3_bypass (mA/V^3)
+   * - tt
+     - 7
+     - 7.74
+     - 7.67
+     - 0.074
+     - -7.20
+     - -7.29
+     - 0.09
+     - 0.996, 2.997
+     - 35.5
+     - 4.66
+     - 1.26
+   * - ss_cold
+     - 4
+     - 8.99
+     - 8.93
+     - 0.059
+     - -7.59
+     - -7.57
+     - 0.02
+     - 0.996, 3.001
+     - 38.8
+     - 4.80
+     - 0.49
+   * - ss_hot
+     - 4
+     - 7.26
+     - 7.15
+     - 0.114
+     - -6.36
+     - -6.62
+     - 0.26
+     - 0.997, 2.988
+     - 41.8
+     - 4.59
+     - 1.33
+   * - ff_cold
+     - 12
+     - 8.40
+     - 8.36
+     - 0.037
+     - -8.88
+     - -8.76
+     - 0.12
+     - 0.994, 2.999
+     - 29.3
+     - 4.54
+     - 1.05
+   * - ff_hot
+     - 12
+     - 7.24
+     - 7.16
+     - 0.078
+     - -8.16
+     - -8.20
+     - 0.04
+     - 0.995, 3.000
+     - 32.7
+     - 4.43
+     - 2.25
 
 Sweep
 -----
 
 ``make model-sweep`` runs ``vibtrim/model_sweep.py`` at every corner. It prints the model's gain
-against the transistors' at all 16 codes, the model's gain for one tone from -60 to 0 dBm in 4 dB
-steps, and the two-tone intercept at each of those levels. It takes about 20 s of one core per
-corner and is run by hand, because no row judges its records. The figures below come from
-``make model-sweep`` on the design and benches of commit 91ce8e6. Its 1 dB point is taken against
+against the transistors' at all 16 codes, the model's gain for one tone from -60 to -12 dBm in
+4 dB steps, and the two-tone intercept at each of those levels. It takes about 40 s of one core
+per corner and is run by hand, because no row judges its records. The figures below come from
+``make model-sweep`` on the design and benches of commit 501c189, with the sweep's levels ending
+at -12 dBm. Its 1 dB point is taken against
 the gain at -60 dBm with 4 dB steps, so it differs from the model bench's by up to 0.4 dB.
 
 .. list-table::
@@ -245,63 +328,76 @@ the gain at -60 dBm with 4 dB steps, so it differs from the model bench's by up 
      - at -20 dBm
      - at -16 dBm
    * - tt
-     - 0.146
+     - 0.152
      - 7, 8
-     - -20.58
-     - -11.23
-     - -11.16
-     - -10.53
-     - -9.63
-   * - ss_cold
-     - 0.175
-     - 4, 5
-     - -23.09
+     - -20.76
      - -13.45
-     - -13.43
-     - -12.66
-     - -10.22
-   * - ss_hot
-     - 0.210
+     - -11.44
+     - -10.79
+     - -9.78
+   * - ss_cold
+     - 0.182
      - 4, 5
-     - -21.16
-     - -11.59
-     - -11.55
-     - -11.08
-     - -9.73
+     - -23.41
+     - -14.14
+     - -13.77
+     - -13.52
+     - -10.60
+   * - ss_hot
+     - 0.218
+     - 4, 5
+     - -21.44
+     - -12.12
+     - -11.80
+     - -11.74
+     - -11.23
    * - ff_cold
-     - 0.090
+     - 0.088
      - 12, 13
-     - -20.54
-     - -11.04
-     - -11.05
-     - -10.86
-     - -12.32
+     - -20.59
+     - -11.13
+     - -11.12
+     - -10.90
+     - -12.31
    * - ff_hot
-     - 0.080
+     - 0.083
      - 12, 13
      - -19.74
+     - -10.31
      - -10.32
-     - -10.26
-     - -10.10
+     - -10.13
      - -10.88
 
-No code at any corner misses the 1 dB agreement. From -48 to -20 dBm the intercept moves by 0.2 to
-0.8 dB, and at -16 dBm the tones are past the 1 dB point.
+No code at any corner misses the 1 dB agreement. From -44 to -20 dBm the intercept moves by 0.1 to
+1.1 dB, and at -16 dBm the tones are past the 1 dB point. At -48 dBm it reads up to 2 dB low at
+typical, where the products near the simulator's floor (see below).
 
 Limits of the model
 -------------------
 
 - The cubic terms hold to about the 1 dB point. They are fitted at -24 dBm. The model's intercept
-  at -40 dBm lies up to 0.5 dB below the transistors' at four corners and 0.1 dB above at ss_hot,
-  and its 1 dB point lies 0.4 to 0.9 dB above theirs at every corner. Above about -8 dBm the cubic terms overtake the linear ones, the
+  at -40 dBm lies up to 0.73 dB below the transistors' at four corners and within 0.01 dB at
+  ss_hot, and its 1 dB point lies 0.25 to 0.82 dB above theirs at every corner. In bypass its
+  gain lies within 0.11 dB and its intercept within 0.26 dB of theirs. Above about -8 dBm the cubic terms overtake the linear ones, the
   model's gain passes through zero and rises again, and its intercept wanders. The sweep prints
   those levels as they come, and the model bench stops its one tone at -14 dBm.
-- Below about -50 dBm per tone the third-order product sinks into the simulator's floor, near
-  -130 to -150 dBV at OUT, and the intercept reads low there. The bench's slope check refuses
-  such levels.
+- Below about -45 dBm per tone the third-order product sinks into the simulator's floor, and the
+  intercept reads low there. M1's quadrature cubic raises that floor: at -60 dBm per tone the
+  products read -117 to -129 dBV at OUT at the typical and slow corners, against -138 to
+  -140 dBV at the fast corners, where the term is zero. The bench's slope check refuses such
+  levels.
 - The model's code of maximum gain lies up to one code above the transistors' (the gain curve is
   flat to 0.01 dB over two codes near its peak). Its gain error grows away from the peak to at
   most 0.21 dB at code 15.
+- In bypass the drain node's cubic conductance is fitted at DRN's swing with -15 dBm at the input.
+  The fit reads any small difference between the transient and the AC admittance, about 0.2% of
+  it, as a cubic, and that reading grows as the swing falls. At -15 dBm the model's bypass
+  intercept lies within 0.03 dB of the one with no drain cubic at all, so in bypass the intercept
+  is in effect M1's (typical, extracted core, drain-node runs at -30, -24 and -15 dBm against the
+  model bench's transistor two tones).
+- M1's quadrature cubic comes from a two-tone run of the core with its drain held. Without it the
+  model's bypass intercept read 0.93 dB off the transistors' at ss_hot. It moves the high-gain
+  figures by 0.03 dB or less.
 - gm is taken at 100 MHz. When M1 is starved of current its fT falls towards 2.44 GHz and the
   model's gain reads high. With the planted fault ``replica_as_wide_as_m1`` it reads 4.1 to
   8.2 dB high at the five corners, from a ``signoff sim`` of the ``model`` bench by hand on a

@@ -148,3 +148,20 @@ def test_bad_run_fails(run, tmp_path, capsys, damage):
         (spec / "trimmed" / "tt" / "s11_code_7.txt").write_text(" 2.40e9 0.5 0\n 2.48e9 0.2 0\n")
     assert plots.main([str(run), str(tmp_path / "out")]) == 1
     print(f"{damage}: {capsys.readouterr().err.strip()}")
+
+
+def test_run_with_bypass(run, tmp_path, capsys):
+    for corner in plots.CORNERS:
+        (run / "spec" / "bypass" / corner).mkdir(parents=True)
+        shutil.copy(CASES / "plots_bypass.log", run / "spec" / "bypass" / corner / "command.log")
+    bypass = plots.load_bypass(run)
+    print(f"ff_hot: held code {bypass['ff_hot']['code']}, step {bypass['ff_hot']['step_db']} dB")
+    assert bypass["ff_hot"]["code"] == 12 and bypass["ff_hot"]["step_db"] == pytest.approx(16.6809)
+    assert bypass["tt"]["bypass"][13] == pytest.approx(7.166)
+    assert plots.main([str(run), str(tmp_path / "out")]) == 0
+    assert f"wrote {tmp_path / 'out' / 'gain_bypass.png'}" in capsys.readouterr().out
+
+    # A step that the gains do not give fails the run
+    log = run / "spec" / "bypass" / "ss_hot" / "command.log"
+    log.write_text(log.read_text().replace("step_db = 16.6809", "step_db = 17.6809"))
+    assert plots.main([str(run), str(tmp_path / "out")]) == 1

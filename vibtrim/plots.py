@@ -178,6 +178,35 @@ def load_model(run):
     return gains
 
 
+def load_bypass(run):
+    """Held code, step and gain by code in both modes per corner from spec/bypass, or None without it."""
+    folder = Path(run) / "spec" / "bypass"
+    if not folder.is_dir():
+        return None
+    corners = {}
+    for corner in CORNERS:
+        log = folder / corner / "command.log"
+        text = _read_text(log)
+        try:
+            values = ngspice.read_prints(text)
+        except ValueError as error:
+            raise PlotInputError(f"{log}: {error}") from error
+        data = {"high": parse_code_line(text, "high-gain gain by code", log),
+                "bypass": parse_code_line(text, "bypass gain by code", log)}
+        for name in ("held_code", "step_db"):
+            if name not in values or not math.isfinite(values[name]):
+                raise PlotInputError(f"{log}: no finite '{name} = NUMBER' line")
+        code = int(values["held_code"])
+        if code != values["held_code"] or not 0 <= code < CODES:
+            raise PlotInputError(f"{log}: held_code = {values['held_code']:g} is not a code")
+        step = data["high"][code] - data["bypass"][code]
+        if abs(step - values["step_db"]) > PRINT_TOLERANCE_DB:
+            raise PlotInputError(f"{log}: step_db = {values['step_db']} against {step:.4f} from the gains")
+        data["code"], data["step_db"] = code, values["step_db"]
+        corners[corner] = data
+    return corners
+
+
 # Drawing
 
 def _figure():
@@ -277,6 +306,30 @@ def plot_detector(corners, path):
     _save(figure, path)
 
 
+def plot_bypass(corners, path):
+    from matplotlib.lines import Line2D
+
+    figure, axes = _figure()
+    codes = np.arange(CODES)
+    for corner, data in corners.items():
+        colour = COLOURS[corner]
+        axes.plot(codes, data["bypass"], color=colour, marker=".", markersize=3,
+                  label=f"{corner}, step {data['step_db']:.1f} dB")
+        axes.plot(data["code"], data["bypass"][data["code"]], color=colour, marker="o", markersize=7, fillstyle="none")
+    handles, labels = axes.get_legend_handles_labels()
+    handles.append(Line2D([], [], color="grey", marker="o", markersize=7, fillstyle="none", linestyle=""))
+    labels.append("held code")
+    axes.legend(handles, labels, loc="lower center", ncol=3)
+    axes.set_xticks(codes)
+    axes.set_xlabel("Code (B3..B0)")
+    axes.set_ylabel("Gain at 2.44 GHz (dB)")
+    axes.set_title("Voltage gain in bypass, by code")
+    low = min(data["bypass"].min() for data in corners.values())
+    high = max(data["bypass"].max() for data in corners.values())
+    axes.set_ylim(low - 0.6 * (high - low), high + 0.1 * (high - low))
+    _save(figure, path)
+
+
 def draw(run, out):
     corners = load_run(run)
     model = load_model(run)
@@ -288,6 +341,11 @@ def draw(run, out):
     plot_gain(corners, model, out / "gain_by_code.png")
     plot_nf(corners, out / "nf_by_corner.png")
     plot_detector(corners, out / "detector_step.png")
+    bypass = load_bypass(run)
+    if bypass is None:
+        print(f"{Path(run) / 'spec' / 'bypass'} is absent: no bypass plot")
+    else:
+        plot_bypass(bypass, out / "gain_bypass.png")
 
 
 def main(argv=None):
