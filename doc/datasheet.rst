@@ -11,14 +11,12 @@ trim code at the four B pins and the mode at BYP, and the search runs on the tes
 no Verilog, no digital bench and no OpenROAD flow. Two inverters drive the bypass switch.
 
 Unless a figure says otherwise, it comes from ``signoff run signoff/vibtrim.toml`` in the CI run
-of commit 501c189 (``.ci/run`` on a clean clone). That run simulates the extracted layout of
+of commit 85a1ed1 (``.ci/run`` on a clean clone). That run simulates the extracted layout of
 vibtrim_core (capacitance only, from Magic) with the schematic netlists of the buffer, the
 detector and the bypass leaf at the five corners of the specification, and 8 fixed mismatch seeds at typical. The
-model rows come from the behavioural model of ``doc/model.rst``, fitted in the same run. That
-run's spec check passed and its fault check missed one planted fault, which a later commit mends
-without changing a figure (``doc/failures.rst``). ``signoff run signoff/vibtrim_core.toml``, run by
-hand on the same design, ran DRC, LVS and the core's own noise figure on the drawn core and ended
-in SIGNOFF PASS.
+model rows come from the behavioural model of ``doc/model.rst``, fitted in the same run.
+``signoff run signoff/vibtrim_core.toml`` in the same CI run ran DRC, LVS and the core's own noise
+figure on the drawn core, and both runs ended in SIGNOFF PASS.
 
 Ports
 -----

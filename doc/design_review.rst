@@ -266,7 +266,7 @@ strong signals on the trimmed circuits of that run. The plan beyond the specific
 checked by reading, which gave P1, P2 and P4 (P3 concerns the drawing of the whole macro, which
 is not done yet). The figures in the last column come from the CI run of commit 91ce8e6 (extracted
 core with the schematic buffer and detector) for E1 to E5 and P1, and from the CI run of commit
-501c189 (the bypass gain step, with the schematic bypass leaf) for P2 and P4, unless another run
+85a1ed1 (the bypass gain step, with the schematic bypass leaf) for P2 and P4, unless another run
 is named.
 
 .. list-table::

@@ -138,7 +138,7 @@ run fails, the bench says so and prints neither the error nor the point that is 
 ``model_p1db_error`` row then fails for lack of a figure. The other figures still stand, so a
 starved M1, whose gain expands, is still judged on its IIP3.
 
-The tables come from ``signoff run signoff/vibtrim.toml`` in the CI run of commit 501c189. The
+The tables come from ``signoff run signoff/vibtrim.toml`` in the CI run of commit 85a1ed1. The
 cubic terms and the shunt are printed as the bench fits them.
 
 .. list-table:: Model bench, high gain

@@ -14,7 +14,7 @@ vibtrim is a trimmable 2.44 GHz low-noise amplifier hard macro for SKY130. It is
 
 ## Results
 
-The figures below come from the spec check of the CI run of commit 501c189 (`.ci/run` on a clean clone with an empty HOME), copied from its `spec/table.md`, and from `signoff run signoff/vibtrim_core.toml` run by hand on the same design. That CI run's fault check missed the starved-replica fault at ss_hot and ended in SIGNOFF FAIL after 29.7 minutes and 130 CPU-minutes (`doc/failures.rst`); the mend changes no figure. In `signoff/vibtrim.toml` the core is the extracted layout of vibtrim_core (capacitance only, Magic) with the schematic buffer, detector and bypass leaf, so signoff marks every row "on the schematic". Every corner is included, and the mismatch rows use 8 fixed seeds at typical. Lg is 16.5 nH. The rows on the model come from the behavioural model (`doc/model.rst`), fitted in the same run from the extracted core and the schematic leaves. The rows from "IIP3 of the trimmed transistors" down come from the budgets beyond the specification, those from "Gain at 2.44 GHz in high gain minus bypass" down from the bypass gain step. `doc/datasheet.rst` gives the same figures with their margins, both modes side by side, and the linearity, device voltages and currents by corner.
+The figures below come from the CI run of commit 85a1ed1 (`.ci/run` on a clean clone with an empty HOME, 29.8 minutes on 8 cores and 131 CPU-minutes), copied from the `spec/table.md` of `signoff run signoff/vibtrim.toml` and `signoff run signoff/vibtrim_core.toml`. Both runs end in SIGNOFF PASS. The spec check of the CI run of commit 501c189 gave the same values, but its fault check lost the starved-replica fault at ss_hot (`doc/failures.rst`). In `signoff/vibtrim.toml` the core is the extracted layout of vibtrim_core (capacitance only, Magic) with the schematic buffer, detector and bypass leaf, so signoff marks every row "on the schematic". Every corner is included, and the mismatch rows use 8 fixed seeds at typical. Lg is 16.5 nH. The rows on the model come from the behavioural model (`doc/model.rst`), fitted in the same run from the extracted core and the schematic leaves. The rows from "IIP3 of the trimmed transistors" down come from the budgets beyond the specification, those from "Gain at 2.44 GHz in high gain minus bypass" down from the bypass gain step. `doc/datasheet.rst` gives the same figures with their margins, both modes side by side, and the linearity, device voltages and currents by corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
