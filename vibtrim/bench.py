@@ -104,6 +104,14 @@ rp2 emf2 out {{port2_ohms}}
 """
 
 
+def set_reltol(text, reltol):
+    """The bench circuit with its one .options line's reltol set to `reltol`."""
+    text, count = re.subn(r"(?m)^(\.options .*\breltol=)\S+", rf"\g<1>{reltol:g}", text)
+    if count != 1:
+        raise ValueError("the bench circuit has no reltol option to set")
+    return text
+
+
 def gain_deck(header_text, netlist):
     """AC gain at 2.44 GHz of every code, the whole circuit as the trimmed bench has it."""
     lines = [circuit(header_text, netlist, 8), ".control", "save out"]

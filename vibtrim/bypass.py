@@ -12,7 +12,7 @@ import numpy as np
 
 from vibtrim import ngspice, rf, trim
 from vibtrim.bench import CODES, FREQ, SOURCE_OHMS, circuit, header, held_code, readings_by_code, tagged
-from vibtrim.trimmed import children_cpu, noise_shares, s11_band
+from vibtrim.trimmed import children_cpu, noise_shares, print_stability, s11_band, two_port_commands
 
 # Blocks of the noise summary, by the name's first level below the bench
 BLOCKS = (("source", ("rs",)), ("gate and source coils", ("xlg", "xls")), ("drain coil", ("xld",)),
@@ -38,12 +38,8 @@ def ac_deck(header_text, netlist, code):
               f"noise v(out) vs lin 1 {FREQ} {FREQ} 1", "setplot noise1", "let density = inoise_spectrum",
               'echo "input_noise $&density"', "print all > noise_bypass.txt", "destroy all"]
 
-    # two-port runs for mu, port 2 at OUT with the mixer load kept
-    lines += ["alterparam port2_ohms=50", "reset",
-              "ac dec 100 10e6 20e9", "wrdata port1_driven.txt v(p1) v(out)",
-              "alter vs acmag=0", "alter vp2 acmag=2",
-              "ac dec 100 10e6 20e9", "wrdata port2_driven.txt v(p1) v(out)",
-              ".endc", ".end", ""]
+    # two-port runs for mu
+    lines += [*two_port_commands(), ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -103,14 +99,7 @@ def main():
         print(f"noise share of {name}: {100 * share:.2f}%")
 
     # Stability from the two-port runs
-    runs = []
-    for name in ("port1_driven.txt", "port2_driven.txt"):
-        freq, vectors = ngspice.read_wrdata(folder / name, ["v(p1)", "v(out)"])
-        runs.append((vectors["v(p1)"], vectors["v(out)"]))
-    mu = rf.mu_factor(rf.two_port(freq, runs, z0=SOURCE_OHMS))
-    least = int(np.argmin(mu))
-    print(f"mu_min = {mu[least]:.4f}")
-    print(f"mu_min_ghz = {freq[least] / 1e9:.4f}")
+    print_stability(folder)
     print(f"cpu_s = {time.process_time() - started + children_cpu():.1f}")
 
 

@@ -26,9 +26,7 @@ def enable_circuit(header_text, netlist, rise_at):
     text, count = re.subn(r"(?m)^vdeten deten 0 .*$", driver, text)
     if count != 1:
         raise ValueError("the bench circuit has no DETEN source to replace")
-    text, count = re.subn(r"(?m)^(\.options .*\breltol=)\S+", rf"\g<1>{RELTOL:g}", text)
-    if count != 1:
-        raise ValueError("the bench circuit has no reltol option to set")
+    text = bench.set_reltol(text, RELTOL)
 
     # Add the reference detector, loaded and driven like the first
     return text + f"""

@@ -363,6 +363,16 @@ def one_tone_gains(folder, parameters, levels_dbm, timeout=1800):
     return [20 * math.log10(amplitude / (emf_amplitude(level) / 2)) for level, amplitude in zip(levels_dbm, found)]
 
 
+def drain_cubic(folder, header_text, netlist, code, current, bypass, name):
+    """DRN's cubic conductance in either mode from a 2.44 GHz current of peak `current` into it, with DRN's
+    phasor."""
+    log = ngspice.run(drain_tone_deck(header_text, netlist, code, current, bypass), folder, name, timeout=1800)
+    time, vectors = ngspice.read_wrdata(folder / drain_tone_file(bypass), ["drn"])
+    voltage, = linearity.phasors(time, vectors["drn"], linearity.ONE_TONE_WINDOW, (FREQ,))
+    # a sine of peak I is the phasor -jI
+    return fit.drain_cubic(-1j * current, voltage, complex_tagged(log, "drain_impedance")[None]), voltage
+
+
 def fit_parameters(folder, header_text, netlist, code, gain_db, bypass_gain_db):
     """Every model parameter from the blocks at this corner, the input loop's by code.
 
@@ -447,11 +457,7 @@ def fit_parameters(folder, header_text, netlist, code, gain_db, bypass_gain_db):
     tank = g_core + g_buffer + 2j * math.pi * FREQ * (c_core + c_buffer) + fit.coil_admittance(FREQ, COIL_DRAIN, COIL_Q, FREQ)
     current = swing * abs(tank)
     print(f"drain node and follower at {swing * 1e3:.1f} mV on DRN, as with {FIT_DBM:.0f} dBm at the input", flush=True)
-    log = ngspice.run(drain_tone_deck(header_text, netlist, code, current), folder, "drain_tone", timeout=1800)
-    time, vectors = ngspice.read_wrdata(folder / drain_tone_file(False), ["drn"])
-    voltage, = linearity.phasors(time, vectors["drn"], linearity.ONE_TONE_WINDOW, (FREQ,))
-    # a sine of peak I is the phasor -jI
-    g3_tank = fit.drain_cubic(-1j * current, voltage, complex_tagged(log, "drain_impedance")[None])
+    g3_tank, voltage = drain_cubic(folder, header_text, netlist, code, current, False, "drain_tone")
     log = ngspice.run(follower_tone_deck(header_text, netlist, code, drain_dc, swing), folder, "follower_tone",
                       timeout=1800)
     time, vectors = ngspice.read_wrdata(folder / "follower_tone.txt", ["follow", "out"])
@@ -469,11 +475,7 @@ def fit_parameters(folder, header_text, netlist, code, gain_db, bypass_gain_db):
     current = swing * abs(tank + shunt)
     print(f"drain node in bypass at {swing * 1e3:.1f} mV on DRN, as with {BYPASS_FIT_DBM:.0f} dBm at the input",
           flush=True)
-    log = ngspice.run(drain_tone_deck(header_text, netlist, code, current, bypass=True), folder,
-                      "bypass_drain_tone", timeout=1800)
-    time, vectors = ngspice.read_wrdata(folder / drain_tone_file(True), ["drn"])
-    voltage, = linearity.phasors(time, vectors["drn"], linearity.ONE_TONE_WINDOW, (FREQ,))
-    g3_bypass = fit.drain_cubic(-1j * current, voltage, complex_tagged(log, "drain_impedance")[None])
+    g3_bypass, voltage = drain_cubic(folder, header_text, netlist, code, current, True, "bypass_drain_tone")
     print(f"bypass_drain_swing_mv = {abs(voltage) * 1e3:.2f}")
     print(f"g3_bypass = {g3_bypass:.5g}")
 

@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 from vibtrim import linearity, ngspice, twotone
-from vibtrim.bench import FREQ, circuit, emf_amplitude
+from vibtrim.bench import FREQ, circuit, emf_amplitude, set_reltol
 from vibtrim.trimmed import children_cpu
 
 TONE_DBM = -30.0
@@ -48,10 +48,7 @@ def switch_circuit(header_text, netlist, code):
     text, count = re.subn(r"(?m)^vbyp byp 0 .*$", driver, text)
     if count != 1:
         raise ValueError("the bench circuit has no BYP source to replace")
-    text, count = re.subn(r"(?m)^(\.options .*\breltol=)\S+", rf"\g<1>{RELTOL:g}", text)
-    if count != 1:
-        raise ValueError("the bench circuit has no reltol option to set")
-    return text
+    return set_reltol(text, RELTOL)
 
 
 def switch_deck(header_text, netlist, code):

@@ -91,22 +91,28 @@ def ac_deck(header_text, netlist, trim_code, **coils):
         "destroy all",
     ]
 
-    # two-port runs for mu, port 2 at OUT with the mixer load kept
-    lines += [
-        f"alterparam code={trim_code}",
-        "alterparam port2_ohms=50",
-        "reset",
-        "ac dec 100 10e6 20e9",
-        "wrdata port1_driven.txt v(p1) v(out)",
-        "alter vs acmag=0",
-        "alter vp2 acmag=2",
-        "ac dec 100 10e6 20e9",
-        "wrdata port2_driven.txt v(p1) v(out)",
-        ".endc",
-        ".end",
-        "",
-    ]
+    lines += [f"alterparam code={trim_code}", *two_port_commands(), ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def two_port_commands():
+    """Two-port runs for mu, port 2 at OUT with the mixer load kept, at the deck's code and mode."""
+    return ["alterparam port2_ohms=50", "reset",
+            "ac dec 100 10e6 20e9", "wrdata port1_driven.txt v(p1) v(out)",
+            "alter vs acmag=0", "alter vp2 acmag=2",
+            "ac dec 100 10e6 20e9", "wrdata port2_driven.txt v(p1) v(out)"]
+
+
+def print_stability(folder):
+    """Least mu and its frequency from the two-port runs' files."""
+    runs = []
+    for name in ("port1_driven.txt", "port2_driven.txt"):
+        freq, vectors = ngspice.read_wrdata(folder / name, ["v(p1)", "v(out)"])
+        runs.append((vectors["v(p1)"], vectors["v(out)"]))
+    mu = rf.mu_factor(rf.two_port(freq, runs, z0=SOURCE_OHMS))
+    least = int(np.argmin(mu))
+    print(f"mu_min = {mu[least]:.4f}")
+    print(f"mu_min_ghz = {freq[least] / 1e9:.4f}")
 
 
 def noise_deck(header_text, netlist, code, **coils):
@@ -276,14 +282,7 @@ def main():
     print(f"s11_worst_ghz = {bands[code][1] / 1e9:.4f}")
     if code > 0:
         print(f"s11_lower_db = {bands[code - 1][0]:.4f}")
-    runs = []
-    for name in ("port1_driven.txt", "port2_driven.txt"):
-        freq, vectors = ngspice.read_wrdata(folder / name, ["v(p1)", "v(out)"])
-        runs.append((vectors["v(p1)"], vectors["v(out)"]))
-    mu = rf.mu_factor(rf.two_port(freq, runs, z0=SOURCE_OHMS))
-    least = int(np.argmin(mu))
-    print(f"mu_min = {mu[least]:.4f}")
-    print(f"mu_min_ghz = {freq[least] / 1e9:.4f}")
+    print_stability(folder)
 
     # reading noise at the production conditions
     print("reading noise at the production conditions, an estimate from .noise without the tone "
