@@ -133,7 +133,7 @@ power and the gain step).
      - ss_hot
      - 1.14 dB
      - extracted, AC
-   * - Least mu factor, 10 MHz to 20 GHz
+   * - Least mu factor, 10 MHz to 20 GHz, with the mixer load kept on OUT inside the two-port
      - > 1
      - 1.091
      - ss_hot
@@ -283,7 +283,8 @@ power and the gain step).
      - tt, ss_cold, ff_cold, ff_hot
      - 0 LSB
      - extracted, AC
-   * - Least mu factor in bypass, 10 MHz to 20 GHz
+   * - Least mu factor in bypass, 10 MHz to 20 GHz, with the mixer load kept on OUT inside the
+       two-port
      - > 1
      - 1.091
      - ss_hot
@@ -1119,8 +1120,8 @@ Trim each part once, at 27 C and 1.8 V, with the coils and loads of the applicat
 4. For each code from 15 down to 0, set the code on B3 to B0, wait 30 ns, and read DETP - DETN
    averaged over 10 us.
 5. Lower DETEN, whether or not the sweep is accepted.
-6. Keep the first maximum met from code 15 down. Readings within 100 uV of each other count as
-   equal and go to the higher code.
+6. Keep the largest reading, stepping from code 15 down, so only an exact tie goes to the higher
+   code. The 100 uV tie is used only to refuse a sweep.
 7. Refuse the part if the sweep is not 16 finite readings, if it spans less than 2 mV, if its
    maximum lies within 100 uV of code 0 or 15, or if its curve has more than one peak.
 8. Hold the emitted code on B3 to B0. The same code serves both modes.
@@ -1273,10 +1274,16 @@ pull-downs sit in the bank's two dummy columns. The buffer and the detector are 
 Stability and start-up
 ----------------------
 
-The least mu factor from 10 MHz to 20 GHz with 50 ohm at both ports, after trim, is 1.091 to
-1.126 over the corners. It lies at 10 MHz, the sweep's lowest frequency, where mu is about
-1/abs(S22) of the follower's output. Above 100 MHz it is 1.115 or more, and above 1 GHz 1.295 or
-more, computed with ``vibtrim/rf.py`` from the two-port files of the same run.
+The least mu factor from 10 MHz to 20 GHz with 50 ohm at both ports, with the mixer load kept on
+OUT inside the two-port, after trim, is 1.091 to 1.126 over the corners. It lies at 10 MHz, the
+sweep's lowest frequency, where mu is about 1/abs(S22) of the follower's output with the mixer
+load. Above 100 MHz it is 1.115 or more, and above 1 GHz 1.295 or more, computed with
+``vibtrim/rf.py`` from the two-port files of the same run.
+
+Every bench drives VDD and VSS as ideal supplies, with VSS on the ground to which Ls and the
+signal source return. Return VSS to that ground with no more inductance than the ground return
+that Ls allows, and decouple VDD to VSS at the macro. A bond wire on VSS alone, with no decoupling
+on the die, makes the amplifier oscillate.
 
 No block of the macro is self-biased. The LNA and the buffer are biased from IREF through a
 mirror, and the detector from a resistor and a diode-connected pfet, so each has one operating

@@ -325,6 +325,13 @@ is named.
        gates 25 to 38 mV under the pin, and the detector's power-down keeps its gates off VDD.
      - ``voltages`` bench, row device_voltage: -30.3 mV at ff_hot and -48.8 mV at ff_cold, no
        forward-biased junction. Closed at -24 dBm; no run covers stronger inputs.
+   * - E6
+     - Documents misstated the search's tie and default floor, and omitted that stability assumes
+       ideal supplies (a bond wire on VSS alone oscillates) and that mu's two-port keeps the mixer
+       load.
+     - minor
+     - Documents corrected; floor 2 mV.
+     - ``tests/test_trim.py``. Closed.
    * - P1
      - The power budget failed at the plan's own currents, and a 1.0 mA sink would cut the follower
        off near -25 dBm.

@@ -9,9 +9,9 @@ CODES = 16
 # detector's enable time.
 ENABLE_WAIT = 1e-6
 
-# Least detector span (V) across the 16 codes that is taken as a real sweep.
-# The trim bench sets it from the detector's response to the test tone.
-SPAN_FLOOR = 1e-3
+# Least detector span (V) across the 16 codes that is taken as a real sweep, the
+# floor that the trimmed bench passes and the documents' Trim procedure states.
+SPAN_FLOOR = 2e-3
 
 # Readings closer than this (V) count as equal when the curve's shape is
 # judged. The trim bench sets it from the detector's noise.
@@ -57,7 +57,7 @@ def pick_code(readings, floor=SPAN_FLOOR, tie=TIE):
     if span < floor:
         raise SweepError(f"span {span:.3e} V is below the floor {floor:.3e} V")
 
-    # Step down from code 15, so a tie goes to the higher code
+    # Step down from code 15 and keep the largest reading, so an exact tie goes to the higher code
     best = first_maximum(values)
 
     # Refuse a maximum at either end of the bank

@@ -61,7 +61,7 @@ The figures below come from the CI run of commit 85a1ed1 (`.ci/run` on a clean c
 | Model gain in bypass against the transistors' at 2.44 GHz, same corner and code | at most 1 | 0.114 | dB | ss_hot | 0.0372 | 0.114 | met on the schematic |
 | Model IIP3 in bypass against the transistors' at -40 dBm per tone, same corner and code | at most 1 | 0.2609 | dB | ss_hot | 0.0186 | 0.2609 | met on the schematic |
 
-Every binding row is met. Two stretch rows, which gate nothing, are missed: S11 after trim reaches -9.14 dB against -12 dB, and S11 at code 8 before trim -7.40 dB at ff_hot against -8 dB. `signoff/pending` is empty.
+The two mu rows take 50 ohm at both ports, with the mixer load kept on OUT inside the two-port. Every binding row is met. Two stretch rows, which gate nothing, are missed: S11 after trim reaches -9.14 dB against -12 dB, and S11 at code 8 before trim -7.40 dB at ff_hot against -8 dB. `signoff/pending` is empty.
 
 The drawn core alone, from `signoff run signoff/vibtrim_core.toml` (DRC clean, LVS matched, the planted layout slip caught):
 
@@ -121,13 +121,15 @@ The project needs `signoff`, the sign-off command of this design flow. `signoff 
 | BYP | input | gain step at CMOS levels, high for bypass; hold it low during trim; held high it draws 4 to 13 uA |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
+Every bench drives VDD and VSS as ideal supplies, with VSS on the ground to which Ls and the signal source return. Return VSS to that ground with no more inductance than the ground return that Ls allows, and decouple VDD to VSS at the macro. A bond wire on VSS alone, with no decoupling on the die, makes the amplifier oscillate.
+
 The coils that the benches use are Lg = 16.5 nH, Ls = 0.05 nH and Ld = 6 nH, each with a series loss for Q 8 at 2.44 GHz. Lg is centred on the extracted core. The source inductance counts the ground return, and S11 after trim depends on it, so keep it at 0.05 nH.
 
 Every bench loads DETP and DETN each with 2 pF to ground and no resistance, so the tester's input on each must be 2 pF or less and draw no DC current.
 
 ## Trim procedure
 
-The tester trims each part once, at 27 C and 1.8 V, with a -30 dBm tone at 2.44 GHz on the input. It drives BYP low, because in bypass the readings fall under the span floor, and keeps it low through the sweep. It then raises DETEN and waits 1 us for the detector to wake, which takes 100 to 175 ns over the corners (enable bench). For each code from 15 down to 0 it then sets the code on B3 to B0, waits 30 ns, and reads DETP - DETN averaged over 10 us. After the sweep it lowers DETEN, and the detector then draws 4 nA or less. The procedure keeps the first maximum met from code 15 down, so readings within 100 uV of each other count as equal and go to the higher code. It refuses a sweep that is not 16 finite readings, a sweep whose span is under 2 mV, a maximum within 100 uV of code 0 or 15, and a curve with more than one peak. The system then holds the code on the trim pins.
+The tester trims each part once, at 27 C and 1.8 V, with a -30 dBm tone at 2.44 GHz on the input. It drives BYP low, because in bypass the readings fall under the span floor, and keeps it low through the sweep. It then raises DETEN and waits 1 us for the detector to wake, which takes 100 to 175 ns over the corners (enable bench). For each code from 15 down to 0 it then sets the code on B3 to B0, waits 30 ns, and reads DETP - DETN averaged over 10 us. After the sweep it lowers DETEN, and the detector then draws 4 nA or less. The procedure keeps the largest reading, stepping from code 15 down, so only an exact tie goes to the higher code. The 100 uV tie is used only to refuse a sweep. It refuses a sweep that is not 16 finite readings, a sweep whose span is under 2 mV, a maximum within 100 uV of code 0 or 15, and a curve with more than one peak. The system then holds the code on the trim pins.
 
 The procedure is `vibtrim/trim.py`, and the trimmed bench (`vibtrim/trimmed.py`) runs it in simulation. ngspice's devices are silent in a transient, so the bench adds the reading noise afterwards. That noise is an estimate: the detector's output noise from .noise at the production conditions without the tone, flicker noise included, plus the carrier's noise through the detector's slope, drawn as a seeded time series at the tester's timing and averaged as the tester does. It comes to about 47 uV rms per reading at every corner. The bench runs the unchanged search on 8192 noisy sweeps and prints the share of picks more than one code from the code of maximum gain, of picks whose S11 misses -8 dB, and of refused sweeps.
 
