@@ -10,11 +10,18 @@ CODES = 16
 ENABLE_WAIT = 1e-6
 
 # Least detector span (V) across the 16 codes that is taken as a real sweep, the
-# floor that the trimmed bench passes and the documents' Trim procedure states.
+# floor that the documents' Trim procedure states. On the extracted core (signoff
+# run of commit 395322a, make crossings) a live sweep at -30 dBm spans 9.8 mV or
+# more at every corner, 8.2 mV or more at the typical seeds and 7.7 mV at the
+# crossings.
 SPAN_FLOOR = 2e-3
 
-# Readings closer than this (V) count as equal when the curve's shape is
-# judged. The trim bench sets it from the detector's noise.
+# Readings closer than this (V) count as equal when the curve's shape is judged,
+# and only there: the pick itself compares exactly. It sits above the 64 uV rms
+# difference that noise leaves between neighbouring 10 us readings. On the
+# extracted core the steps beside the peak can be smaller (0.10 mV at the fast
+# corners, 0.002 mV at the slow, low-passive crossing), so there noise may move the
+# pick to the code next to the maximum without the shape check refusing it.
 TIE = 1e-4
 
 

@@ -17,17 +17,6 @@ from vibtrim.bench import (CODES, COIL_Q, FREQ, PRODUCTION_TEMP, PRODUCTION_VDD,
                            SOURCE_OHMS, TONE_START, circuit, emf_amplitude, header, reading_budget,
                            readings_by_code, tagged)
 
-# Least span of a real sweep. On the extracted core (signoff run of commit
-# 395322a, make crossings) a live sweep at -30 dBm spans 9.8 mV or more at every
-# corner, 8.2 mV or more at the typical seeds and 7.7 mV at the crossings.
-SPAN_FLOOR = 2e-3
-# Readings within this step are taken as equal when the curve's shape is judged.
-# It sits above the 64 uV rms difference that noise leaves between neighbouring
-# 10 us readings. On the extracted core the steps beside the peak can be smaller
-# (0.10 mV at the fast corners, 0.002 mV at the slow, low-passive crossing), so a
-# tie may pick the code next to the maximum.
-SHAPE_TIE = 100e-6
-
 # Tester's search settings, with the wait after a code change from the code-step bench
 SEARCH_TONE_DBM = -30.0
 AVERAGE = 10e-6
@@ -250,7 +239,7 @@ def main():
             print(f"code {code:2d}: {value * 1e3:.4f} mV")
         return values
 
-    code, readings = trim.trim(sweep, floor=SPAN_FLOOR, tie=SHAPE_TIE)
+    code, readings = trim.trim(sweep)
     print(f"code = {code}")
     check_repeat(production, netlist, folder, readings, code, **coils)
 
@@ -294,12 +283,12 @@ def main():
     spacing = CODE_WAIT + AVERAGE
     count = NOISY_SWEEPS * len(CODES)
     noise = noisy.window_series(freq, density, AVERAGE, spacing, count, NOISE_SEED)
-    picks = noisy.noisy_trims(readings, noise, SPAN_FLOOR, SHAPE_TIE)
+    picks = noisy.noisy_trims(readings, noise, trim.SPAN_FLOOR, trim.TIE)
     print(f"noisy_tone_dbm = {SEARCH_TONE_DBM:.1f}")
     print(f"noisy_average_us = {AVERAGE * 1e6:.3f}")
     print(f"noisy_wait_ns = {CODE_WAIT * 1e9:.0f}")
-    print(f"noisy_tie_uv = {SHAPE_TIE * 1e6:.1f}")
-    print(f"noisy_floor_mv = {SPAN_FLOOR * 1e3:.2f}")
+    print(f"noisy_tie_uv = {trim.TIE * 1e6:.1f}")
+    print(f"noisy_floor_mv = {trim.SPAN_FLOOR * 1e3:.2f}")
     print(f"noisy_sweeps = {NOISY_SWEEPS}")
     print(f"noisy_seed = {NOISE_SEED}")
     print(f"reading_sigma_uv = {noisy.window_sigma(freq, density, AVERAGE, spacing, count) * 1e6:.2f}")
